@@ -1,0 +1,45 @@
+* Dowtune testbench surroundings: supply ramp, bias, references, clock, reset, range, source and load
+
+.param vcm=0.6 vref=0.25 cload=0.25p rsource=10k
+.param tramp=10u trelease=10u fclk=250k tclk_stop=1 range0=0 range1=0 trange=1
+.param vsin=0 fsin=5k
+
+* Supply ramp, 1 ohm source
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+rsupply supply VDD 1
+
+* Bias current into iref from its own supply, 100 Mohm source
+vbias_supply bias_supply 0 pwl(0 0 {tramp} {vdd})
+iiref bias_supply iref pwl(0 0 {tramp} 1u)
+riref bias_supply iref 100meg
+
+* References from low-impedance buffers, vcm through a divider's impedance
+vrefp refp_source 0 {vcm + vref/2}
+rrefp refp_source refp 100
+vrefn refn_source 0 {vcm - vref/2}
+rrefn refn_source refn 100
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 100k
+
+* Signal from the previous stage through its source resistance
+vinp inp_source 0 dc {vcm} ac 0.5 sin({vcm} {vsin/2} {fsin} 0)
+rinp inp_source inp {rsource}
+vinn inn_source 0 dc {vcm} ac -0.5 sin({vcm} {-vsin/2} {fsin} 0)
+rinn inn_source inn {rsource}
+
+* Calibration clock from the release on, stopped at tclk_stop
+vclk_free clk_free 0 pulse(0 {vdd} {trelease + 0.5/fclk} 2n 2n {0.5/fclk - 2n} {1/fclk})
+bclk clk_source 0 v = time < tclk_stop ? v(clk_free) : 0
+rclk clk_source clk 1k
+
+* Reset released at trelease, range pin stepped at trange
+vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
+rrst rst_source rst_n 1k
+vrange range_source 0 pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
+rrange range_source range 1k
+
+* The IP with its loads
+xdut VDD 0 inp inn outp outn vcm iref refp refn clk rst_n range cal_done dowtune
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+cdone cal_done 0 10f

@@ -1,0 +1,86 @@
+"""The power-up calibration run with the logic acting, and .ac runs at the codes that it stored."""
+
+from . import bench, measure
+
+PERIOD = 4e-6
+RELEASE = 10e-6
+FIRST_EDGE = RELEASE + PERIOD / 2
+WARM, GAP, PHASES, BITS = 32, 8, 5, 6
+NOMINAL = {"25k": 25e3, "100k": 100e3}
+
+
+def edge(number):
+    """Time of the clock's rising edge `number` (1 is the first after release)."""
+    return FIRST_EDGE + (number - 1) * PERIOD
+
+
+def strobe_edges(range_name):
+    """The rising edges that open the strobing period of each trial, MSB first."""
+    first = WARM + PHASES - 1 if range_name == "25k" else WARM + BITS * PHASES + GAP + PHASES - 1
+    return [first + PHASES * trial for trial in range(BITS)]
+
+
+DONE_EDGE = WARM + 2 * BITS * PHASES + GAP
+CLOCK_STOP = edge(DONE_EDGE) + 4e-6
+READ_25K = CLOCK_STOP + 2e-6
+RANGE_STEP = READ_25K + 2e-6
+READ_100K = RANGE_STEP + 4e-6
+END = READ_100K + 2e-6
+
+
+def code_measures(name, when):
+    return "\n".join(f"meas tran {name}_{bit} find v(xdut.dac{bit}) at={when:.9g}" for bit in range(6))
+
+
+def code_of(found, name, vdd):
+    bits = [found[f"{name}_{bit}"] for bit in range(6)]
+    for level in bits:
+        if vdd * 0.1 < level < vdd * 0.9:
+            raise bench.BenchError(f"code bit of {name} sits at {level:.3f} V, between the rails")
+    return sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
+
+
+def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
+    """Run the calibration transient. Return the codes, the replica's V_o before each strobe and the log."""
+    trials = {name: strobe_edges(name) for name in NOMINAL}
+    lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g}",
+             extra_params, ".control", "set num_threads=1", f"tran 20n {END:.9g}"]
+    for name, edges in trials.items():
+        for trial, number in enumerate(edges):
+            when = edge(number) + 0.45 * PERIOD
+            lines.append(f"meas tran vo{name}_{trial} find v(xdut.xrep.crp,xdut.xrep.crn) at={when:.9g}")
+    lines += ["meas tran done_us when v(cal_done)={0.5*vdd} rise=1", code_measures("c25", READ_25K),
+              code_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
+    path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
+    text = bench.run(path)
+    names = [f"vo{name}_{trial}" for name in trials for trial in range(BITS)]
+    names += [f"c{name}_{bit}" for name in ("25", "100") for bit in range(6)] + ["done_us"]
+    found = bench.values(text, names)
+    if not 0 < found["done_us"] < CLOCK_STOP * 1e6:
+        raise bench.BenchError(f"cal_done rose at {found['done_us']:.1f} us, not before the clock stopped")
+    codes = {"25k": code_of(found, "c25", vdd), "100k": code_of(found, "c100", vdd)}
+    trial_vo = {name: [found[f"vo{name}_{trial}"] for trial in range(BITS)] for name in NOMINAL}
+    return codes, trial_vo, found["done_us"], text
+
+
+def hold_control(code, half, vdd):
+    lines = [f"alter @v.xdut.xlogic.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+    lines.append(f"alter @v.xdut.xlogic.vhalf[dc]={vdd if half else 0}")
+    return lines
+
+
+def cutoffs(folder, header, netlist, vdd, range_name, settings):
+    """Cutoff in Hz at each (code, half) of settings, the filter held at that code in the given range."""
+    level = 1 if range_name == "100k" else 0
+    lines = [f".param range0={level} range1={level}", ".control", "set num_threads=1"]
+    for index, (code, half) in enumerate(settings):
+        lines += hold_control(code, half, vdd)
+        lines += ["ac dec 40 100 2meg", f"wrdata ac{range_name}_{index}.txt mag(v(outp)-v(outn))", "destroy all"]
+    lines.append(".endc")
+    path = bench.deck(folder, f"ac{range_name}", header, netlist, "hold", "\n".join(lines))
+    bench.run(path)
+    found = []
+    for index in range(len(settings)):
+        freq, mag = measure.read_columns(folder / f"ac{range_name}_{index}.txt", 1)
+        found.append(measure.cutoff_hz(freq, mag))
+    return found

@@ -1,0 +1,125 @@
+"""Measurements that the Dowtune benches take from ngspice results."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _checked(*arrays):
+    out = []
+    for array in arrays:
+        values = np.asarray(array, dtype=float)
+        if values.ndim != 1 or values.size < 2:
+            raise MeasureError("need a one-dimensional series of two or more points")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError("series holds nan or inf")
+        out.append(values)
+    if len({values.size for values in out}) != 1:
+        raise MeasureError("series differ in length")
+    return out
+
+
+def cutoff_hz(freq, mag, drop_db=3.0103):
+    """The first frequency where the magnitude falls drop_db below its value at the lowest frequency.
+
+    freq must rise; mag is linear. The crossing is interpolated in log frequency and dB.
+    """
+    freq, mag = _checked(freq, mag)
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    if np.any(mag <= 0):
+        raise MeasureError("magnitude must be positive")
+    db = 20 * np.log10(mag)
+    level = db[0] - drop_db
+    below = np.nonzero(db <= level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the response never falls through the -3 dB level")
+    upper = below[0]
+    lower = upper - 1
+    share = (db[lower] - level) / (db[lower] - db[upper])
+    log_f = math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower]))
+    return 10**log_f
+
+
+def error_pct(measured, nominal):
+    """Signed error of a measured value in percent of its nominal value."""
+    if not (math.isfinite(measured) and math.isfinite(nominal)) or nominal == 0:
+        raise MeasureError("error needs finite values and a nonzero nominal")
+    return 100.0 * (measured / nominal - 1.0)
+
+
+def worst(values):
+    """The value of largest magnitude; ties keep the first."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("values hold nan or inf")
+    return max(values, key=abs)
+
+
+def band_rms(freq, density, low, high):
+    """RMS over [low, high] of a noise density in units per root hertz (trapezoids on the power)."""
+    freq, density = _checked(freq, density)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    if not (freq[0] <= low < high <= freq[-1]):
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("noise density must not be negative")
+    grid = np.unique(np.concatenate(([low, high], freq[(freq > low) & (freq < high)])))
+    power = np.interp(grid, freq, density**2)
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+def thd_db(time, signal, fundamental, periods, harmonics=9):
+    """THD in dB of the last whole periods of a transient, from a DFT on a uniform resample.
+
+    The window holds exactly `periods` periods of the fundamental, so no leakage window is needed.
+    """
+    time, signal = _checked(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if periods < 1 or fundamental <= 0:
+        raise MeasureError("need one period or more of a positive fundamental")
+    span = periods / fundamental
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError("the transient is shorter than the window asked for")
+    points = 64 * periods * (harmonics + 1)
+    grid = time[-1] - span + np.arange(points) * span / points
+    samples = np.interp(grid, time, signal)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) / points
+    bins = [periods * order for order in range(1, harmonics + 1) if periods * order < spectrum.size]
+    fundamental_amplitude = spectrum[bins[0]]
+    if fundamental_amplitude <= 0:
+        raise MeasureError("no fundamental in the window")
+    distortion = math.sqrt(sum(spectrum[index] ** 2 for index in bins[1:]))
+    if distortion == 0:
+        return -400.0
+    return 20 * math.log10(distortion / fundamental_amplitude)
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file (x, y pairs per vector) into `columns` arrays: x of the first, then each y."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+            if len(values) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(values)} numbers, expected {2 * columns}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(columns)]

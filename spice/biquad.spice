@@ -1,0 +1,52 @@
+* Dowtune filter core: Butterworth two-integrator loop of four gm_cells on MIM capacitors
+* Hand-written. Node 1 (n1p, n1n) carries C1d = 6 pF, node 2 (outp, outn) C2d = 12 pF with the load.
+
+.subckt biquad VDD VSS inp inn outp outn vcm vtune rng ibn_cmfb1 ibn_cmfb2 @BIAS@
+
+* Integrators: Gin and Gq into node 1, G21 fed back inverted, G12 into node 2
+xgin VDD VSS inp inn n1p n1n vtune rng vcmfb1 @BIAS@ gm_cell
+xgq VDD VSS n1p n1n n1n n1p vtune rng vcmfb1 @BIAS@ gm_cell
+xg21 VDD VSS outp outn n1n n1p vtune rng vcmfb1 @BIAS@ gm_cell
+xg12 VDD VSS n1p n1n outp outn vtune rng vcmfb2 @BIAS@ gm_cell
+
+* Common-mode feedback of each node
+xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda
+xcmfb2 VDD VSS outp outn vcm ibn_cmfb2 vcmfb2 cmfb_dda
+
+* C1d: eight 0.75 pF units, half each way round so both nodes see the same plate
+xc1a1 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1a2 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1a3 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1a4 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1b1 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1b2 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1b3 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc1b4 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+
+* C2d: sixteen units, the same way
+xc2a1 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a2 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a3 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a4 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a5 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a6 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a7 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a8 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b1 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b2 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b3 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b4 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b5 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b6 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b7 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b8 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+
+* Estimated wiring and bottom-plate loads: 60 fF a node side for the plates, 20 fF for routing
+cw1p n1p VSS 80f
+cw1n n1n VSS 80f
+cw2p outp VSS 120f
+cw2n outn VSS 120f
+cwcm1 vcmfb1 VSS 30f
+cwcm2 vcmfb2 VSS 20f
+cwtune vtune VSS 40f
+.ends

@@ -1,0 +1,147 @@
+import math
+
+import numpy as np
+import pytest
+
+from dowtune.measure import MeasureError, band_rms, cutoff_hz, error_pct, read_columns, thd_db, worst
+
+
+def butterworth(freq, cutoff):
+    ratio = freq / cutoff
+    return 1 / np.sqrt(1 + ratio**4)
+
+
+# cutoff
+
+def test_cutoff_of_butterworth():
+    freq = np.logspace(2, 6, 401)
+    assert cutoff_hz(freq, butterworth(freq, 25e3)) == pytest.approx(25e3, rel=2e-3)
+
+
+def test_cutoff_tells_ranges_apart():
+    freq = np.logspace(2, 6, 401)
+    assert cutoff_hz(freq, 3 * butterworth(freq, 100e3)) == pytest.approx(100e3, rel=2e-3)
+    assert cutoff_hz(freq, butterworth(freq, 50e3)) > 1.9 * cutoff_hz(freq, butterworth(freq, 25e3))
+
+
+def test_cutoff_without_crossing_fails():
+    freq = np.logspace(2, 4, 50)
+    with pytest.raises(MeasureError):
+        cutoff_hz(freq, butterworth(freq, 1e6))
+
+
+@pytest.mark.parametrize("mag", [[1.0, float("nan"), 0.1], [1.0, 0.5], [1.0, -0.2, 0.1]])
+def test_cutoff_garbled_fails(mag):
+    with pytest.raises(MeasureError):
+        cutoff_hz([1e2, 1e3, 1e4], mag)
+
+
+def test_cutoff_falling_frequency_fails():
+    with pytest.raises(MeasureError):
+        cutoff_hz([1e4, 1e3, 1e2], [1.0, 0.5, 0.1])
+
+
+# error and worst
+
+def test_error_sign():
+    assert error_pct(26.0e3, 25e3) == pytest.approx(4.0)
+    assert error_pct(24.0e3, 25e3) == pytest.approx(-4.0)
+
+
+def test_error_needs_nominal():
+    with pytest.raises(MeasureError):
+        error_pct(1.0, 0.0)
+
+
+def test_worst_in_both_orders():
+    assert worst([1.5, -3.2]) == -3.2
+    assert worst([-3.2, 1.5]) == -3.2
+    assert worst([4.1, -0.5]) == 4.1
+    assert worst([-0.5, 4.1]) == 4.1
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_garbled_fails(values):
+    with pytest.raises(MeasureError):
+        worst(values)
+
+
+# noise
+
+def test_white_noise_band():
+    freq = np.logspace(1, 6, 500)
+    density = np.full(freq.size, 100e-9)
+    expected = 100e-9 * math.sqrt(100e3 - 100)
+    assert band_rms(freq, density, 100, 100e3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_band_counts_only_inside():
+    freq = np.logspace(1, 6, 500)
+    density = np.where(freq < 1e3, 1e-6, 1e-9)
+    low = band_rms(freq, density, 100, 900)
+    high = band_rms(freq, density, 2e3, 100e3)
+    assert low > 10 * high
+
+
+def test_noise_band_outside_sweep_fails():
+    freq = np.logspace(3, 5, 50)
+    with pytest.raises(MeasureError):
+        band_rms(freq, np.ones(50), 100, 100e3)
+
+
+def test_noise_negative_density_fails():
+    with pytest.raises(MeasureError):
+        band_rms([1, 10, 100], [1, -1, 1], 2, 50)
+
+
+# distortion
+
+def tone(third):
+    time = np.linspace(0, 1e-3, 20001)
+    wave = np.sin(2 * np.pi * 5e3 * time) + third * np.sin(2 * np.pi * 15e3 * time)
+    return time, wave
+
+
+def test_thd_of_known_third():
+    time, wave = tone(0.01)
+    assert thd_db(time, wave, 5e3, 4) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_tells_factor_of_two():
+    time, wave = tone(0.02)
+    assert thd_db(time, wave, 5e3, 4) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_thd_window_too_long_fails():
+    time, wave = tone(0.01)
+    with pytest.raises(MeasureError):
+        thd_db(time, wave, 5e3, 10)
+
+
+def test_thd_garbled_fails():
+    time, wave = tone(0.01)
+    wave[100] = float("nan")
+    with pytest.raises(MeasureError):
+        thd_db(time, wave, 5e3, 4)
+
+
+# ngspice files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n")
+    x, first, second = read_columns(path, 2)
+    assert list(x) == [1.0, 2.0] and list(first) == [2.0, 4.0] and list(second) == [3.0, 5.0]
+
+
+@pytest.mark.parametrize("text", ["", "1.0 2.0\n", "1 2 3 4\n1 x 3 4\n", "1 2 3\n4 5 6\n"])
+def test_read_columns_garbled_fails(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_columns(path, 2)
+
+
+def test_read_columns_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_columns(tmp_path / "absent.txt", 1)
