@@ -4,13 +4,17 @@
 .param tramp=10u trelease=10u fclk=250k tclk_stop=1 range0=0 range1=0 trange=1
 .param vsin=0 fsin=5k
 
-* Supply ramp, 1 ohm source
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
+* The held C_R plates and the powered-down replica float at DC, so the operating point of the
+* whole circuit needs a shunt to converge. 1e12 ohm loads no node of the filter measurably.
+.option rshunt=1e12
+
+* Supply ramp, 1 ohm source. The dc values serve .op, .ac and .noise; a transient starts from the ramp.
+vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply supply VDD 1
 
 * Bias current into iref from its own supply, 100 Mohm source
-vbias_supply bias_supply 0 pwl(0 0 {tramp} {vdd})
-iiref bias_supply iref pwl(0 0 {tramp} 1u)
+vbias_supply bias_supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+iiref bias_supply iref dc 1u pwl(0 0 {tramp} 1u)
 riref bias_supply iref 100meg
 
 * References from low-impedance buffers, vcm through a divider's impedance
@@ -27,15 +31,15 @@ rinp inp_source inp {rsource}
 vinn inn_source 0 dc {vcm} ac -0.5 sin({vcm} {-vsin/2} {fsin} 0)
 rinn inn_source inn {rsource}
 
-* Calibration clock from the release on, stopped at tclk_stop
-vclk_free clk_free 0 pulse(0 {vdd} {trelease + 0.5/fclk} 2n 2n {0.5/fclk - 2n} {1/fclk})
+* Calibration clock, running through reset so the flops clear, stopped at tclk_stop
+vclk_free clk_free 0 pulse(0 {vdd} {trelease - 1.5/fclk} 2n 2n {0.5/fclk - 2n} {1/fclk})
 bclk clk_source 0 v = time < tclk_stop ? v(clk_free) : 0
 rclk clk_source clk 1k
 
 * Reset released at trelease, range pin stepped at trange
-vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
+vrst rst_source 0 dc {vdd} pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
 rrst rst_source rst_n 1k
-vrange range_source 0 pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
+vrange range_source 0 dc {range1*vdd} pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
 rrange range_source range 1k
 
 * The IP with its loads

@@ -8,11 +8,11 @@ Dowtune start-up: supply ramp with the logic acting, every output common mode in
 * Reset is released at the ramp's end, as the port table allows
 .param tramp=10u trelease=10u
 
-* Worst common-mode error of filter nodes 1 and 2 and of the replica's outputs
+* Worst common-mode error of filter nodes 1 and 2. The replica is no output of the IP, and its
+* common mode steps at every trial switch, so it is left out; calib checks its codes after this ramp.
 bcm1 error1 0 v = abs((v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2 - v(vcm))
 bcm2 error2 0 v = abs((v(outp) + v(outn))/2 - v(vcm))
-bcmr errorr 0 v = abs((v(xdut.xrep.coutp) + v(xdut.xrep.coutn))/2 - v(vcm))
-bcm cm_error 0 v = max(max(v(error1), v(error2)), v(errorr))
+bcm cm_error 0 v = max(v(error1), v(error2))
 rcm cm_error 0 1meg
 
 .control

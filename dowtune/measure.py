@@ -123,3 +123,55 @@ def read_columns(path, columns):
         raise MeasureError(f"{path}: fewer than two rows")
     table = np.array(rows)
     return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def tian_loop(tv, ti):
+    """Loop gain from the voltage and current injection ratios at one break point (Tian's method).
+
+    tv is -v(driver side)/v(load side) with the voltage source in series; ti is
+    i(driver side)/i(load side) with the current injected at the node.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1 or tv.size < 2:
+        raise MeasureError("need two complex series of equal length")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("series holds nan or inf")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("injection ratios give a zero denominator")
+    return (tv * ti - 1) / denominator
+
+
+def loop_margin(freq, loop):
+    """Phase margin in degrees and unity-gain frequency of a return ratio.
+
+    The loop must start above unity gain with a phase within 45 degrees of zero, as a negative
+    feedback loop does, and cross unity once going down; the phase is unwrapped from there.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 2:
+        raise MeasureError("need frequency and loop series of equal length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("series holds nan or inf")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg: not a negative feedback loop")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to unity")
+    upper = below[0]
+    lower = upper - 1
+    db = 20 * np.log10(magnitude)
+    share = db[lower] / (db[lower] - db[upper])
+    log_f = math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower]))
+    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
+    return 180.0 + crossing_phase, 10**log_f

@@ -1,13 +1,13 @@
 * Dowtune filter core: Butterworth two-integrator loop of four gm_cells on MIM capacitors
 * Hand-written. Node 1 (n1p, n1n) carries C1d = 6 pF, node 2 (outp, outn) C2d = 12 pF with the load.
 
-.subckt biquad VDD VSS inp inn outp outn vcm vtune rng ibn_cmfb1 ibn_cmfb2 @BIAS@
+.subckt biquad VDD VSS inp inn outp outn vcm vtune rng ibn_cmfb1 ibn_cmfb2 vbp vbn vb8 vbcp
 
 * Integrators: Gin and Gq into node 1, G21 fed back inverted, G12 into node 2
-xgin VDD VSS inp inn n1p n1n vtune rng vcmfb1 @BIAS@ gm_cell
-xgq VDD VSS n1p n1n n1n n1p vtune rng vcmfb1 @BIAS@ gm_cell
-xg21 VDD VSS outp outn n1n n1p vtune rng vcmfb1 @BIAS@ gm_cell
-xg12 VDD VSS n1p n1n outp outn vtune rng vcmfb2 @BIAS@ gm_cell
+xgin VDD VSS inp inn n1p n1n vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
+xgq VDD VSS n1p n1n n1n n1p vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
+xg21 VDD VSS outp outn n1n n1p vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
+xg12 VDD VSS n1p n1n outp outn vtune rng vcmfb2 vbp vbn vb8 vbcp gm_cell
 
 * Common-mode feedback of each node
 xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda

@@ -2,14 +2,14 @@
 * Hand-written. C_R is 1.5 pF (two units) in the 25 kHz range and 6 pF (eight) in the 100 kHz range.
 
 .subckt replica VDD VSS vtune rep_rng refp refn tap25p tap25n tap100p tap100n chop preset park strobe cmp
-+ vcm ibn_cmfbr @BIAS@
++ vcm ibn_cmfbr vbp vbn vb8 vbcp
 
 * Switches and choppers
 xsw VDD VSS tap25p tap25n tap100p tap100n refp refn rep_rng chop preset park cinp cinn coutp coutn crp crn cr100p cr100n
 + rep_switch
 
 * Transconductor and its common-mode loop
-xgm VDD VSS cinp cinn coutp coutn vtune rep_rng vcmfbr @BIAS@ gm_cell
+xgm VDD VSS cinp cinn coutp coutn vtune rep_rng vcmfbr vbp vbn vb8 vbcp gm_cell
 xcmfb VDD VSS coutp coutn vcm ibn_cmfbr vcmfbr cmfb_dda
 
 * C_R: the filter's capacitor unit, half each way round

@@ -145,3 +145,61 @@ def test_read_columns_garbled_fails(tmp_path, text):
 def test_read_columns_missing_fails(tmp_path):
     with pytest.raises(OSError):
         read_columns(tmp_path / "absent.txt", 1)
+
+
+# loop gain
+
+from dowtune.measure import loop_margin, tian_loop
+
+
+def two_pole(freq, gain, first, second):
+    s = 1j * freq
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_margin_of_two_pole_loop():
+    # gain 1000, poles at 1 kHz and 1 MHz: unity near 786 kHz, phase margin near 51.8 deg
+    freq = np.logspace(1, 8, 1401)
+    margin, unity = loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+    assert unity == pytest.approx(786e3, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.3)
+
+
+def test_margin_tells_poles_apart():
+    freq = np.logspace(1, 8, 1401)
+    wide, _ = loop_margin(freq, two_pole(freq, 1000, 1e3, 1e7))
+    narrow, _ = loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+    assert wide > narrow + 20
+
+
+def test_margin_refuses_positive_feedback():
+    freq = np.logspace(1, 8, 401)
+    with pytest.raises(MeasureError):
+        loop_margin(freq, -two_pole(freq, 1000, 1e3, 1e6))
+
+
+def test_margin_without_crossing_fails():
+    freq = np.logspace(1, 4, 101)
+    with pytest.raises(MeasureError):
+        loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+
+
+@pytest.mark.parametrize("bad", [[2.0, float("nan")], [2.0]])
+def test_margin_garbled_fails(bad):
+    with pytest.raises(MeasureError):
+        loop_margin([1e3, 1e4][: len(bad)], np.array(bad, dtype=complex))
+
+
+def test_tian_recovers_loop_at_a_loaded_break():
+    freq = np.logspace(1, 8, 201)
+    loop = two_pole(freq, 1000, 1e3, 1e6)
+    ratio = 0.3 + 0.2j  # driver over load impedance at the break
+    tv = loop * (1 + ratio) + ratio
+    ti = loop * (1 + 1 / ratio) + 1 / ratio
+    assert np.allclose(tian_loop(tv, ti), loop)
+    assert not np.allclose(tian_loop(ti * 2, tv), loop)
+
+
+def test_tian_garbled_fails():
+    with pytest.raises(MeasureError):
+        tian_loop([1, 2, 3], [1, 2])

@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
-L 4 -80 -60 -60 -60 {}
-T {VDD} -55 -66 0 0 0.2 0.2 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=VSS dir=inout}
-L 4 -80 -40 -60 -40 {}
-T {VSS} -55 -46 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=outp dir=in}
-L 4 -80 -20 -60 -20 {}
-T {outp} -55 -26 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=outn dir=in}
-L 4 -80 0 -60 0 {}
-T {outn} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vcm dir=in}
-L 4 -80 20 -60 20 {}
-T {vcm} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ibn dir=in}
-L 4 -80 40 -60 40 {}
-T {ibn} -55 34 0 0 0.2 0.2 {}
-B 5 77.5 57.5 82.5 62.5 {name=vcmfb dir=out}
-L 4 60 60 80 60 {}
-T {vcmfb} 55 54 0 1 0.2 0.2 {}
-P 4 5 -60 -80 60 -80 60 80 -60 80 -60 -80 {}
-T {@symname} -30 85 0 0 0.2 0.2 {}
-T {@name} -30 -100 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=VDD dir=inout}
+L 4 -100 -60 -80 -60 {}
+T {VDD} -75 -67 0 0 0.15 0.15 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VSS dir=inout}
+L 4 -100 -40 -80 -40 {}
+T {VSS} -75 -47 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=outp dir=in}
+L 4 -100 -20 -80 -20 {}
+T {outp} -75 -27 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=outn dir=in}
+L 4 -100 0 -80 0 {}
+T {outn} -75 -7 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcm dir=in}
+L 4 -100 20 -80 20 {}
+T {vcm} -75 13 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=ibn dir=in}
+L 4 -100 40 -80 40 {}
+T {ibn} -75 33 0 0 0.15 0.15 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=vcmfb dir=out}
+L 4 100 -60 80 -60 {}
+T {vcmfb} 75 -67 0 1 0.15 0.15 {}
+P 4 5 -80 -80 80 -80 80 80 -80 80 -80 -80 {}
+T {@symname} -30 -110 0 0 0.2 0.2 {}
+T {@name} -30 -95 0 0 0.2 0.2 {}

@@ -7,42 +7,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -82.5 -112.5 -77.5 -107.5 {name=VDD dir=inout}
-L 4 -80 -110 -60 -110 {}
-T {VDD} -55 -116 0 0 0.2 0.2 {}
-B 5 -82.5 -92.5 -77.5 -87.5 {name=VSS dir=inout}
-L 4 -80 -90 -60 -90 {}
-T {VSS} -55 -96 0 0 0.2 0.2 {}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=d5 dir=in}
-L 4 -80 -70 -60 -70 {}
-T {d5} -55 -76 0 0 0.2 0.2 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=d4 dir=in}
-L 4 -80 -50 -60 -50 {}
-T {d4} -55 -56 0 0 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=d3 dir=in}
-L 4 -80 -30 -60 -30 {}
-T {d3} -55 -36 0 0 0.2 0.2 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=d2 dir=in}
-L 4 -80 -10 -60 -10 {}
-T {d2} -55 -16 0 0 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=d1 dir=in}
-L 4 -80 10 -60 10 {}
-T {d1} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=d0 dir=in}
-L 4 -80 30 -60 30 {}
-T {d0} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=half dir=in}
-L 4 -80 50 -60 50 {}
-T {half} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=ibn dir=in}
-L 4 -80 70 -60 70 {}
-T {ibn} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vxref dir=in}
-L 4 -80 90 -60 90 {}
-T {vxref} -55 84 0 0 0.2 0.2 {}
-B 5 77.5 107.5 82.5 112.5 {name=vtune dir=out}
-L 4 60 110 80 110 {}
-T {vtune} 55 104 0 1 0.2 0.2 {}
-P 4 5 -60 -130 60 -130 60 130 -60 130 -60 -130 {}
-T {@symname} -30 135 0 0 0.2 0.2 {}
-T {@name} -30 -150 0 0 0.2 0.2 {}
+B 5 -102.5 -112.5 -97.5 -107.5 {name=VDD dir=inout}
+L 4 -100 -110 -80 -110 {}
+T {VDD} -75 -117 0 0 0.15 0.15 {}
+B 5 -102.5 -92.5 -97.5 -87.5 {name=VSS dir=inout}
+L 4 -100 -90 -80 -90 {}
+T {VSS} -75 -97 0 0 0.15 0.15 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=d5 dir=in}
+L 4 -100 -70 -80 -70 {}
+T {d5} -75 -77 0 0 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=d4 dir=in}
+L 4 -100 -50 -80 -50 {}
+T {d4} -75 -57 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=d3 dir=in}
+L 4 -100 -30 -80 -30 {}
+T {d3} -75 -37 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=d2 dir=in}
+L 4 -100 -10 -80 -10 {}
+T {d2} -75 -17 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=d1 dir=in}
+L 4 -100 10 -80 10 {}
+T {d1} -75 3 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=d0 dir=in}
+L 4 -100 30 -80 30 {}
+T {d0} -75 23 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=half dir=in}
+L 4 -100 50 -80 50 {}
+T {half} -75 43 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=ibn dir=in}
+L 4 -100 70 -80 70 {}
+T {ibn} -75 63 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=vxref dir=in}
+L 4 -100 90 -80 90 {}
+T {vxref} -75 83 0 0 0.15 0.15 {}
+B 5 97.5 -112.5 102.5 -107.5 {name=vtune dir=out}
+L 4 100 -110 80 -110 {}
+T {vtune} 75 -117 0 1 0.15 0.15 {}
+P 4 5 -80 -130 80 -130 80 130 -80 130 -80 -130 {}
+T {@symname} -30 -160 0 0 0.2 0.2 {}
+T {@name} -30 -145 0 0 0.2 0.2 {}

@@ -118,7 +118,7 @@ foreach range 0 1
   meas dc f_min min f
   meas dc gm_22 find gm when f=2.2
   set vt47 = "$&vt_f47"
-  wrdata /tmp/work_gm/run/gmf_{$range}.dat gm f
+  wrdata build/blocks/gmf_{$range}.dat gm f
 
   foreach setting 0 1
     if $setting = 0
@@ -146,7 +146,7 @@ foreach range 0 1
     meas ac phase_unity find tph when tdb=0
     let pm = phase_unity + 180
     print pm
-    wrdata /tmp/work_gm/run/loop_{$range}_{$setting}.dat tdb tph db(tv) db(ti)
+    wrdata build/blocks/loop_{$range}_{$setting}.dat tdb tph db(tv) db(ti)
   end
   alter vtune dc = 1.1
 end

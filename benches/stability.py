@@ -1,0 +1,175 @@
+"""Loop gain of the transconductor's local loop and of every CMFB loop, codes 0 and 63, both ranges."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dowtune import bench, measure
+
+CODES = (0, 63)
+RANGES = {"25k": 0, "100k": 1}
+# From far below the CM poles of the high-impedance outputs, so the sweep starts at DC phase
+SWEEP = "ac dec 20 10m 1g"
+
+# Break points of the CMFB loops: (name, level file, instance path, amplifier line)
+CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"),
+              ("cmfb2", "spice/biquad.spice", "xdut.xfilter", "xcmfb2", "vcmfb2"),
+              ("cmfbr", "spice/replica.spice", "xdut.xrep", "xcmfb", "vcmfbr")]
+
+
+def open_gm_cell(netlist):
+    """A copy of gm_cell named gm_cell_open whose p-side loop is broken at the MN6 and MN12 gates."""
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+gm_cell\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise bench.BenchError(f"no gm_cell in {netlist}")
+    lines = found.group(0).split("\n")
+    header_end = 0
+    while lines[header_end + 1].startswith("+"):
+        header_end += 1
+    lines[0] = re.sub(r"(?i)^\.subckt\s+gm_cell", ".subckt gm_cell_open", lines[0])
+    lines.insert(header_end + 1, "+ dp dpg")
+    broken = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and re.match(r"(?i)xmn(6|12)_", words[0]) and words[2] == "dp":
+            words[2] = "dpg"
+            lines[index] = " ".join(words)
+            broken += 1
+    if broken < 9:
+        raise bench.BenchError(f"only {broken} mirror gates found on dp in gm_cell")
+    return "\n".join(lines) + "\n"
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def local_deck(folder, header, netlist, vdd):
+    (folder / "gm_cell_open.spice").write_text(open_gm_cell(netlist))
+    body = f"""
+.include "gm_cell_open.spice"
+vsup VDD 0 {vdd}
+iiref VDD iref 1u
+vpd pd_rep 0 {vdd}
+xbias VDD 0 iref pd_rep ib1 ib2 ibr ibd vxref vbp vbn vb8 vbcp vbp_r vbn_r vb8_r vbcp_r bias_gen
+* stand-ins for the CMFB bias diodes, which are not in this deck
+vib1 ib1 0 0.7
+vib2 ib2 0 0.7
+vibr ibr 0 0.7
+{code_sources(0, vdd)}
+vhalf half 0 {vdd}
+xdac VDD 0 d5 d4 d3 d2 d1 d0 half ibd vxref vtune tune_dac
+cwtune vtune 0 40f
+vrng rng 0 0
+vcm cm 0 0.6
+rinp cm inp 10k
+rinn cm inn 10k
+vcmfb vcmfb 0 0.54
+vop op 0 0.6
+von on 0 0.6
+xcell VDD 0 inp inn op on vtune rng vcmfb vbp vbn vb8 vbcp dp dpg gm_cell_open
+vinj dpg dp dc 0 ac 0
+iinj 0 dpg dc 0 ac 0
+"""
+    control = ["set num_threads=1"]
+    for range_name, level in RANGES.items():
+        for code in CODES:
+            control += [f"alter @vrng[dc]={level * vdd}"]
+            control += [f"alter @vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+            control += injection_runs(f"local_{range_name}_{code}", "vinj", "iinj", "v(dp)", "v(dpg)", "i(vinj)")
+    return write(folder, "local", header, netlist, body, control)
+
+
+def injection_runs(name, vsource, isource, driver, load, through):
+    """Voltage then current injection at one break; writes NAME_v.txt and NAME_i.txt."""
+    return [f"alter @{vsource}[acmag]=1", SWEEP, f"alter @{vsource}[acmag]=0",
+            f"let ratio = -{driver}/{load}", f"wrdata {name}_v.txt real(ratio) imag(ratio)", "destroy all",
+            f"alter @{isource}[acmag]=1", SWEEP, f"alter @{isource}[acmag]=0",
+            f"let ratio = {through}/(1 - {through})", f"wrdata {name}_i.txt real(ratio) imag(ratio)", "destroy all"]
+
+
+def write(folder, name, header, netlist, body, control):
+    lines = [f"* Dowtune stability, {name}", f'.include "{header}"', f'.include "{netlist}"', body,
+             ".control", *control, ".endc", ".end", ""]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def probed_levels(folder):
+    """Copies of the hand-written levels with a probe between each CMFB amplifier and its loads."""
+    texts = {level: (bench.ROOT / level).read_text() for level in {loop[1] for loop in CMFB_LOOPS}}
+    for name, level, _, amplifier, net in CMFB_LOOPS:
+        pattern = re.compile(rf"^({amplifier}\s.*\s){net}(\s+cmfb_dda\s*)$", re.M)
+        text, count = pattern.subn(rf"\g<1>{net}_drive\g<2>", texts[level])
+        if count != 1:
+            raise bench.BenchError(f"no single amplifier line {amplifier} driving {net} in {level}")
+        probe = f"v{name}probe {net} {net}_drive dc 0 ac 0\ni{name}probe 0 {net} dc 0 ac 0\n.ends"
+        texts[level] = re.sub(r"^\.ends\s*$", probe, text, count=1, flags=re.M)
+    paths = {}
+    for level, text in texts.items():
+        paths[level] = folder / Path(level).name.replace(".spice", "_probed.spice")
+        paths[level].write_text(text)
+    return paths
+
+
+def cmfb_deck(folder, header, netlist, vdd):
+    paths = probed_levels(folder)
+    levels = [paths.get(level, bench.ROOT / level) for level in bench.LEVELS]
+    body = "\n".join(f'.include "{path}"' for path in levels)
+    body += f'\n.include "{bench.logic_file(folder, "hold")}"\n.include "{bench.ROOT / bench.FIXTURE}"\n'
+    control = ["set num_threads=1"]
+    logic = "@v.xdut.xlogic"
+    for range_name, level in RANGES.items():
+        for code in CODES:
+            setting = [f"alter @v.xdut.xlogic.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+            setting += [f"alter @vrange[dc]={level * vdd}"]
+            for name, _, where, _, net in CMFB_LOOPS:
+                replica = name == "cmfbr"
+                # The replica's loop runs while calibrating, biases on, in its own range. It is measured
+                # parked (outputs shorted), because an integrating window has no DC operating point.
+                control += setting + [f"alter {logic}.vpd_rep[dc]={0 if replica else vdd}",
+                                      f"alter {logic}.vrep_rng[dc]={level * vdd if replica else 0}"]
+                control += injection_runs(f"{name}_{range_name}_{code}", f"v.{where}.v{name}probe",
+                                          f"i.{where}.i{name}probe", f"v({where}.{net}_drive)",
+                                          f"v({where}.{net})", f"i(v.{where}.v{name}probe)")
+    return write(folder, "cmfb", header, netlist, body, control)
+
+
+def margins(folder, prefix):
+    result = {}
+    for range_name in RANGES:
+        for code in CODES:
+            name = f"{prefix}_{range_name}_{code}"
+            freq, real_v, imag_v = measure.read_columns(folder / f"{name}_v.txt", 2)
+            _, real_i, imag_i = measure.read_columns(folder / f"{name}_i.txt", 2)
+            loop = measure.tian_loop(real_v + 1j * imag_v, real_i + 1j * imag_i)
+            result[range_name, code] = measure.loop_margin(freq, loop)
+    return result
+
+
+def figures():
+    folder, header, netlist, vdd = bench.context()
+    bench.run(local_deck(folder, header, netlist, vdd))
+    bench.run(cmfb_deck(folder, header, netlist, vdd))
+    found = {}
+    local = margins(folder, "local")
+    for (range_name, code), (margin, unity) in local.items():
+        found[f"pm_local_{range_name}_{code}_deg"] = margin
+        found[f"f_l_{range_name}_{code}_mhz"] = unity / 1e6
+    cmfb = {}
+    for name, *_ in CMFB_LOOPS:
+        for (range_name, code), (margin, unity) in margins(folder, name).items():
+            cmfb[name, range_name, code] = margin
+            found[f"pm_{name}_{range_name}_{code}_deg"] = margin
+            found[f"f_{name}_{range_name}_{code}_mhz"] = unity / 1e6
+    found["pm_local_deg"] = min(margin for margin, _ in local.values())
+    found["pm_cmfb_deg"] = min(cmfb.values())
+    return found
+
+
+if __name__ == "__main__":
+    bench.main(figures)
