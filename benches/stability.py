@@ -13,10 +13,15 @@ RANGES = {"25k": 0, "100k": 1}
 # From far below the CM poles of the high-impedance outputs, so the sweep starts at DC phase
 SWEEP = "ac dec 20 10m 1g"
 
-# Break points of the CMFB loops: (name, level file, instance path, amplifier line)
+# Break points of the CMFB loops: (name, level file, instance path, amplifier line, net)
 CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"),
               ("cmfb2", "spice/biquad.spice", "xdut.xfilter", "xcmfb2", "vcmfb2"),
               ("cmfbr", "spice/replica.spice", "xdut.xrep", "xcmfb", "vcmfbr")]
+
+# Node 1 carries Gq, whose output common mode rises with its own input common mode through its
+# tail's output resistance. That beats the node's own conductance, so with the CMFB broken the
+# node has a right-half-plane pole and the loop gain starts at 180 degrees.
+UNSTABLE_PLANT = {"cmfb1"}
 
 
 def open_gm_cell(netlist):
@@ -139,7 +144,7 @@ def cmfb_deck(folder, header, netlist, vdd):
     return write(folder, "cmfb", header, netlist, body, control)
 
 
-def margins(folder, prefix):
+def margins(folder, prefix, unstable_plant=False):
     result = {}
     for range_name in RANGES:
         for code in CODES:
@@ -147,7 +152,7 @@ def margins(folder, prefix):
             freq, real_v, imag_v = measure.read_columns(folder / f"{name}_v.txt", 2)
             _, real_i, imag_i = measure.read_columns(folder / f"{name}_i.txt", 2)
             loop = measure.tian_loop(real_v + 1j * imag_v, real_i + 1j * imag_i)
-            result[range_name, code] = measure.loop_margin(freq, loop)
+            result[range_name, code] = measure.loop_margin(freq, loop, unstable_plant)
     return result
 
 
@@ -162,7 +167,7 @@ def figures():
         found[f"f_l_{range_name}_{code}_mhz"] = unity / 1e6
     cmfb = {}
     for name, *_ in CMFB_LOOPS:
-        for (range_name, code), (margin, unity) in margins(folder, name).items():
+        for (range_name, code), (margin, unity) in margins(folder, name, name in UNSTABLE_PLANT).items():
             cmfb[name, range_name, code] = margin
             found[f"pm_{name}_{range_name}_{code}_deg"] = margin
             found[f"f_{name}_{range_name}_{code}_mhz"] = unity / 1e6

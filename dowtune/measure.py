@@ -143,11 +143,15 @@ def tian_loop(tv, ti):
     return (tv * ti - 1) / denominator
 
 
-def loop_margin(freq, loop):
+def loop_margin(freq, loop, unstable_plant=False):
     """Phase margin in degrees and unity-gain frequency of a return ratio.
 
-    The loop must start above unity gain with a phase within 45 degrees of zero, as a negative
-    feedback loop does, and cross unity once going down; the phase is unwrapped from there.
+    The margin is read where the magnitude first falls through unity. A negative feedback loop
+    starts above unity with a phase within 45 degrees of zero, and its margin is 180 degrees plus
+    the phase unwrapped from there, so a loop past -180 degrees gets a negative margin. A
+    plant with one right-half-plane pole, held stable by the loop, starts within 45 degrees of 180
+    instead; the caller must know that it is such a plant and say so with unstable_plant, and its
+    margin is the angle between the loop gain and -1 at the crossing.
     """
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -160,11 +164,12 @@ def loop_margin(freq, loop):
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         raise MeasureError("loop gain is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg: not a negative feedback loop")
+    start = math.degrees(abs(np.angle(loop[0])))
+    expected = 180.0 if unstable_plant else 0.0
+    if abs(start - expected) > 45:
+        raise MeasureError(f"loop phase at the lowest frequency is {start:.0f} deg, not near {expected:.0f} deg")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to unity")
@@ -173,5 +178,9 @@ def loop_margin(freq, loop):
     db = 20 * np.log10(magnitude)
     share = db[lower] / (db[lower] - db[upper])
     log_f = math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower]))
-    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
-    return 180.0 + crossing_phase, 10**log_f
+    if unstable_plant:
+        # No phase reference at DC: take the angle between the loop gain and -1 at the crossing
+        crossing = loop[lower] * (loop[upper] / loop[lower]) ** share
+        return 180.0 - math.degrees(abs(np.angle(crossing))), 10**log_f
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return 180.0 + phase[lower] + share * (phase[upper] - phase[lower]), 10**log_f

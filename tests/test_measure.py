@@ -172,6 +172,15 @@ def test_margin_tells_poles_apart():
     assert wide > narrow + 20
 
 
+def test_margin_goes_negative_past_180():
+    # three poles at 1 kHz, 100 kHz and 200 kHz with gain 1000 cross unity beyond -180 deg
+    freq = np.logspace(1, 8, 1401)
+    s = 1j * freq
+    loop = 1000 / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 2e5))
+    margin, _ = loop_margin(freq, loop)
+    assert margin < -10
+
+
 def test_margin_refuses_positive_feedback():
     freq = np.logspace(1, 8, 401)
     with pytest.raises(MeasureError):
@@ -203,3 +212,18 @@ def test_tian_recovers_loop_at_a_loaded_break():
 def test_tian_garbled_fails():
     with pytest.raises(MeasureError):
         tian_loop([1, 2, 3], [1, 2])
+
+
+def test_margin_of_loop_around_unstable_plant():
+    # one right-half-plane pole at 100 Hz, loop gain 1000, a pole at 1 MHz: crossing near 100 kHz, margin near 84 deg
+    freq = np.logspace(-1, 8, 1801)
+    s = 1j * freq
+    loop = 1000 / ((s / 100 - 1) * (1 + s / 1e6))
+    margin, unity = loop_margin(freq, loop, unstable_plant=True)
+    expected = 180 - abs(np.degrees(np.angle(1000 / ((1j * unity / 100 - 1) * (1 + 1j * unity / 1e6)))))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 80 < margin < 88 and unity == pytest.approx(99.5e3, rel=0.02)
+    with pytest.raises(MeasureError):
+        loop_margin(freq, loop)
+    with pytest.raises(MeasureError):
+        loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6), unstable_plant=True)
