@@ -6,7 +6,7 @@ CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lint test signoff ci clean
+.PHONY: all netlists rtl lint test signoff ci clean replica-run comparator-mismatch
 
 all: netlists rtl
 
@@ -35,6 +35,16 @@ signoff: all
 	signoff run signoff/dowtune.toml
 
 ci: all test signoff
+
+# Longer runs, outside CI; their results are recorded in the design review
+replica-run: netlists
+	@mkdir -p build/blocks
+	ngspice -b benches/blocks/replica_tb.sp > build/blocks/replica.log 2>&1
+	@grep -q '^result range 1 code 40' build/blocks/replica.log || (echo "replica run: no last result, see build/blocks/replica.log"; exit 1)
+	@grep -A9 '^result range' build/blocks/replica.log | grep -E '^result|error_pct|gm_us|cr_pf'
+
+comparator-mismatch: build/xschem/strongarm.spice
+	$(PYTHON) benches/blocks/strongarm_offset.py --seeds 10 --jobs 4 --run build/blocks/strongarm_offset
 
 clean:
 	rm -rf build spec

@@ -5,7 +5,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
 .temp 27
-.include ../../build/xschem/ref_ladder_sub.spice
+.subckt ref_ladder VSS refp refn tap25p tap25n tap100p tap100n
+.include ../../build/xschem/ref_ladder.spice
+.ends
 
 vp refp 0 0.725
 vn refn 0 0.475

@@ -1,0 +1,81 @@
+# Dowtune
+
+Dowtune is a calibrated second-order Gm-C low-pass filter for the ECG and bioimpedance front end of
+a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to 70 C. Its -3 dB cutoff is 25 kHz or
+100 kHz by the range pin, and a power-up calibration sets it within ±5% of nominal. The filter is a
+fully differential two-integrator loop (Butterworth, Q = 0.707) of four resistively degenerated
+PMOS transconductors held at constant current by a local loop, tuned by a triode NMOS divider. A
+replica of the transconductor integrates a reference onto a capacitor of the filter's unit for two
+clock periods, a StrongARM comparator reads the sign, and a successive-approximation search stores
+one 6-bit code for each range.
+
+```
+      inp,inn                                                                   outp,outn
+   ------+--------------------------------------------------------------------+------->
+         |      node 1 (6 pF)                          node 2 (12 pF)         |
+       [Gin]--->o------+------------[G12]--------------o----------------------+
+                |    [Gq]                              |
+                +<------------------[G21]--------------+   (inverted)
+             [CMFB1]                                [CMFB2]
+
+   refp,refn -> [ref_ladder] -> [rep_switch] -> [gm_cell + CMFB + C_R] -> [strongarm] -> cmp
+   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half -> [tune_dac] -> vtune (all five cells)
+   iref -> [bias_gen] -> filter biases; replica biases gated by pd_rep
+```
+
+## Results
+
+@RESULTS@
+
+## Set-up and test
+
+On a fresh machine of this kind, from the project's root:
+
+```
+bash .ci/run     # installs the Debian and Python packages it uses, then runs the test command
+make ci          # the test command: netlists, RTL checks, pytest, then signoff run
+```
+
+The project needs the sign-off command `signoff`, which is installed on this machine kind, besides
+ngspice, xschem, Icarus Verilog, Verilator and Yosys. `signoff run signoff/dowtune.toml` ends with
+one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending with its reason, which CI prints. @CITIME@
+
+## Blocks
+
+| block | form | file |
+|---|---|---|
+| gm_cell, cmfb_dda, tune_dac, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it | xschem/ |
+| biquad, replica, dowtune | hand-written SPICE | spice/ |
+| dowtune_cal (search, stored codes, trial sequence) | SystemVerilog, run in ngspice through d_cosim and sky130_fd_sc_hd buffers | rtl/ |
+| benches of the rows | ngspice decks and Python commands | benches/, signoff/dowtune.toml |
+| block benches | ngspice decks, run by hand or by make targets | benches/blocks/ |
+| measurements (cutoff, THD, noise, loop margin, worst of ranges) | Python with pytest tests | dowtune/, tests/ |
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| inp, inn | in | signal around vcm |
+| outp, outn | out | filtered signal around vcm, 0 to 0.5 pF per side |
+| vcm | in | 0.6 V, gates only |
+| iref | in | 1 uA bias current |
+| refp, refn | in | calibration reference, vcm ± 0.125 V |
+| clk | in | 250 kHz calibration clock, may stop once cal_done is high |
+| rst_n | in | power-up reset; calibration starts 32 periods after its release |
+| range | in | low for 25 kHz, high for 100 kHz, may change with clk stopped |
+| cal_done | out | high once both codes are stored |
+
+## Longer runs
+
+These make targets run outside CI, and their last results are recorded in the design review
+(doc/design_review.rst) and in doc/notes/.
+
+| target | what it runs |
+|---|---|
+| make replica-run | one calibration trial of the replica at tt against Gm*a*V_REF*2T/C_R, codes 16 and 40, both ranges |
+| make comparator-mismatch | StrongARM offset over 10 mismatch seeds at tt |
+
+## Documents
+
+The design review of the plan, with the run that covers each case, is doc/design_review.rst. Each
+design failure met so far has a short note in doc/notes/.
