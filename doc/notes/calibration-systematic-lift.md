@@ -13,8 +13,12 @@ the middle resistor sets a = Lm/(1140 + Lm). The three trims at tt, each a calib
 |---|---|---|---|---|---|---|
 | 1 | 186.5 | 186.5 | 19 | +9.6 | 18 | +22.2 |
 | 2 | 200.4 | 217.8 | 17 | +0.60 | 15 | +4.03 |
-| 3 | 200.4 | 223.0 | @C3_25@ | @E3_25@ | @C3_100@ | @E3_100@ |
+| 3 | 200.4 | 223.0 | 17 | +0.60 | 14 | -1.42 |
 
 The lift depends on f_L, which falls with the code and moves with the corner, so a fixed tap is
 right at one corner only. The spread of this term over the corners is part of the open load and
 excess-phase case of the second plan review.
+
+Attempt 3 is the one in xschem/ref_ladder.cell (signoff sim calib --corner tt, schematic): the
+100 kHz code 14 lies between -4.02% (code 14 without the half-step) and +1.29% (code 15), and the
+half-step puts it at -1.42%. The 25 kHz code 17 lies between -1.66% and +2.75%.
