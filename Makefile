@@ -31,7 +31,9 @@ lint: rtl/dowtune_cal.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The open items first, then the whole sign-off; its last line is the verdict
 signoff: all
+	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
 	signoff run signoff/dowtune.toml
 
 ci: all test signoff

@@ -30,7 +30,7 @@ def noise(folder, header, netlist, code, range_name):
     level = 1 if range_name == "100k" else 0
     body = [f".param range0={level} range1={level} hold_code={code} hold_half=1", ".control", "set num_threads=1",
             f"noise v(outp,outn) vinp dec 40 {BAND[0]:g} {BAND[1]:g} 1",
-            f"wrdata noise_{range_name}.txt onoise_spectrum", "setplot noise2", "print all", ".endc"]
+            "setplot noise1", f"wrdata noise_{range_name}.txt onoise_spectrum", "setplot noise2", "print all", ".endc"]
     path = bench.deck(folder, f"noise{range_name}", header, netlist, "hold", "\n".join(body))
     text = bench.run(path)
     freq, density = measure.read_columns(folder / f"noise_{range_name}.txt", 1)

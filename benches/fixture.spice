@@ -8,13 +8,17 @@
 * whole circuit needs a shunt to converge. 1e12 ohm loads no node of the filter measurably.
 .option rshunt=1e12
 
-* Supply ramp, 1 ohm source. The dc values serve .op, .ac and .noise; a transient starts from the ramp.
-vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* Supply ramp, 1 ohm source, from supply_start: 0 in the decks with the co-simulated logic, so a
+* transient starts from an unpowered circuit, and vdd in the held-code logic (hold_logic.spice),
+* where .op, .ac and .noise need the powered circuit. The dc value equals the ramp's start: ngspice
+* solves the operating point from the dc values, and a held .noise deck whose ramp started at 0 V
+* was seen to land on the unpowered circuit after ngspice fell back to its transient op.
+vsupply supply 0 dc {supply_start} pwl(0 {supply_start} {tramp} {vdd})
 rsupply supply VDD 1
 
 * Bias current into iref from its own supply, 100 Mohm source
-vbias_supply bias_supply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-iiref bias_supply iref dc 1u pwl(0 0 {tramp} 1u)
+vbias_supply bias_supply 0 dc {supply_start} pwl(0 {supply_start} {tramp} {vdd})
+iiref bias_supply iref dc {1u*supply_start/vdd} pwl(0 {1u*supply_start/vdd} {tramp} 1u)
 riref bias_supply iref 100meg
 
 * References from low-impedance buffers, vcm through a divider's impedance
@@ -37,7 +41,7 @@ bclk clk_source 0 v = time < tclk_stop ? v(clk_free) : 0
 rclk clk_source clk 1k
 
 * Reset released at trelease, range pin stepped at trange
-vrst rst_source 0 dc {vdd} pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
+vrst rst_source 0 dc 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
 rrst rst_source rst_n 1k
 vrange range_source 0 dc {range1*vdd} pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
 rrange range_source range 1k

@@ -2,7 +2,8 @@
 * The transistor netlist around it is the same as with the co-simulated logic, so a mismatch
 * sample draws the same devices.
 
-.param hold_code=32 hold_half=1
+* The supply and bias stand at their full values from time 0 (see the fixture)
+.param hold_code=32 hold_half=1 supply_start={vdd}
 
 .subckt dowtune_logic VSS clk rst_n range cmp preset park chop strobe rep_rng pd_rep half cal_done d5 d4 d3 d2 d1 d0
 vpreset preset VSS 0

@@ -6,7 +6,7 @@ Dowtune start-up: supply ramp with the logic acting, every output common mode in
 .include fixture.spice
 
 * Reset is released at the ramp's end, as the port table allows
-.param tramp=10u trelease=10u
+.param tramp=10u trelease=10u supply_start=0
 
 * Worst common-mode error of filter nodes 1 and 2. The replica is no output of the IP, and its
 * common mode steps at every trial switch, so it is left out; calib checks its codes after this ramp.

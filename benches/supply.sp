@@ -6,12 +6,14 @@ Dowtune supply current: calibration with the logic acting, then filtering in bot
 .include fixture.spice
 
 * Calibration ends at 408 us; the clock stops, then the range pin steps
-.param tclk_stop=412u range0=0 range1=1 trange=440u
+.param tclk_stop=412u range0=0 range1=1 trange=440u supply_start=0
 
 .control
 set num_threads=1
 tran 20n 470u
-meas tran done_us when v(cal_done)={0.5*vdd} rise=1
+* Half the final supply as a number: inside .control, {0.5*vdd} reads the node vdd, not the parameter
+let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
+meas tran done_us when v(cal_done)=$&vhalf rise=1
 meas tran i25 avg i(vsupply) from=425u to=440u
 meas tran i100 avg i(vsupply) from=455u to=470u
 let idd25_ua = -i25 * 1e6

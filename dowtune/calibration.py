@@ -43,14 +43,15 @@ def code_of(found, name, vdd):
 def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
     """Run the calibration transient. Return the codes, the replica's V_o before each strobe and the log."""
     trials = {name: strobe_edges(name) for name in NOMINAL}
-    lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g}",
+    lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g} supply_start=0",
              extra_params, ".control", "set num_threads=1", f"tran 20n {END:.9g}",
              "let vo = v(xdut.xrep.crp) - v(xdut.xrep.crn)"]
     for name, edges in trials.items():
         for trial, number in enumerate(edges):
             when = edge(number) + 0.45 * PERIOD
             lines.append(f"meas tran vo{name}_{trial} find vo at={when:.9g}")
-    lines += ["meas tran done_us when v(cal_done)={0.5*vdd} rise=1", code_measures("c25", READ_25K),
+    # A numeric threshold: inside .control, ngspice reads {0.5*vdd} as an expression of the node vdd
+    lines += [f"meas tran done_us when v(cal_done)={0.5 * vdd:.6g} rise=1", code_measures("c25", READ_25K),
               code_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
     path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
     text = bench.run(path)
