@@ -43,7 +43,9 @@ margin there.
 | 2 | 1, and Rz halved | 32.6 / 34.4 | 45.1 / 62.1 | 53.7 / 2.0 |
 | 3 | 1, with the node 1 and replica amplifiers at 1/6 and 1/5 of the current | 22.7 / 45.1 | 65.0 / 55.0 | 40.9 / -5.8 |
 
-None reaches 45 degrees in all six loops, and the changes were not taken into the cells. Cutting
+The copy was run with ngspice outside signoff, and its attempt 0 reads 0.5 and 47.3 degrees for
+node 1 where the bench reads 2.1 and 33.2 on the same circuit; why the two differ has not been
+traced, so the attempts are compared with attempt 0 only. None reaches 45 degrees in all six loops, and the changes were not taken into the cells. Cutting
 the amplifier's current by 5 lowered the replica's loop gain at 100 kHz by only 2.4 times, so the
 spread cannot be evened out through the amplifier alone.
 
