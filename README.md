@@ -25,7 +25,33 @@ one 6-bit code for each range.
 
 ## Results
 
-@RESULTS@
+Every figure below is simulated on the schematic (xschem netlists of the leaf cells, hand-written
+SPICE above them, the calibration logic in Icarus through d_cosim); nothing is extracted from a
+layout yet, and no figure comes from the model, which is not built yet. Each comes from
+`signoff sim signoff/dowtune.toml BENCH --corner C` (with `--samples 10` for the mismatch rows),
+run bench by bench on 2026-12-24 and 25 with the circuits as committed here; `make ci` repeats them
+all. Only SIGNOFF PASS is signed off, and this design is not: the rows marked unmet stand in
+signoff/pending with their reasons.
+
+| Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
+|---|---|---|---|---|---|
+| function_tt: cutoff error after calibration, worse range | at most 5% | 1.42% | | | met |
+| function: the same at every corner | at most 5% | 1.42% | 43.3% | 0.81% | unmet |
+| cutoff_25k, 10 mismatch samples | within ±5% | -2.44 to +4.59% | -38.3 to +19.6%, one sample with no -3 dB point | no figure: ngspice stops in the supply ramp | unmet |
+| cutoff_100k, 10 mismatch samples | within ±5% | -3.79 to +4.61% | -17.0 to +16.1%, one sample with no -3 dB point | no figure: ngspice stops in the supply ramp | unmet |
+| span_low: code 0 over nominal, 0 and 70 C | at most 0.65 | 0.538 | 0.434 | 0.735 | unmet |
+| span_high: code 63 over nominal, 0 and 70 C | at least 1.5 | 2.73 | 2.41 | 3.00 | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -66.8 dB | -35.7 dB | -48.1 dB | unmet (and not yet on extracted cells) |
+| noise, 100 Hz to 100 kHz, worse range (.noise) | at most 150 uV | 16.3 uV | 14.6 uV | 48.3 uV | met |
+| supply current while filtering | at most 60 uA | 37.8 uA | | | met |
+| pm_local: local loop, codes 0 and 63 | at least 45 deg | 84.2 deg | no figure | no figure | unmet |
+| pm_cmfb: every CMFB loop | at least 45 deg | -29.6 deg | no figure | no figure | unmet |
+| startup: common modes within 10 mV | at most 100 us | 170 us | no settling | no figure: ngspice stops | unmet |
+| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 1.39 mV | | | unmet |
+| model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
+
+The stretch rows give: THD -66.8 dB at tt against -55 dB (missed at ss and ff), noise within
+100 uV at every corner.
 
 ## Set-up and test
 
