@@ -30,7 +30,7 @@ SPICE above them, the calibration logic in Icarus through d_cosim); nothing is e
 layout yet, and no figure comes from the model, which is not built yet. Each comes from
 `signoff sim signoff/dowtune.toml BENCH --corner C` (with `--samples 10` for the mismatch rows),
 run bench by bench on 2026-12-24 and 25 with the circuits as committed here; `make ci` repeats them
-all. Only SIGNOFF PASS is signed off, and this design is not: the rows marked unmet stand in
+all (the ss column of pm_local and pm_cmfb comes from that CI run). Only SIGNOFF PASS is signed off, and this design is not: the rows marked unmet stand in
 signoff/pending with their reasons.
 
 | Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
@@ -44,8 +44,8 @@ signoff/pending with their reasons.
 | thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -66.8 dB | -35.7 dB | -48.1 dB | unmet (and not yet on extracted cells) |
 | noise, 100 Hz to 100 kHz, worse range (.noise) | at most 150 uV | 16.3 uV | 14.6 uV | 48.3 uV | met |
 | supply current while filtering | at most 60 uA | 37.8 uA | | | met |
-| pm_local: local loop, codes 0 and 63 | at least 45 deg | 84.2 deg | no figure | no figure | unmet |
-| pm_cmfb: every CMFB loop | at least 45 deg | -29.6 deg | no figure | no figure | unmet |
+| pm_local: local loop, codes 0 and 63 | at least 45 deg | 84.2 deg | 79.1 deg | no figure: the bench stops on a CMFB loop | unmet |
+| pm_cmfb: every CMFB loop | at least 45 deg | -29.6 deg | -28.2 deg | no figure | unmet |
 | startup: common modes within 10 mV | at most 100 us | 170 us | no settling | no figure: ngspice stops | unmet |
 | comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 1.39 mV | | | unmet |
 | model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
@@ -65,7 +65,10 @@ make ci          # the test command: netlists, RTL checks, pytest, then signoff 
 The project needs the sign-off command `signoff`, which is installed on this machine kind, besides
 ngspice, xschem, Icarus Verilog, Verilator and Yosys. `signoff run signoff/dowtune.toml` ends with
 one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
-stands in signoff/pending with its reason, which CI prints. @CITIME@
+stands in signoff/pending with its reason, which CI prints. The last run of `bash .ci/run` on a fresh clone with an
+empty HOME (8 cores, 2026-12-25, commit "Results table of the bench runs in the README") ended
+SIGNOFF OPEN after 2431 s of wall time, about 40 minutes against the aim of 30; its longest single
+bench run was dynamic at ss, 1041 s (read from the times of that run's command files).
 
 ## Blocks
 

@@ -9,10 +9,10 @@ each CMFB amplifier to its loads, codes 0 and 63, both ranges) read at tt, on th
 | cmfb2 (filter node 2, the outputs) | 52.9 deg at 0.28 MHz | 34.0 deg at 0.90 MHz |
 | cmfbr (replica, parked) | 10.3 deg at 1.57 MHz | -29.6 deg at 3.6 MHz |
 
-The code moves none of them by more than 1 degree. At ss the replica's loop in the 25 kHz range has
-a loop gain of 2.4e-4 (the loop is broken there), and at ff node 1's plant in the 25 kHz range is
-stable instead of carrying a right-half-plane pole, so the bench, which is told which plant has
-such a pole, refuses to read it; the bench therefore gives no figure at ss and ff. The start-up
+The code moves none of them by more than 1 degree. At ss the CI run reads -28.2 degrees (replica,
+100 kHz range), and the replica's loop in the 25 kHz range has a loop gain of only 26 at DC. At ff
+node 1's plant in the 25 kHz range is stable instead of carrying a right-half-plane pole, so the
+bench, which is told which plant has such a pole, refuses to read it and gives no figure. The start-up
 bench at ss shows what these margins mean: node 1 and the outputs swing between the rails with
 no settling over the 200 us of the run (note "Start-up: node 1's common mode settles after 170 us against 100 us").
 
