@@ -9,10 +9,10 @@ class MeasureError(ValueError):
     """The input cannot give the figure asked for."""
 
 
-def _checked(*arrays):
+def _checked(*arrays, dtype=float):
     out = []
     for array in arrays:
-        values = np.asarray(array, dtype=float)
+        values = np.asarray(array, dtype=dtype)
         if values.ndim != 1 or values.size < 2:
             raise MeasureError("need a one-dimensional series of two or more points")
         if not np.all(np.isfinite(values)):
@@ -23,14 +23,23 @@ def _checked(*arrays):
     return out
 
 
+def _positive_rising(freq):
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+
+
+def _log_crossing(freq, lower, upper, share):
+    """The frequency a share of the way from freq[lower] to freq[upper], in log frequency."""
+    return 10 ** (math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower])))
+
+
 def cutoff_hz(freq, mag, drop_db=3.0103):
     """The first frequency where the magnitude falls drop_db below its value at the lowest frequency.
 
     freq must rise; mag is linear. The crossing is interpolated in log frequency and dB.
     """
     freq, mag = _checked(freq, mag)
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasureError("frequencies must be positive and rising")
+    _positive_rising(freq)
     if np.any(mag <= 0):
         raise MeasureError("magnitude must be positive")
     db = 20 * np.log10(mag)
@@ -41,8 +50,7 @@ def cutoff_hz(freq, mag, drop_db=3.0103):
     upper = below[0]
     lower = upper - 1
     share = (db[lower] - level) / (db[lower] - db[upper])
-    log_f = math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower]))
-    return 10**log_f
+    return _log_crossing(freq, lower, upper, share)
 
 
 def error_pct(measured, nominal):
@@ -131,12 +139,7 @@ def tian_loop(tv, ti):
     tv is -v(driver side)/v(load side) with the voltage source in series; ti is
     i(driver side)/i(load side) with the current injected at the node.
     """
-    tv = np.asarray(tv, dtype=complex)
-    ti = np.asarray(ti, dtype=complex)
-    if tv.shape != ti.shape or tv.ndim != 1 or tv.size < 2:
-        raise MeasureError("need two complex series of equal length")
-    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
-        raise MeasureError("series holds nan or inf")
+    tv, ti = _checked(tv, ti, dtype=complex)
     denominator = tv + ti + 2
     if np.any(denominator == 0):
         raise MeasureError("injection ratios give a zero denominator")
@@ -153,14 +156,11 @@ def loop_margin(freq, loop, unstable_plant=False):
     instead; the caller must know that it is such a plant and say so with unstable_plant, and its
     margin is the angle between the loop gain and -1 at the crossing.
     """
-    freq = np.asarray(freq, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if freq.ndim != 1 or freq.shape != loop.shape or freq.size < 2:
-        raise MeasureError("need frequency and loop series of equal length")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
-        raise MeasureError("series holds nan or inf")
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasureError("frequencies must be positive and rising")
+    (freq,) = _checked(freq)
+    (loop,) = _checked(loop, dtype=complex)
+    if freq.size != loop.size:
+        raise MeasureError("series differ in length")
+    _positive_rising(freq)
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         raise MeasureError("loop gain is zero at some frequency")
@@ -177,10 +177,10 @@ def loop_margin(freq, loop, unstable_plant=False):
     lower = upper - 1
     db = 20 * np.log10(magnitude)
     share = db[lower] / (db[lower] - db[upper])
-    log_f = math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower]))
+    unity = _log_crossing(freq, lower, upper, share)
     if unstable_plant:
         # No phase reference at DC: take the angle between the loop gain and -1 at the crossing
         crossing = loop[lower] * (loop[upper] / loop[lower]) ** share
-        return 180.0 - math.degrees(abs(np.angle(crossing))), 10**log_f
+        return 180.0 - math.degrees(abs(np.angle(crossing))), unity
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    return 180.0 + phase[lower] + share * (phase[upper] - phase[lower]), 10**log_f
+    return 180.0 + phase[lower] + share * (phase[upper] - phase[lower]), unity
