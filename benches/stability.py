@@ -122,15 +122,11 @@ def probed_levels(folder):
 
 
 def cmfb_deck(folder, header, netlist, vdd):
-    paths = probed_levels(folder)
-    levels = [paths.get(level, bench.ROOT / level) for level in bench.LEVELS]
-    body = "\n".join(f'.include "{path}"' for path in levels)
-    body += f'\n.include "{bench.logic_file(folder, "hold")}"\n.include "{bench.ROOT / bench.FIXTURE}"\n'
     control = ["set num_threads=1"]
     logic = "@v.xdut.xlogic"
     for range_name, level in RANGES.items():
         for code in CODES:
-            setting = [f"alter @v.xdut.xlogic.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+            setting = [f"alter {logic}.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
             setting += [f"alter @vrange[dc]={level * vdd}"]
             for name, _, where, _, net in CMFB_LOOPS:
                 replica = name == "cmfbr"
@@ -141,7 +137,8 @@ def cmfb_deck(folder, header, netlist, vdd):
                 control += injection_runs(f"{name}_{range_name}_{code}", f"v.{where}.v{name}probe",
                                           f"i.{where}.i{name}probe", f"v({where}.{net}_drive)",
                                           f"v({where}.{net})", f"i(v.{where}.v{name}probe)")
-    return write(folder, "cmfb", header, netlist, body, control)
+    body = "\n".join([".control", *control, ".endc"])
+    return bench.deck(folder, "cmfb", header, netlist, "hold", body, probed_levels(folder))
 
 
 def margins(folder, prefix, unstable_plant=False):

@@ -51,9 +51,11 @@ def logic_file(folder, kind):
     return path
 
 
-def deck(folder, name, header, netlist, logic, body):
+def deck(folder, name, header, netlist, logic, body, levels=None):
+    """A deck of the whole circuit; levels maps a level of LEVELS to a copy that stands in for it."""
+    levels = levels or {}
     lines = [f"* Dowtune {name}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines += [f'.include "{levels.get(level, ROOT / level)}"' for level in LEVELS]
     lines += [f'.include "{logic_file(folder, logic)}"', f'.include "{ROOT / FIXTURE}"', body, ".end", ""]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines))
