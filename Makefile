@@ -6,7 +6,7 @@ CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lint test signoff ci clean replica-run comparator-mismatch
+.PHONY: all netlists rtl lint test signoff ci clean replica-run comparator-mismatch crossings
 
 all: netlists rtl
 
@@ -47,6 +47,11 @@ replica-run: netlists
 
 comparator-mismatch: build/xschem/strongarm.spice
 	$(PYTHON) benches/blocks/strongarm_offset.py --seeds 10 --jobs 4 --run build/blocks/strongarm_offset
+
+# Each block's shortest benches at the crossings of the specification's ranges, one run each
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,tt_res_high_cap_low,tt_res_low_cap_high
+crossings: all
+	signoff sim benches/crossings.toml span load stability startup calib --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build spec

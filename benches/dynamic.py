@@ -1,18 +1,31 @@
-"""Calibration with the logic acting, then .noise in both ranges and a 5 kHz transient at the stored codes."""
+"""Calibration with the logic acting, then .noise, tones and range changes at the stored codes."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dowtune import bench, calibration, measure
+from dowtune import bench, calibration, measure, response, transient
 
 BAND = (100.0, 100e3)
 TONE_HZ, TONE_VPP = 5e3, 0.2
 SETTLE_PERIODS, PERIODS = 2, 4
+RANGES = {"25k": 0, "100k": 1}
+
+# The .noise analysis solves its own operating point, which may differ from .op's where the
+# circuit has more than one DC solution, so every noise run is checked against .op and .ac
+CHECK_HZ = (1e3, 5e3, 10e3)
+AGREEMENT = 0.01
+
+# Range change: a DC differential input, the range pin stepped with the code following it
+STEP_AT, STEP_RUN, STEP_DIFF = 10e-6, 100e-6, 0.1
+CM_BAND, OUT_BAND = 1e-3, 1e-3
+
 TOTAL = re.compile(r"^onoise_total[._](?P<device>\S+?) = (?P<value>\S+)$", re.M)
 PART = re.compile(r"(\.(1overf|id|ig[bds]|rb\w\w|r[dgs])|_1overf|_thermal)$")
+HOLD_SOURCE = re.compile(r"^(v\w+)\s+(\w+)\s+VSS\s+\{(.*)\}\s*$", re.M | re.I)
 
 
 def contributors(text, count=5):
@@ -26,40 +39,152 @@ def contributors(text, count=5):
     return sorted(found, reverse=True)[:count]
 
 
-def noise(folder, header, netlist, code, range_name):
-    level = 1 if range_name == "100k" else 0
+def output_devices(netlist):
+    """Probe paths of the input cell's transistors whose drain is its outp, for the operating-point check."""
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+gm_cell\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise bench.BenchError(f"no gm_cell in {netlist}")
+    paths = []
+    for line in found.group(0).split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[1] == "outp":
+            model = words[5].lower()
+            if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+                paths.append(f"@m.xdut.xfilter.xgin.{words[0].lower()}.m{model}[id]")
+    if not paths:
+        raise bench.BenchError("no transistor drains into gm_cell's outp")
+    return paths
+
+
+def noise(folder, header, netlist, code, range_name, probes):
+    level = RANGES[range_name]
+    grid = f"dec 40 {BAND[0]:g} {BAND[1]:g}"
     body = [f".param range0={level} range1={level} hold_code={code} hold_half=1", ".control", "set num_threads=1",
-            f"noise v(outp,outn) vinp dec 40 {BAND[0]:g} {BAND[1]:g} 1",
-            "setplot noise1", f"wrdata noise_{range_name}.txt onoise_spectrum", "setplot noise2", "print all", ".endc"]
+            "op"]
+    body += [f"let idop{index} = {path}" for index, path in enumerate(probes)]
+    body += [f"print idop{index}" for index in range(len(probes))]
+    body += ["alter @vinp[acmag]=1", "alter @vinn[acmag]=0", f"ac {grid}",
+             f"wrdata acgain_{range_name}.txt mag(v(outp)-v(outn))",
+             f"noise v(outp,outn) vinp {grid} 1"]
+    body += [f"let idnoise{index} = {path}" for index, path in enumerate(probes)]
+    body += [f"print idnoise{index}" for index in range(len(probes))]
+    body += ["setplot noise1", f"wrdata noise_{range_name}.txt onoise_spectrum",
+             f"wrdata noisein_{range_name}.txt inoise_spectrum", "setplot noise2", "print all", ".endc"]
     path = bench.deck(folder, f"noise{range_name}", header, netlist, "hold", "\n".join(body))
     text = bench.run(path)
+
+    names = [f"idop{index}" for index in range(len(probes))] + [f"idnoise{index}" for index in range(len(probes))]
+    currents = bench.values(text, names)
+    op_error = 0.0
+    for index in range(len(probes)):
+        at_op, at_noise = currents[f"idop{index}"], currents[f"idnoise{index}"]
+        if abs(at_op) > 1e-9:
+            op_error = max(op_error, abs(at_noise / at_op - 1))
+
     freq, density = measure.read_columns(folder / f"noise_{range_name}.txt", 1)
-    return measure.band_rms(freq, density, *BAND), contributors(text)
+    _, referred = measure.read_columns(folder / f"noisein_{range_name}.txt", 1)
+    ac_freq, ac_gain = measure.read_columns(folder / f"acgain_{range_name}.txt", 1)
+    gain_error = response.worst_disagreement(freq, density / referred, ac_freq, ac_gain, CHECK_HZ)
+    return measure.band_rms(freq, density, *BAND), contributors(text), op_error, gain_error
 
 
-def distortion(folder, header, netlist, code):
+def common_modes():
+    return ["let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2 - v(vcm)",
+            "let cm2 = (v(outp) + v(outn))/2 - v(vcm)", "let vout = v(outp) - v(outn)"]
+
+
+def tone(folder, header, netlist, code, range_name):
+    level = RANGES[range_name]
     end = (SETTLE_PERIODS + PERIODS) / TONE_HZ
-    body = [f".param range0=0 range1=0 hold_code={code} hold_half=1 vsin={TONE_VPP / 2} fsin={TONE_HZ:g}",
-            ".control", "set num_threads=1", f"tran 0.2u {end:.9g} 0 0.5u",
-            "wrdata tone.txt v(outp)-v(outn)", ".endc"]
-    path = bench.deck(folder, "tone", header, netlist, "hold", "\n".join(body))
+    body = [f".param range0={level} range1={level} hold_code={code} hold_half=1 vsin={TONE_VPP / 2} fsin={TONE_HZ:g}",
+            ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n",
+            f"tran 0.2u {end:.9g} 0 0.5u", *common_modes(), f"wrdata tone_{range_name}.txt vout cm1 cm2", ".endc"]
+    path = bench.deck(folder, f"tone{range_name}", header, netlist, "hold", "\n".join(body))
     bench.run(path)
-    time, wave = measure.read_columns(folder / "tone.txt", 1)
-    return measure.thd_db(time, wave, TONE_HZ, PERIODS)
+    time, wave, cm1, cm2 = measure.read_columns(folder / f"tone_{range_name}.txt", 3)
+    window = SETTLE_PERIODS / TONE_HZ
+    return (measure.thd_db(time, wave, TONE_HZ, PERIODS), transient.excursion(time, cm1, window),
+            transient.excursion(time, cm2, window))
+
+
+def switched_logic(folder, name, before, after, vdd):
+    """The held-code stand-in with every code source stepping from one setting to another at STEP_AT."""
+    text = (bench.ROOT / "benches/hold_logic.spice").read_text()
+    names = {"floor": math.floor, "vdd": vdd}
+
+    def level(expression, setting):
+        try:
+            return float(eval(expression, {"__builtins__": {}}, {**names, **setting}))
+        except Exception as error:
+            raise bench.BenchError(f"cannot read the held level '{expression}': {error}") from None
+
+    def stepped(match):
+        source, node, expression = match.groups()
+        if "hold_" not in expression:
+            return match.group(0)
+        first, second = level(expression, before), level(expression, after)
+        return (f"{source} {node} VSS dc {first:g} pwl(0 {first:g} {STEP_AT:.9g} {first:g} "
+                f"{STEP_AT + 2e-9:.9g} {second:g})")
+
+    text, count = HOLD_SOURCE.subn(stepped, text)
+    if count == 0:
+        raise bench.BenchError("no held sources in benches/hold_logic.spice")
+    path = folder / f"{name}_logic.spice"
+    path.write_text(text)
+    return path
+
+
+def range_change(folder, header, netlist, codes, vdd, first, second):
+    name = f"step_{first}_{second}"
+    settings = {range_name: {"hold_code": codes[range_name], "hold_half": 1} for range_name in RANGES}
+    logic = switched_logic(folder, name, settings[first], settings[second], vdd)
+    end = STEP_AT + STEP_RUN
+    body = [f".param range0={RANGES[first]} range1={RANGES[second]} trange={STEP_AT:.9g} vdiff={STEP_DIFF}",
+            ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n",
+            f"tran 0.1u {end:.9g} 0 0.2u", *common_modes(), f"wrdata {name}.txt vout cm1 cm2", ".endc"]
+    path = bench.deck(folder, name, header, netlist, logic, "\n".join(body))
+    bench.run(path)
+    time, vout, cm1, cm2 = measure.read_columns(folder / f"{name}.txt", 3)
+    found = {}
+    for signal, wave, band in (("cm1", cm1, CM_BAND), ("cm2", cm2, CM_BAND), ("out", vout, OUT_BAND)):
+        if signal != "out":
+            found[f"{name}_{signal}_peak_mv"] = 1e3 * transient.excursion(time, wave, STEP_AT)
+        try:
+            found[f"{name}_{signal}_settle_us"] = 1e6 * transient.settle_time(time, wave, STEP_AT, band)
+        except measure.MeasureError as error:
+            print(f"note: {name} {signal} does not settle within {1e6 * STEP_RUN:g} us: {error}")
+    return found
 
 
 def figures():
     folder, header, netlist, vdd = bench.context()
     codes, _, _, _ = calibration.calibrate(folder, header, netlist, vdd)
+    probes = output_devices(netlist)
     found = {"code25k": codes["25k"], "code100k": codes["100k"]}
     levels = {}
-    for range_name in calibration.NOMINAL:
-        levels[range_name], top = noise(folder, header, netlist, codes[range_name], range_name)
+    for range_name in RANGES:
+        levels[range_name], top, op_error, gain_error = noise(folder, header, netlist, codes[range_name],
+                                                              range_name, probes)
         found[f"noise{range_name}_uvrms"] = 1e6 * levels[range_name]
+        found[f"noise{range_name}_op_error_pct"] = 100 * op_error
+        found[f"noise{range_name}_gain_error_pct"] = 100 * gain_error
         for rank, (value, device) in enumerate(top, 1):
             print(f"note: {range_name} noise contributor {rank}: {device} {1e6 * value:.2f} uVrms")
+        if op_error > AGREEMENT or gain_error > AGREEMENT:
+            raise bench.BenchError(f"the {range_name} .noise run is not at the working point: output currents "
+                                   f"differ from .op by {100 * op_error:.2f}%, gain from .ac by {100 * gain_error:.2f}%")
     found["noise_uvrms"] = 1e6 * max(levels.values())
-    found["thd_db"] = distortion(folder, header, netlist, codes["25k"])
+
+    for range_name in RANGES:
+        thd, cm1, cm2 = tone(folder, header, netlist, codes[range_name], range_name)
+        found[f"thd{range_name}_db"] = thd
+        found[f"tone{range_name}_cm1_mv"] = 1e3 * cm1
+        found[f"tone{range_name}_cm2_mv"] = 1e3 * cm2
+    found["thd_db"] = found["thd25k_db"]
+
+    found.update(range_change(folder, header, netlist, codes, vdd, "25k", "100k"))
+    found.update(range_change(folder, header, netlist, codes, vdd, "100k", "25k"))
     return found
 
 

@@ -2,7 +2,7 @@
 
 .param vcm=0.6 vref=0.25 cload=0.25p rsource=10k
 .param tramp=10u trelease=10u fclk=250k tclk_stop=1 range0=0 range1=0 trange=1
-.param vsin=0 fsin=5k
+.param vsin=0 fsin=5k vdiff=0
 
 * The held C_R plates and the powered-down replica float at DC, so the operating point of the
 * whole circuit needs a shunt to converge. 1e12 ohm loads no node of the filter measurably.
@@ -30,9 +30,9 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 100k
 
 * Signal from the previous stage through its source resistance
-vinp inp_source 0 dc {vcm} ac 0.5 sin({vcm} {vsin/2} {fsin} 0)
+vinp inp_source 0 dc {vcm + vdiff/2} ac 0.5 sin({vcm + vdiff/2} {vsin/2} {fsin} 0)
 rinp inp_source inp {rsource}
-vinn inn_source 0 dc {vcm} ac -0.5 sin({vcm} {-vsin/2} {fsin} 0)
+vinn inn_source 0 dc {vcm - vdiff/2} ac -0.5 sin({vcm - vdiff/2} {-vsin/2} {fsin} 0)
 rinn inn_source inn {rsource}
 
 * Calibration clock, running through reset so the flops clear, stopped at tclk_stop
@@ -43,7 +43,7 @@ rclk clk_source clk 1k
 * Reset released at trelease, range pin stepped at trange
 vrst rst_source 0 dc 0 pwl(0 0 {trelease} 0 {trelease + 2n} {vdd})
 rrst rst_source rst_n 1k
-vrange range_source 0 dc {range1*vdd} pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
+vrange range_source 0 dc {range0*vdd} pwl(0 {range0*vdd} {trange} {range0*vdd} {trange + 2n} {range1*vdd})
 rrange range_source range 1k
 
 * The IP with its loads

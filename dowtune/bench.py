@@ -34,7 +34,10 @@ def context():
 
 
 def logic_file(folder, kind):
-    """The logic for a deck: 'cosim' runs the RTL in Icarus, 'hold' holds a code with sources."""
+    """The logic for a deck: 'cosim' runs the RTL in Icarus, 'hold' holds a code with sources,
+    and a path names a stand-in of the bench's own."""
+    if isinstance(kind, Path):
+        return kind
     if kind == "hold":
         return ROOT / "benches/hold_logic.spice"
     compiled = ROOT / "build/rtl/dowtune_cal.vvp"

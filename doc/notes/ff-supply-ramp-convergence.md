@@ -1,17 +1,39 @@
 # ngspice stops early in the supply ramp at ff
 
-At ff the startup bench, and every ff mismatch sample of the calib bench, stop 120 to 150 ns into
-the 10 us supply ramp, with the supply near 25 mV: "Timestep too small", at a different node each
-time (an output cascode of Gq, vtune, a source of Gin's input pair). The nominal ff calib run
-passes the same ramp.
+At ff the startup bench, and every ff mismatch sample of the calib bench, stopped 120 to 150 ns
+into the 10 us supply ramp, with the supply near 25 mV: "Timestep too small", at a different node
+each time (an output cascode of Gq, vtune, a source of Gin's input pair). The nominal ff calib run
+passed the same ramp.
 
-Tried on one ff mismatch sample, over the first 3 us: the gear method (did not stop, but crawled
-at about 1 ns of circuit time a second), rshunt 1e9, gmin 1e-10, itl4 = 200, the references and
-inputs ramped with the supply, a 10 ns step of the supply to 0.2 V before the ramp, and maximum
-time steps of 20 ns and 5 ns all still stopped; a maximum time step of 2 ns passed. The 2 ns
-step is not adopted: it would make each calibration run several times longer, and it has not
-been run over a whole calibration.
+Earlier tries on one ff mismatch sample, over the first 3 us: the gear method (did not stop, but
+crawled at about 1 ns of circuit time a second), rshunt 1e9, gmin 1e-10, itl4 = 200, the
+references and inputs ramped with the supply, a 10 ns step of the supply to 0.2 V before the ramp,
+and maximum time steps of 20 ns and 5 ns all still stopped; a maximum time step of 2 ns passed.
 
-Cause: not found. The failure sits where every device is far below threshold; that the circuit
-has a real problem there has not been shown or ruled out. The rows startup, cutoff_25k and
-cutoff_100k list it among their reasons.
+## Cause
+
+The stop needs the co-simulated logic. Copies of the startup deck at ff (nominal, schematic, run
+with ngspice outside signoff over the first 0.4 to 2 us) gave:
+
+| deck | result |
+|---|---|
+| as the bench writes it, logic in Icarus through d_cosim | stops at 128.005 ns, node xgq.cp1 |
+| the same with `set xtrtol=7` (XSPICE otherwise forces trtol to 1) | stops at 128.005 ns, same node |
+| logic replaced by sources, every output at 0 | passes |
+| sources holding park and d5 (the reset state) at 1.9 V from time 0 | passes |
+| sources stepping park and d5 from 0 to 1.9 V at 1 ns | passes |
+| co-simulated logic whose output bridges give 0 to 1 V, scaled by the supply in the deck | passes |
+
+The output bridges of the co-simulated logic drove fixed levels (0, 1.9 V and, for an unknown
+state, a level between) into the sky130_fd_sc_hd__buf_2 inputs while VDD was still a few tens of
+millivolts. The real logic is built from cells on VDD and can never drive above it, so the bench
+put the circuit in a state that cannot occur on silicon, and at ff the solver failed there. The
+held sources with the same levels did not trip it, so the exact path inside the event interface
+was not traced further.
+
+## Fix
+
+The logic's outputs follow its supply: the bridges give 0 to 1 V and each output is that level
+times v(VDD, VSS), as a CMOS output stage would give. The logic subcircuit has a VDD port for it.
+calib starts from the powered circuit with rst_n held low, as the ports allow, and the startup
+bench keeps the ramp.
