@@ -4,10 +4,10 @@
 .subckt biquad VDD VSS inp inn outp outn vcm vtune rng ibn_cmfb1 ibn_cmfb2 vbp vbn vb8 vbcp
 
 * Integrators: Gin and Gq into node 1, G21 fed back inverted, G12 into node 2
-xgin VDD VSS inp inn n1p n1n vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
-xgq VDD VSS n1p n1n n1n n1p vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
-xg21 VDD VSS outp outn n1n n1p vtune rng vcmfb1 vbp vbn vb8 vbcp gm_cell
-xg12 VDD VSS n1p n1n outp outn vtune rng vcmfb2 vbp vbn vb8 vbcp gm_cell
+xgin VDD VSS inp inn n1p n1n vtune rng vbp vbn vb8 vbcp gm_cell
+xgq VDD VSS n1p n1n n1n n1p vtune rng vbp vbn vb8 vbcp gm_cell
+xg21 VDD VSS outp outn n1n n1p vtune rng vbp vbn vb8 vbcp gm_cell
+xg12 VDD VSS n1p n1n outp outn vtune rng vbp vbn vb8 vbcp gm_cell
 
 * Common-mode feedback of each node
 xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda
@@ -46,7 +46,5 @@ cw1p n1p VSS 80f
 cw1n n1n VSS 80f
 cw2p outp VSS 120f
 cw2n outn VSS 120f
-cwcm1 vcmfb1 VSS 30f
-cwcm2 vcmfb2 VSS 20f
 cwtune vtune VSS 40f
 .ends

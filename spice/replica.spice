@@ -9,7 +9,7 @@ xsw VDD VSS tap25p tap25n tap100p tap100n refp refn rep_rng chop preset park cin
 + rep_switch
 
 * Transconductor and its common-mode loop
-xgm VDD VSS cinp cinn coutp coutn vtune rep_rng vcmfbr vbp vbn vb8 vbcp gm_cell
+xgm VDD VSS cinp cinn coutp coutn vtune rep_rng vbp vbn vb8 vbcp gm_cell
 xcmfb VDD VSS coutp coutn vcm ibn_cmfbr vcmfbr cmfb_dda
 
 * C_R: the filter's capacitor unit, half each way round

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/gen/schgen.py from xschem/gen/cmfb_dda.cell; edit that file, not this one.} -400 -420 0 0 0.25 0.25 {}
-T {Bias: ibn 0.5 uA into five unit diodes, 0.1 uA per pair tail} -400 -390 0 0 0.25 0.25 {}
-T {Sense pairs, outputs against vcm} -400 -360 0 0 0.25 0.25 {}
-T {Mirror load, output at vcmfb} -400 -330 0 0 0.25 0.25 {}
-T {PI compensation, zero below the 25 kHz range crossover} -400 -300 0 0 0.25 0.25 {}
+T {Bias: ibn 0.5 uA into five unit diodes, 0.2 uA to the PMOS reference} -400 -390 0 0 0.25 0.25 {}
+T {Sense pairs, outputs against vcm; the vcm halves sum into the diode vcmfb} -400 -360 0 0 0.25 0.25 {}
+T {Trim: a copy of the vcm-side current sinks from each output against a fixed PMOS source of the same nominal current} -400 -330 0 0 0.25 0.25 {}
+T {Injection devices are cascoded at vcm so they do not lower the integrators' output resistance} -400 -300 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=outp}
-C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=outp}
+C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=ibn}
 C {devices/opin.sym} -400 -180 0 0 {name=p7 lab=vcmfb}
@@ -51,97 +51,143 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=ibn}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
 T {unit copy} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN6 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN6_1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=ibn}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=VSS}
-T {1:5 of ibn, 0.1 uA to PMOS ref} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MP1 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.1 uA unit to the PMOS reference} 2140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=MN6_2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 -30 0 1 {name=l25 lab=pbias}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=ibn}
+C {devices/lab_pin.sym} 2540 30 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 2540 0 0 1 {name=l28 lab=VSS}
+T {0.1 uA unit to the PMOS reference} 2560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP1_1 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 30 0 1 {name=l25 lab=pbias}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l26 lab=pbias}
-C {devices/lab_pin.sym} 2540 -30 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 2540 0 0 1 {name=l28 lab=VDD}
-T {PMOS ref diode, same W/L as tails} 2560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP2 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 30 0 1 {name=l29 lab=tailp}
+C {devices/lab_pin.sym} 2960 30 0 1 {name=l29 lab=pbias}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l30 lab=pbias}
 C {devices/lab_pin.sym} 2960 -30 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 2960 0 0 1 {name=l32 lab=VDD}
-T {tail 0.1 uA, L=8 for match} 2980 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MP3 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS reference diode unit, 0.1 uA} 2980 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MP1_2 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=tailn}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=pbias}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l34 lab=pbias}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l36 lab=VDD}
-T {tail 0.1 uA, L=8 for match} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 240 0 0 {name=MP4 L=10 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 270 0 1 {name=l37 lab=sum_out}
-C {devices/lab_pin.sym} 400 240 0 0 {name=l38 lab=outp}
-C {devices/lab_pin.sym} 440 210 0 1 {name=l39 lab=tailp}
-C {devices/lab_pin.sym} 440 240 0 1 {name=l40 lab=tailp}
-T {lvt for 0.6 V input; long L, It/gm=0.24 V for +-60 mV range} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MP5 L=10 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 270 0 1 {name=l41 lab=vcmfb}
-C {devices/lab_pin.sym} 820 240 0 0 {name=l42 lab=vcm}
-C {devices/lab_pin.sym} 860 210 0 1 {name=l43 lab=tailp}
-C {devices/lab_pin.sym} 860 240 0 1 {name=l44 lab=tailp}
-T {matches MP4} 880 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 240 0 0 {name=MP6 L=10 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+T {PMOS reference diode unit} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 240 0 0 {name=MP2 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 270 0 1 {name=l37 lab=tailp}
+C {devices/lab_pin.sym} 400 240 0 0 {name=l38 lab=pbias}
+C {devices/lab_pin.sym} 440 210 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 440 240 0 1 {name=l40 lab=VDD}
+T {tail 0.1 uA, one reference unit} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 240 0 0 {name=MP3 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 270 0 1 {name=l41 lab=tailn}
+C {devices/lab_pin.sym} 820 240 0 0 {name=l42 lab=pbias}
+C {devices/lab_pin.sym} 860 210 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 860 240 0 1 {name=l44 lab=VDD}
+T {tail 0.1 uA, one reference unit} 880 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 240 0 0 {name=MP4 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 270 0 1 {name=l45 lab=sum_out}
-C {devices/lab_pin.sym} 1240 240 0 0 {name=l46 lab=outn}
-C {devices/lab_pin.sym} 1280 210 0 1 {name=l47 lab=tailn}
-C {devices/lab_pin.sym} 1280 240 0 1 {name=l48 lab=tailn}
-T {matches MP4} 1300 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 240 0 0 {name=MP7 L=10 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 240 0 0 {name=l46 lab=outp}
+C {devices/lab_pin.sym} 1280 210 0 1 {name=l47 lab=tailp}
+C {devices/lab_pin.sym} 1280 240 0 1 {name=l48 lab=tailp}
+T {lvt for the 0.6 V input, weak inversion for gm, 16 um2 for offset} 1300 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 240 0 0 {name=MP5 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 270 0 1 {name=l49 lab=vcmfb}
 C {devices/lab_pin.sym} 1660 240 0 0 {name=l50 lab=vcm}
-C {devices/lab_pin.sym} 1700 210 0 1 {name=l51 lab=tailn}
-C {devices/lab_pin.sym} 1700 240 0 1 {name=l52 lab=tailn}
+C {devices/lab_pin.sym} 1700 210 0 1 {name=l51 lab=tailp}
+C {devices/lab_pin.sym} 1700 240 0 1 {name=l52 lab=tailp}
 T {matches MP4} 1720 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 240 0 0 {name=MN7 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 240 0 0 {name=MP6 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l53 lab=sum_out}
+C {devices/lab_pin.sym} 2080 240 0 0 {name=l54 lab=outn}
+C {devices/lab_pin.sym} 2120 210 0 1 {name=l55 lab=tailn}
+C {devices/lab_pin.sym} 2120 240 0 1 {name=l56 lab=tailn}
+T {matches MP4} 2140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 240 0 0 {name=MP7 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 270 0 1 {name=l57 lab=vcmfb}
+C {devices/lab_pin.sym} 2500 240 0 0 {name=l58 lab=vcm}
+C {devices/lab_pin.sym} 2540 210 0 1 {name=l59 lab=tailn}
+C {devices/lab_pin.sym} 2540 240 0 1 {name=l60 lab=tailn}
+T {matches MP4} 2560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 240 0 0 {name=MN7 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 210 0 1 {name=l53 lab=sum_out}
-C {devices/lab_pin.sym} 2080 240 0 0 {name=l54 lab=sum_out}
-C {devices/lab_pin.sym} 2120 270 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 2120 240 0 1 {name=l56 lab=VSS}
-T {long channel, low offset from Vds skew} 2140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 240 0 0 {name=MN8 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2960 210 0 1 {name=l61 lab=sum_out}
+C {devices/lab_pin.sym} 2920 240 0 0 {name=l62 lab=sum_out}
+C {devices/lab_pin.sym} 2960 270 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2960 240 0 1 {name=l64 lab=VSS}
+T {dump diode, same Vds as the vcm side} 2980 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MN8 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 210 0 1 {name=l57 lab=vcmfb}
-C {devices/lab_pin.sym} 2500 240 0 0 {name=l58 lab=sum_out}
-C {devices/lab_pin.sym} 2540 270 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 2540 240 0 1 {name=l60 lab=VSS}
-T {matches MN7} 2560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 240 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2940 210 0 0 {name=l61 lab=vcmfb}
-C {devices/lab_pin.sym} 2940 270 0 0 {name=l62 lab=rz1}
-C {devices/lab_pin.sym} 2920 240 0 0 {name=l63 lab=VSS}
-T {Rz segment, sets crossover} 2980 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 450 0 0 {name=l64 lab=rz1}
-C {devices/lab_pin.sym} 0 510 0 0 {name=l65 lab=rz2}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l66 lab=VSS}
-T {Rz segment} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 480 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 450 0 0 {name=l67 lab=rz2}
-C {devices/lab_pin.sym} 420 510 0 0 {name=l68 lab=rz3}
-C {devices/lab_pin.sym} 400 480 0 0 {name=l69 lab=VSS}
-T {Rz segment} 460 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 480 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 450 0 0 {name=l70 lab=rz3}
-C {devices/lab_pin.sym} 840 510 0 0 {name=l71 lab=zc}
-C {devices/lab_pin.sym} 820 480 0 0 {name=l72 lab=VSS}
-T {Rz segment} 880 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 480 0 0 {name=C1 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 450 0 0 {name=l73 lab=zc}
-C {devices/lab_pin.sym} 1260 510 0 0 {name=l74 lab=VDD}
-T {Cc, bottom plate on VDD so vcmfb follows the supply} 1300 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l65 lab=vcmfb}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l66 lab=vcmfb}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l68 lab=VSS}
+T {vcm-side diode, 0.1 uA, short so its pole sits far above the crossover} 40 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 480 0 0 {name=MN9 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 450 0 1 {name=l69 lab=tsp}
+C {devices/lab_pin.sym} 400 480 0 0 {name=l70 lab=vcmfb}
+C {devices/lab_pin.sym} 440 510 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 440 480 0 1 {name=l72 lab=VSS}
+T {trim sink, copy of MN8} 460 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 480 0 0 {name=MN11 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 450 0 1 {name=l73 lab=outp}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l74 lab=vcm}
+C {devices/lab_pin.sym} 860 510 0 1 {name=l75 lab=tsp}
+C {devices/lab_pin.sym} 860 480 0 1 {name=l76 lab=VSS}
+T {sink cascode at vcm, lvt and wide so MN9 keeps 0.2 V} 880 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 480 0 0 {name=MP8 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 510 0 1 {name=l77 lab=fsp}
+C {devices/lab_pin.sym} 1240 480 0 0 {name=l78 lab=pbias}
+C {devices/lab_pin.sym} 1280 450 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 1280 480 0 1 {name=l80 lab=VDD}
+T {fixed source, one reference unit, nominal trim current} 1300 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 480 0 0 {name=MP10 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 510 0 1 {name=l81 lab=outp}
+C {devices/lab_pin.sym} 1660 480 0 0 {name=l82 lab=vcm}
+C {devices/lab_pin.sym} 1700 450 0 1 {name=l83 lab=fsp}
+C {devices/lab_pin.sym} 1700 480 0 1 {name=l84 lab=VDD}
+T {source cascode at vcm, lvt so MP8 keeps headroom at 1.7 V} 1720 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=MN10 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l85 lab=tsn}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l86 lab=vcmfb}
+C {devices/lab_pin.sym} 2120 510 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 2120 480 0 1 {name=l88 lab=VSS}
+T {trim sink, copy of MN8} 2140 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 480 0 0 {name=MN12 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 450 0 1 {name=l89 lab=outn}
+C {devices/lab_pin.sym} 2500 480 0 0 {name=l90 lab=vcm}
+C {devices/lab_pin.sym} 2540 510 0 1 {name=l91 lab=tsn}
+C {devices/lab_pin.sym} 2540 480 0 1 {name=l92 lab=VSS}
+T {sink cascode at vcm, as MN11} 2560 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 480 0 0 {name=MP9 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2960 510 0 1 {name=l93 lab=fsn}
+C {devices/lab_pin.sym} 2920 480 0 0 {name=l94 lab=pbias}
+C {devices/lab_pin.sym} 2960 450 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 2960 480 0 1 {name=l96 lab=VDD}
+T {fixed source, one reference unit} 2980 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=MP11 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l97 lab=outn}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l98 lab=vcm}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l99 lab=fsn}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l100 lab=VDD}
+T {source cascode at vcm, as MP10} 40 660 0 0 0.2 0.2 {}

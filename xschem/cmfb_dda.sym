@@ -13,10 +13,10 @@ T {VDD} -75 -67 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VSS dir=inout}
 L 4 -100 -40 -80 -40 {}
 T {VSS} -75 -47 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=outp dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=outp dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {outp} -75 -27 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=outn dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=outn dir=inout}
 L 4 -100 0 -80 0 {}
 T {outn} -75 -7 0 0 0.15 0.15 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vcm dir=in}

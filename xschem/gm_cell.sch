@@ -6,6 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/gen/schgen.py from xschem/gen/gm_cell.cell; edit that file, not this one.} -400 -420 0 0 0.25 0.25 {}
 T {Degenerated PMOS transconductor with a constant-current input pair. The loop through MN6/MN8 holds MP1/MP2 at I4, so the input appears across R1, and MN10/MN11 divert part of the loop current to set F.} -400 -390 0 0 0.25 0.25 {}
+T {Loads: one copy unit a side feeds the cascoded diode vbl, so each load unit carries the cell's own unit current and the output common mode does not follow the input's} -400 -360 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=inp}
@@ -14,16 +15,15 @@ C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=vtune}
 C {devices/ipin.sym} -400 -160 0 0 {name=p8 lab=rng}
-C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=vcmfb}
-C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=vbp}
-C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=vbn}
-C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=vb8}
-C {devices/ipin.sym} -400 -60 0 0 {name=p13 lab=vbcp}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=vbp}
+C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=vbn}
+C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=vb8}
+C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=vbcp}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=tp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {tail degeneration, one segment of the bias unit for 7:1} 40 -60 0 0 0.2 0.2 {}
+T {tail degeneration, one segment of the bias unit for 7:1, drawn width} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP20_1 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l4 lab=sp}
@@ -167,10 +167,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 1720 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 480 0 0 {name=MP16_1 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 510 0 1 {name=l84 lab=lp1}
-C {devices/lab_pin.sym} 2080 480 0 0 {name=l85 lab=vcmfb}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l85 lab=vbl}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l87 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 2140 420 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 2140 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 480 0 0 {name=MP18_1 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 510 0 1 {name=l88 lab=outp}
@@ -195,10 +195,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 40 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 720 0 0 {name=MP16_2 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l100 lab=lp2}
-C {devices/lab_pin.sym} 400 720 0 0 {name=l101 lab=vcmfb}
+C {devices/lab_pin.sym} 400 720 0 0 {name=l101 lab=vbl}
 C {devices/lab_pin.sym} 440 690 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l103 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 460 660 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 460 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 720 0 0 {name=MP18_2 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l104 lab=outp}
@@ -223,10 +223,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 1720 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=MP16_3 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l116 lab=lp3}
-C {devices/lab_pin.sym} 2080 720 0 0 {name=l117 lab=vcmfb}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=l117 lab=vbl}
 C {devices/lab_pin.sym} 2120 690 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 2120 720 0 1 {name=l119 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 2140 660 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 2140 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 720 0 0 {name=MP18_3 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 750 0 1 {name=l120 lab=outp}
@@ -251,10 +251,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 40 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 960 0 0 {name=MP16_4 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 990 0 1 {name=l132 lab=lp4}
-C {devices/lab_pin.sym} 400 960 0 0 {name=l133 lab=vcmfb}
+C {devices/lab_pin.sym} 400 960 0 0 {name=l133 lab=vbl}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l134 lab=VDD}
 C {devices/lab_pin.sym} 440 960 0 1 {name=l135 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 460 900 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 460 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 960 0 0 {name=MP18_4 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 990 0 1 {name=l136 lab=outp}
@@ -262,11 +262,11 @@ C {devices/lab_pin.sym} 820 960 0 0 {name=l137 lab=vbcp_sw}
 C {devices/lab_pin.sym} 860 930 0 1 {name=l138 lab=lp4}
 C {devices/lab_pin.sym} 860 960 0 1 {name=l139 lab=VDD}
 T {load cascode, lvt for headroom} 880 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=RT2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=RT2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 930 0 0 {name=l140 lab=VDD}
 C {devices/lab_pin.sym} 1260 990 0 0 {name=l141 lab=tn}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l142 lab=VSS}
-T {tail degeneration, one segment of the bias unit for 7:1} 1300 900 0 0 0.2 0.2 {}
+T {tail degeneration, one segment of the bias unit for 7:1, drawn width} 1300 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=MP21_1 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 990 0 1 {name=l143 lab=sn}
@@ -410,10 +410,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 2980 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MP17_1 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l223 lab=ln1}
-C {devices/lab_pin.sym} -20 1680 0 0 {name=l224 lab=vcmfb}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l224 lab=vbl}
 C {devices/lab_pin.sym} 20 1650 0 1 {name=l225 lab=VDD}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l226 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 40 1620 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 40 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1680 0 0 {name=MP19_1 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 1710 0 1 {name=l227 lab=outn}
@@ -438,10 +438,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 1300 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1680 0 0 {name=MP17_2 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 1710 0 1 {name=l239 lab=ln2}
-C {devices/lab_pin.sym} 1660 1680 0 0 {name=l240 lab=vcmfb}
+C {devices/lab_pin.sym} 1660 1680 0 0 {name=l240 lab=vbl}
 C {devices/lab_pin.sym} 1700 1650 0 1 {name=l241 lab=VDD}
 C {devices/lab_pin.sym} 1700 1680 0 1 {name=l242 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 1720 1620 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 1720 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1680 0 0 {name=MP19_2 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1710 0 1 {name=l243 lab=outn}
@@ -466,10 +466,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 2980 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MP17_3 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l255 lab=ln3}
-C {devices/lab_pin.sym} -20 1920 0 0 {name=l256 lab=vcmfb}
+C {devices/lab_pin.sym} -20 1920 0 0 {name=l256 lab=vbl}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l257 lab=VDD}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l258 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 40 1860 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 40 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1920 0 0 {name=MP19_3 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 1950 0 1 {name=l259 lab=outn}
@@ -494,10 +494,10 @@ T {cascode at MN8 density, so the unit drain sits at X} 1300 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1920 0 0 {name=MP17_4 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 1950 0 1 {name=l271 lab=ln4}
-C {devices/lab_pin.sym} 1660 1920 0 0 {name=l272 lab=vcmfb}
+C {devices/lab_pin.sym} 1660 1920 0 0 {name=l272 lab=vbl}
 C {devices/lab_pin.sym} 1700 1890 0 1 {name=l273 lab=VDD}
 C {devices/lab_pin.sym} 1700 1920 0 1 {name=l274 lab=VDD}
-T {CMFB load unit, 0.375 uA, gm/Id 5} 1720 1860 0 0 0.2 0.2 {}
+T {load unit, 0.375 uA, gm/Id 5, gate on the copy diode} 1720 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1920 0 0 {name=MP19_4 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1950 0 1 {name=l275 lab=outn}
@@ -505,93 +505,159 @@ C {devices/lab_pin.sym} 2080 1920 0 0 {name=l276 lab=vbcp_sw}
 C {devices/lab_pin.sym} 2120 1890 0 1 {name=l277 lab=ln4}
 C {devices/lab_pin.sym} 2120 1920 0 1 {name=l278 lab=VDD}
 T {load cascode, lvt for headroom} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 1920 0 0 {name=R1_1 W=1 L=157.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 1920 0 0 {name=R1_1 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 1890 0 0 {name=l279 lab=sp}
 C {devices/lab_pin.sym} 2520 1950 0 0 {name=l280 lab=r1}
 C {devices/lab_pin.sym} 2500 1920 0 0 {name=l281 lab=VSS}
-T {R1 segment, W=1 for 0.1% match} 2560 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 1920 0 0 {name=R1_2 W=1 L=157.3 model=res_high_po spiceprefix=X mult=1}
+T {R1 segment, 41.2 kohm, six equal for interdigitation} 2560 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2940 1920 0 0 {name=R1_2 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2940 1890 0 0 {name=l282 lab=r1}
 C {devices/lab_pin.sym} 2940 1950 0 0 {name=l283 lab=r2}
 C {devices/lab_pin.sym} 2920 1920 0 0 {name=l284 lab=VSS}
-T {R1 segment, W=1 for 0.1% match} 2980 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=R1_3 W=1 L=157.3 model=res_high_po spiceprefix=X mult=1}
+T {R1 segment} 2980 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=R1_3 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l285 lab=r2}
 C {devices/lab_pin.sym} 0 2190 0 0 {name=l286 lab=r3}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l287 lab=VSS}
-T {R1 segment, W=1 for 0.1% match} 40 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2160 0 0 {name=R1_4 W=1 L=157.3 model=res_high_po spiceprefix=X mult=1}
+T {R1 segment} 40 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2160 0 0 {name=R1_4 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l288 lab=r3}
-C {devices/lab_pin.sym} 420 2190 0 0 {name=l289 lab=sn}
+C {devices/lab_pin.sym} 420 2190 0 0 {name=l289 lab=r4}
 C {devices/lab_pin.sym} 400 2160 0 0 {name=l290 lab=VSS}
-T {R1 segment, W=1 for 0.1% match} 460 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2160 0 0 {name=MN10 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {R1 segment} 460 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2160 0 0 {name=R1_5 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 2130 0 0 {name=l291 lab=r4}
+C {devices/lab_pin.sym} 840 2190 0 0 {name=l292 lab=r5}
+C {devices/lab_pin.sym} 820 2160 0 0 {name=l293 lab=VSS}
+T {R1 segment} 880 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 2160 0 0 {name=R1_6 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 2130 0 0 {name=l294 lab=r5}
+C {devices/lab_pin.sym} 1260 2190 0 0 {name=l295 lab=sn}
+C {devices/lab_pin.sym} 1240 2160 0 0 {name=l296 lab=VSS}
+T {R1 segment} 1300 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2160 0 0 {name=MN16 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 2130 0 1 {name=l297 lab=cdp}
+C {devices/lab_pin.sym} 1660 2160 0 0 {name=l298 lab=dp}
+C {devices/lab_pin.sym} 1700 2190 0 1 {name=l299 lab=VSS}
+C {devices/lab_pin.sym} 1700 2160 0 1 {name=l300 lab=VSS}
+T {load copy unit, same as loop unit, p side} 1720 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=MN17 L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 2130 0 1 {name=l301 lab=vbl}
+C {devices/lab_pin.sym} 2080 2160 0 0 {name=l302 lab=vb8}
+C {devices/lab_pin.sym} 2120 2190 0 1 {name=l303 lab=cdp}
+C {devices/lab_pin.sym} 2120 2160 0 1 {name=l304 lab=VSS}
+T {cascode as on the output units, so the copy sits at X} 2140 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 2160 0 0 {name=MN18 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 2130 0 1 {name=l305 lab=cdn}
+C {devices/lab_pin.sym} 2500 2160 0 0 {name=l306 lab=dn}
+C {devices/lab_pin.sym} 2540 2190 0 1 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 2540 2160 0 1 {name=l308 lab=VSS}
+T {load copy unit, n side, so vbl carries no differential signal} 2560 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2160 0 0 {name=MN19 L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2960 2130 0 1 {name=l309 lab=vbl}
+C {devices/lab_pin.sym} 2920 2160 0 0 {name=l310 lab=vb8}
+C {devices/lab_pin.sym} 2960 2190 0 1 {name=l311 lab=cdn}
+C {devices/lab_pin.sym} 2960 2160 0 1 {name=l312 lab=VSS}
+T {cascode as on the output units} 2980 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MP22 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l313 lab=ldp}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l314 lab=vbl}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l315 lab=VDD}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l316 lab=VDD}
+T {copy diode unit, same as a load unit} 40 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2400 0 0 {name=MP23 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 2430 0 1 {name=l317 lab=vbl}
+C {devices/lab_pin.sym} 400 2400 0 0 {name=l318 lab=vbcp}
+C {devices/lab_pin.sym} 440 2370 0 1 {name=l319 lab=ldp}
+C {devices/lab_pin.sym} 440 2400 0 1 {name=l320 lab=VDD}
+T {diode cascode, so the diode unit sees the loads' Vds} 460 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2400 0 0 {name=MP24 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 2430 0 1 {name=l321 lab=ldn}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l322 lab=vbl}
+C {devices/lab_pin.sym} 860 2370 0 1 {name=l323 lab=VDD}
+C {devices/lab_pin.sym} 860 2400 0 1 {name=l324 lab=VDD}
+T {copy diode unit, same as a load unit} 880 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 2400 0 0 {name=MP25 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 2430 0 1 {name=l325 lab=vbl}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l326 lab=vbcp}
+C {devices/lab_pin.sym} 1280 2370 0 1 {name=l327 lab=ldn}
+C {devices/lab_pin.sym} 1280 2400 0 1 {name=l328 lab=VDD}
+T {diode cascode} 1300 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2400 0 0 {name=MN10 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 2130 0 1 {name=l291 lab=xp}
-C {devices/lab_pin.sym} 820 2160 0 0 {name=l292 lab=vtune}
-C {devices/lab_pin.sym} 860 2190 0 1 {name=l293 lab=xm}
-C {devices/lab_pin.sym} 860 2160 0 1 {name=l294 lab=VSS}
-T {triode half, L=2 fixed by the tune_dac replica} 880 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2160 0 0 {name=MN11 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1700 2370 0 1 {name=l329 lab=xp}
+C {devices/lab_pin.sym} 1660 2400 0 0 {name=l330 lab=vtune}
+C {devices/lab_pin.sym} 1700 2430 0 1 {name=l331 lab=xm}
+C {devices/lab_pin.sym} 1700 2400 0 1 {name=l332 lab=VSS}
+T {triode half, L=2 fixed by the tune_dac replica} 1720 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2400 0 0 {name=MN11 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 2130 0 1 {name=l295 lab=xm}
-C {devices/lab_pin.sym} 1240 2160 0 0 {name=l296 lab=vtune}
-C {devices/lab_pin.sym} 1280 2190 0 1 {name=l297 lab=xn}
-C {devices/lab_pin.sym} 1280 2160 0 1 {name=l298 lab=VSS}
-T {triode half, two in series halve sigma of r10} 1300 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2160 0 0 {name=MP30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2120 2370 0 1 {name=l333 lab=xm}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l334 lab=vtune}
+C {devices/lab_pin.sym} 2120 2430 0 1 {name=l335 lab=xn}
+C {devices/lab_pin.sym} 2120 2400 0 1 {name=l336 lab=VSS}
+T {triode half, two in series halve sigma of r10} 2140 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2400 0 0 {name=MP30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 2190 0 1 {name=l299 lab=rng_b}
-C {devices/lab_pin.sym} 1660 2160 0 0 {name=l300 lab=rng}
-C {devices/lab_pin.sym} 1700 2130 0 1 {name=l301 lab=VDD}
-C {devices/lab_pin.sym} 1700 2160 0 1 {name=l302 lab=VDD}
-T {range inverter} 1720 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2540 2430 0 1 {name=l337 lab=rng_b}
+C {devices/lab_pin.sym} 2500 2400 0 0 {name=l338 lab=rng}
+C {devices/lab_pin.sym} 2540 2370 0 1 {name=l339 lab=VDD}
+C {devices/lab_pin.sym} 2540 2400 0 1 {name=l340 lab=VDD}
+T {range inverter} 2560 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2400 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 2130 0 1 {name=l303 lab=rng_b}
-C {devices/lab_pin.sym} 2080 2160 0 0 {name=l304 lab=rng}
-C {devices/lab_pin.sym} 2120 2190 0 1 {name=l305 lab=VSS}
-C {devices/lab_pin.sym} 2120 2160 0 1 {name=l306 lab=VSS}
-T {range inverter} 2140 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2160 0 0 {name=MN31 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2960 2370 0 1 {name=l341 lab=rng_b}
+C {devices/lab_pin.sym} 2920 2400 0 0 {name=l342 lab=rng}
+C {devices/lab_pin.sym} 2960 2430 0 1 {name=l343 lab=VSS}
+C {devices/lab_pin.sym} 2960 2400 0 1 {name=l344 lab=VSS}
+T {range inverter} 2980 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MN31 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 2130 0 1 {name=l307 lab=vb8}
-C {devices/lab_pin.sym} 2500 2160 0 0 {name=l308 lab=rng}
-C {devices/lab_pin.sym} 2540 2190 0 1 {name=l309 lab=vb8_sw}
-C {devices/lab_pin.sym} 2540 2160 0 1 {name=l310 lab=VSS}
-T {cascode gate switch, min L} 2560 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 2160 0 0 {name=MP31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l345 lab=vb8}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l346 lab=rng}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l347 lab=vb8_sw}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l348 lab=VSS}
+T {cascode gate switch, min L} 40 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MP31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 2190 0 1 {name=l311 lab=vb8_sw}
-C {devices/lab_pin.sym} 2920 2160 0 0 {name=l312 lab=rng_b}
-C {devices/lab_pin.sym} 2960 2130 0 1 {name=l313 lab=vb8}
-C {devices/lab_pin.sym} 2960 2160 0 1 {name=l314 lab=VDD}
-T {cascode gate switch, min L} 2980 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MN32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 440 2670 0 1 {name=l349 lab=vb8_sw}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l350 lab=rng_b}
+C {devices/lab_pin.sym} 440 2610 0 1 {name=l351 lab=vb8}
+C {devices/lab_pin.sym} 440 2640 0 1 {name=l352 lab=VDD}
+T {cascode gate switch, min L} 460 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=MN32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l315 lab=vb8_sw}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l316 lab=rng_b}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l317 lab=VSS}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l318 lab=VSS}
-T {parks the switched NMOS cascodes off} 40 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2400 0 0 {name=MN33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 860 2610 0 1 {name=l353 lab=vb8_sw}
+C {devices/lab_pin.sym} 820 2640 0 0 {name=l354 lab=rng_b}
+C {devices/lab_pin.sym} 860 2670 0 1 {name=l355 lab=VSS}
+C {devices/lab_pin.sym} 860 2640 0 1 {name=l356 lab=VSS}
+T {parks the switched NMOS cascodes off} 880 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=MN33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 2370 0 1 {name=l319 lab=vbcp}
-C {devices/lab_pin.sym} 400 2400 0 0 {name=l320 lab=rng}
-C {devices/lab_pin.sym} 440 2430 0 1 {name=l321 lab=vbcp_sw}
-C {devices/lab_pin.sym} 440 2400 0 1 {name=l322 lab=VSS}
-T {cascode gate switch, min L} 460 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2400 0 0 {name=MP33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1280 2610 0 1 {name=l357 lab=vbcp}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l358 lab=rng}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l359 lab=vbcp_sw}
+C {devices/lab_pin.sym} 1280 2640 0 1 {name=l360 lab=VSS}
+T {cascode gate switch, min L} 1300 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MP33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 2430 0 1 {name=l323 lab=vbcp_sw}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l324 lab=rng_b}
-C {devices/lab_pin.sym} 860 2370 0 1 {name=l325 lab=vbcp}
-C {devices/lab_pin.sym} 860 2400 0 1 {name=l326 lab=VDD}
-T {cascode gate switch, min L} 880 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2400 0 0 {name=MP32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1700 2670 0 1 {name=l361 lab=vbcp_sw}
+C {devices/lab_pin.sym} 1660 2640 0 0 {name=l362 lab=rng_b}
+C {devices/lab_pin.sym} 1700 2610 0 1 {name=l363 lab=vbcp}
+C {devices/lab_pin.sym} 1700 2640 0 1 {name=l364 lab=VDD}
+T {cascode gate switch, min L} 1720 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2640 0 0 {name=MP32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 2430 0 1 {name=l327 lab=vbcp_sw}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l328 lab=rng}
-C {devices/lab_pin.sym} 1280 2370 0 1 {name=l329 lab=VDD}
-C {devices/lab_pin.sym} 1280 2400 0 1 {name=l330 lab=VDD}
-T {parks the switched PMOS cascodes off} 1300 2340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 2670 0 1 {name=l365 lab=vbcp_sw}
+C {devices/lab_pin.sym} 2080 2640 0 0 {name=l366 lab=rng}
+C {devices/lab_pin.sym} 2120 2610 0 1 {name=l367 lab=VDD}
+C {devices/lab_pin.sym} 2120 2640 0 1 {name=l368 lab=VDD}
+T {parks the switched PMOS cascodes off} 2140 2580 0 0 0.2 0.2 {}
