@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn_f}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
 T {iref diode, two MN4 units for 1 uA} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vbn_f}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 lab=VSS}
@@ -49,37 +49,37 @@ C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbn_f}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l15 lab=VSS}
 T {0.5 uA into the vbp diode} 1300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=RP2_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=RP2_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 -30 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l17 lab=p2_1}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RP2_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RP2_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l19 lab=p2_1}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l20 lab=p2_2}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l21 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=RP2_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=RP2_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l22 lab=p2_2}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l23 lab=p2_3}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l24 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 0 0 0 {name=RP2_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2940 0 0 0 {name=RP2_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2940 -30 0 0 {name=l25 lab=p2_3}
 C {devices/lab_pin.sym} 2940 30 0 0 {name=l26 lab=p2_4}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l27 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2980 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=RP2_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=RP2_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l28 lab=p2_4}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l29 lab=p2_5}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l30 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 240 0 0 {name=RP2_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 240 0 0 {name=RP2_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l31 lab=p2_5}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l32 lab=p2_6}
 C {devices/lab_pin.sym} 400 240 0 0 {name=l33 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 240 0 0 {name=RP2_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 240 0 0 {name=RP2_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 210 0 0 {name=l34 lab=p2_6}
 C {devices/lab_pin.sym} 840 270 0 0 {name=l35 lab=p2_s}
 C {devices/lab_pin.sym} 820 240 0 0 {name=l36 lab=VSS}
@@ -91,37 +91,37 @@ C {devices/lab_pin.sym} 1240 240 0 0 {name=l38 lab=vbp_f}
 C {devices/lab_pin.sym} 1280 210 0 1 {name=l39 lab=p2_s}
 C {devices/lab_pin.sym} 1280 240 0 1 {name=l40 lab=VDD}
 T {vbp diode, same unit as a tail finger} 1300 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=RP3_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 240 0 0 {name=RP3_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 210 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1680 270 0 0 {name=l42 lab=p3_1}
 C {devices/lab_pin.sym} 1660 240 0 0 {name=l43 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 240 0 0 {name=RP3_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 240 0 0 {name=RP3_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 210 0 0 {name=l44 lab=p3_1}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l45 lab=p3_2}
 C {devices/lab_pin.sym} 2080 240 0 0 {name=l46 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=RP3_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=RP3_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 210 0 0 {name=l47 lab=p3_2}
 C {devices/lab_pin.sym} 2520 270 0 0 {name=l48 lab=p3_3}
 C {devices/lab_pin.sym} 2500 240 0 0 {name=l49 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 240 0 0 {name=RP3_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2940 240 0 0 {name=RP3_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2940 210 0 0 {name=l50 lab=p3_3}
 C {devices/lab_pin.sym} 2940 270 0 0 {name=l51 lab=p3_4}
 C {devices/lab_pin.sym} 2920 240 0 0 {name=l52 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2980 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RP3_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=RP3_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l53 lab=p3_4}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l54 lab=p3_5}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l55 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 480 0 0 {name=RP3_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 480 0 0 {name=RP3_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l56 lab=p3_5}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l57 lab=p3_6}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l58 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 480 0 0 {name=RP3_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 480 0 0 {name=RP3_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 450 0 0 {name=l59 lab=p3_6}
 C {devices/lab_pin.sym} 840 510 0 0 {name=l60 lab=p3_s}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l61 lab=VSS}
@@ -161,37 +161,37 @@ C {devices/lab_pin.sym} 2920 480 0 0 {name=l79 lab=vbcp_f}
 C {devices/lab_pin.sym} 2960 450 0 1 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 2960 480 0 1 {name=l81 lab=VDD}
 T {wide diode, leaves 0.5 V across the loads} 2980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=RP6_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=RP6_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l83 lab=p6_1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l84 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 720 0 0 {name=RP6_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 720 0 0 {name=RP6_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l85 lab=p6_1}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l86 lab=p6_2}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l87 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 720 0 0 {name=RP6_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 720 0 0 {name=RP6_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 690 0 0 {name=l88 lab=p6_2}
 C {devices/lab_pin.sym} 840 750 0 0 {name=l89 lab=p6_3}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l90 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 720 0 0 {name=RP6_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 720 0 0 {name=RP6_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 690 0 0 {name=l91 lab=p6_3}
 C {devices/lab_pin.sym} 1260 750 0 0 {name=l92 lab=p6_4}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l93 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1300 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 720 0 0 {name=RP6_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 720 0 0 {name=RP6_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 690 0 0 {name=l94 lab=p6_4}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l95 lab=p6_5}
 C {devices/lab_pin.sym} 1660 720 0 0 {name=l96 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 720 0 0 {name=RP6_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 720 0 0 {name=RP6_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 690 0 0 {name=l97 lab=p6_5}
 C {devices/lab_pin.sym} 2100 750 0 0 {name=l98 lab=p6_6}
 C {devices/lab_pin.sym} 2080 720 0 0 {name=l99 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 720 0 0 {name=RP6_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 720 0 0 {name=RP6_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 690 0 0 {name=l100 lab=p6_6}
 C {devices/lab_pin.sym} 2520 750 0 0 {name=l101 lab=p6_s}
 C {devices/lab_pin.sym} 2500 720 0 0 {name=l102 lab=VSS}
@@ -203,37 +203,37 @@ C {devices/lab_pin.sym} 2920 720 0 0 {name=l104 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 690 0 1 {name=l105 lab=p6_s}
 C {devices/lab_pin.sym} 2960 720 0 1 {name=l106 lab=VDD}
 T {0.5 uA out to CMFB1} 2980 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RP7_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RP7_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l108 lab=p7_1}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l109 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=RP7_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=RP7_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l110 lab=p7_1}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l111 lab=p7_2}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l112 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 960 0 0 {name=RP7_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 960 0 0 {name=RP7_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 930 0 0 {name=l113 lab=p7_2}
 C {devices/lab_pin.sym} 840 990 0 0 {name=l114 lab=p7_3}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l115 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=RP7_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=RP7_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 930 0 0 {name=l116 lab=p7_3}
 C {devices/lab_pin.sym} 1260 990 0 0 {name=l117 lab=p7_4}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l118 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1300 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 960 0 0 {name=RP7_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 960 0 0 {name=RP7_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 930 0 0 {name=l119 lab=p7_4}
 C {devices/lab_pin.sym} 1680 990 0 0 {name=l120 lab=p7_5}
 C {devices/lab_pin.sym} 1660 960 0 0 {name=l121 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 960 0 0 {name=RP7_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 960 0 0 {name=RP7_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 930 0 0 {name=l122 lab=p7_5}
 C {devices/lab_pin.sym} 2100 990 0 0 {name=l123 lab=p7_6}
 C {devices/lab_pin.sym} 2080 960 0 0 {name=l124 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 960 0 0 {name=RP7_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 960 0 0 {name=RP7_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 930 0 0 {name=l125 lab=p7_6}
 C {devices/lab_pin.sym} 2520 990 0 0 {name=l126 lab=p7_s}
 C {devices/lab_pin.sym} 2500 960 0 0 {name=l127 lab=VSS}
@@ -245,37 +245,37 @@ C {devices/lab_pin.sym} 2920 960 0 0 {name=l129 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 930 0 1 {name=l130 lab=p7_s}
 C {devices/lab_pin.sym} 2960 960 0 1 {name=l131 lab=VDD}
 T {0.5 uA out to CMFB2} 2980 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RP8_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RP8_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l132 lab=VDD}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l133 lab=p8_1}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l134 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=RP8_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1200 0 0 {name=RP8_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l135 lab=p8_1}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l136 lab=p8_2}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l137 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=RP8_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=RP8_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1170 0 0 {name=l138 lab=p8_2}
 C {devices/lab_pin.sym} 840 1230 0 0 {name=l139 lab=p8_3}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l140 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1200 0 0 {name=RP8_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1200 0 0 {name=RP8_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1170 0 0 {name=l141 lab=p8_3}
 C {devices/lab_pin.sym} 1260 1230 0 0 {name=l142 lab=p8_4}
 C {devices/lab_pin.sym} 1240 1200 0 0 {name=l143 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=RP8_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=RP8_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 1170 0 0 {name=l144 lab=p8_4}
 C {devices/lab_pin.sym} 1680 1230 0 0 {name=l145 lab=p8_5}
 C {devices/lab_pin.sym} 1660 1200 0 0 {name=l146 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RP8_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RP8_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l147 lab=p8_5}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l148 lab=p8_6}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l149 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 1200 0 0 {name=RP8_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 1200 0 0 {name=RP8_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 1170 0 0 {name=l150 lab=p8_6}
 C {devices/lab_pin.sym} 2520 1230 0 0 {name=l151 lab=p8_s}
 C {devices/lab_pin.sym} 2500 1200 0 0 {name=l152 lab=VSS}
@@ -287,37 +287,37 @@ C {devices/lab_pin.sym} 2920 1200 0 0 {name=l154 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 1170 0 1 {name=l155 lab=p8_s}
 C {devices/lab_pin.sym} 2960 1200 0 1 {name=l156 lab=VDD}
 T {0.5 uA out to tune_dac} 2980 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RP9_1 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RP9_1 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l158 lab=p9_1}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l159 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 40 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1440 0 0 {name=RP9_2 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1440 0 0 {name=RP9_2 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1410 0 0 {name=l160 lab=p9_1}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l161 lab=p9_2}
 C {devices/lab_pin.sym} 400 1440 0 0 {name=l162 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 460 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1440 0 0 {name=RP9_3 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1440 0 0 {name=RP9_3 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1410 0 0 {name=l163 lab=p9_2}
 C {devices/lab_pin.sym} 840 1470 0 0 {name=l164 lab=p9_3}
 C {devices/lab_pin.sym} 820 1440 0 0 {name=l165 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1440 0 0 {name=RP9_4 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1440 0 0 {name=RP9_4 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1410 0 0 {name=l166 lab=p9_3}
 C {devices/lab_pin.sym} 1260 1470 0 0 {name=l167 lab=p9_4}
 C {devices/lab_pin.sym} 1240 1440 0 0 {name=l168 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1300 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1440 0 0 {name=RP9_5 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1440 0 0 {name=RP9_5 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 1410 0 0 {name=l169 lab=p9_4}
 C {devices/lab_pin.sym} 1680 1470 0 0 {name=l170 lab=p9_5}
 C {devices/lab_pin.sym} 1660 1440 0 0 {name=l171 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 1720 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1440 0 0 {name=RP9_6 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1440 0 0 {name=RP9_6 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1410 0 0 {name=l172 lab=p9_5}
 C {devices/lab_pin.sym} 2100 1470 0 0 {name=l173 lab=p9_6}
 C {devices/lab_pin.sym} 2080 1440 0 0 {name=l174 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2140 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 1440 0 0 {name=RP9_7 W=1 L=130.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 1440 0 0 {name=RP9_7 W=0.69 L=89.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 1410 0 0 {name=l175 lab=p9_6}
 C {devices/lab_pin.sym} 2520 1470 0 0 {name=l176 lab=p9_s}
 C {devices/lab_pin.sym} 2500 1440 0 0 {name=l177 lab=VSS}
