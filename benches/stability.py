@@ -18,34 +18,45 @@ CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"
               ("cmfb2", "spice/biquad.spice", "xdut.xfilter", "xcmfb2", "vcmfb2"),
               ("cmfbr", "spice/replica.spice", "xdut.xrep", "xcmfb", "vcmfbr")]
 
-# Node 1 carries Gq, whose output common mode rises with its own input common mode through its
-# tail's output resistance. That beats the node's own conductance, so with the CMFB broken the
-# node has a right-half-plane pole and the loop gain starts at 180 degrees.
-UNSTABLE_PLANT = {"cmfb1"}
+# Charge steps on the common modes of node 1 and the outputs, in the held deck
+CM_CHARGE = 5e-15
+CM_STEPS = {"cm1": 1e-6, "cm2": 21e-6}
+CM_TRAN = "tran 5n 41u"
+SETTLE_SHARE = 0.05
 
 
-def open_gm_cell(netlist):
-    """A copy of gm_cell named gm_cell_open whose p-side loop is broken at the MN6 and MN12 gates."""
+def open_copy(netlist, cell, moved, gate_net, new_gate, ports, least):
+    """A copy of a cell named CELL_open whose devices in `moved` take their gate on gate_net from new_gate."""
     text = netlist.read_text()
-    found = re.search(r"^\.subckt\s+gm_cell\s.*?^\.ends", text, re.S | re.M | re.I)
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
     if not found:
-        raise bench.BenchError(f"no gm_cell in {netlist}")
+        raise bench.BenchError(f"no {cell} in {netlist}")
     lines = found.group(0).split("\n")
     header_end = 0
     while lines[header_end + 1].startswith("+"):
         header_end += 1
-    lines[0] = re.sub(r"(?i)^\.subckt\s+gm_cell", ".subckt gm_cell_open", lines[0])
-    lines.insert(header_end + 1, "+ dp dpg")
+    lines[0] = re.sub(rf"(?i)^\.subckt\s+{cell}", f".subckt {cell}_open", lines[0])
+    lines.insert(header_end + 1, f"+ {ports}")
     broken = 0
     for index, line in enumerate(lines):
         words = line.split()
-        if words and re.match(r"(?i)xmn(6|12)_", words[0]) and words[2] == "dp":
-            words[2] = "dpg"
+        if len(words) > 2 and re.match(moved, words[0], re.I) and words[2] == gate_net:
+            words[2] = new_gate
             lines[index] = " ".join(words)
             broken += 1
-    if broken < 9:
-        raise bench.BenchError(f"only {broken} mirror gates found on dp in gm_cell")
+    if broken < least:
+        raise bench.BenchError(f"only {broken} gates found on {gate_net} in {cell}")
     return "\n".join(lines) + "\n"
+
+
+def open_gm_cell(netlist):
+    """gm_cell_open: the p-side loop broken at every gate on dp (loop, output and copy units)."""
+    return open_copy(netlist, "gm_cell", r"xmn\d", "dp", "dpg", "dp dpg", 13)
+
+
+def open_cmfb_dda(netlist):
+    """cmfb_dda_open: the trim sinks take their gate from the port vtrim instead of the diode vcmfb."""
+    return open_copy(netlist, "cmfb_dda", r"xmn(9|10)$", "vcmfb", "vtrim", "vtrim", 2)
 
 
 def code_sources(code, vdd):
@@ -72,10 +83,9 @@ vrng rng 0 0
 vcm cm 0 0.6
 rinp cm inp 10k
 rinn cm inn 10k
-vcmfb vcmfb 0 0.54
 vop op 0 0.6
 von on 0 0.6
-xcell VDD 0 inp inn op on vtune rng vcmfb vbp vbn vb8 vbcp dp dpg gm_cell_open
+xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dpg gm_cell_open
 vinj dpg dp dc 0 ac 0
 iinj 0 dpg dc 0 ac 0
 """
@@ -108,11 +118,14 @@ def probed_levels(folder):
     """Copies of the hand-written levels with a probe between each CMFB amplifier and its loads."""
     texts = {level: (bench.ROOT / level).read_text() for level in {loop[1] for loop in CMFB_LOOPS}}
     for name, level, _, amplifier, net in CMFB_LOOPS:
-        pattern = re.compile(rf"^({amplifier}\s.*\s){net}(\s+cmfb_dda\s*)$", re.M)
-        text, count = pattern.subn(rf"\g<1>{net}_drive\g<2>", texts[level])
+        pattern = re.compile(rf"^({amplifier}\s.*\s){net}\s+cmfb_dda\s*$", re.M)
+        text, count = pattern.subn(rf"\g<1>{net}_drive {net} cmfb_dda_open", texts[level])
         if count != 1:
             raise bench.BenchError(f"no single amplifier line {amplifier} driving {net} in {level}")
-        probe = f"v{name}probe {net} {net}_drive dc 0 ac 0\ni{name}probe 0 {net} dc 0 ac 0\n.ends"
+        probe = f"v{name}probe {net} {net}_drive dc 0 ac 0\ni{name}probe 0 {net} dc 0 ac 0\n"
+        if name == "cmfb1":
+            probe += charge_steps()
+        probe += ".ends"
         texts[level] = re.sub(r"^\.ends\s*$", probe, text, count=1, flags=re.M)
     paths = {}
     for level, text in texts.items():
@@ -137,11 +150,47 @@ def cmfb_deck(folder, header, netlist, vdd):
                 control += injection_runs(f"{name}_{range_name}_{code}", f"v.{where}.v{name}probe",
                                           f"i.{where}.i{name}probe", f"v({where}.{net}_drive)",
                                           f"v({where}.{net})", f"i(v.{where}.v{name}probe)")
-    body = "\n".join([".control", *control, ".endc"])
+    control += charge_runs(logic, vdd)
+    (folder / "cmfb_dda_open.spice").write_text(open_cmfb_dda(netlist))
+    body = "\n".join(['.include "cmfb_dda_open.spice"', ".control", *control, ".endc"])
     return bench.deck(folder, "cmfb", header, netlist, "hold", body, probed_levels(folder))
 
 
-def margins(folder, prefix, unstable_plant=False):
+def charge_steps():
+    """Equal current pulses into both sides of node 1 and of the outputs, CM_CHARGE a side."""
+    current = CM_CHARGE / 6e-9
+    lines = []
+    for name, start in CM_STEPS.items():
+        for side in "pn":
+            node = f"n1{side}" if name == "cm1" else f"out{side}"
+            lines.append(f"i{name}{side} 0 {node} dc 0 pulse(0 {current:.6g} {start:g} 1n 1n 5n 1)")
+    return "\n".join(lines) + "\n"
+
+
+def charge_runs(logic, vdd):
+    """A transient in each range at the middle code, filter biased, writing both common modes."""
+    control = []
+    for range_name, level in RANGES.items():
+        control += [f"alter {logic}.vd{bit}[dc]={vdd if 32 >> bit & 1 else 0}" for bit in range(6)]
+        control += [f"alter {logic}.vpd_rep[dc]={vdd}", f"alter {logic}.vrep_rng[dc]=0",
+                    f"alter @vrange[dc]={level * vdd}", f"alter @vrange[pwl] = [ 0 {level * vdd} 1 {level * vdd} ]",
+                    CM_TRAN, "let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2",
+                    "let cm2 = (v(outp) + v(outn))/2", f"wrdata cm_{range_name}.txt cm1 cm2", "destroy all"]
+    return control
+
+
+def settling(folder):
+    result = {}
+    for range_name in RANGES:
+        time, first, second = measure.read_columns(folder / f"cm_{range_name}.txt", 2)
+        starts = list(CM_STEPS.values()) + [time[-1]]
+        for index, (name, signal) in enumerate(zip(CM_STEPS, (first, second))):
+            settle = measure.settling_time(time, signal, starts[index], starts[index + 1], SETTLE_SHARE)
+            result[f"settle_{name}_{range_name}_us"] = settle * 1e6
+    return result
+
+
+def margins(folder, prefix):
     result = {}
     for range_name in RANGES:
         for code in CODES:
@@ -149,7 +198,7 @@ def margins(folder, prefix, unstable_plant=False):
             freq, real_v, imag_v = measure.read_columns(folder / f"{name}_v.txt", 2)
             _, real_i, imag_i = measure.read_columns(folder / f"{name}_i.txt", 2)
             loop = measure.tian_loop(real_v + 1j * imag_v, real_i + 1j * imag_i)
-            result[range_name, code] = measure.loop_margin(freq, loop, unstable_plant)
+            result[range_name, code] = measure.loop_margin(freq, loop)
     return result
 
 
@@ -164,12 +213,13 @@ def figures():
         found[f"f_l_{range_name}_{code}_mhz"] = unity / 1e6
     cmfb = {}
     for name, *_ in CMFB_LOOPS:
-        for (range_name, code), (margin, unity) in margins(folder, name, name in UNSTABLE_PLANT).items():
+        for (range_name, code), (margin, unity) in margins(folder, name).items():
             cmfb[name, range_name, code] = margin
             found[f"pm_{name}_{range_name}_{code}_deg"] = margin
             found[f"f_{name}_{range_name}_{code}_mhz"] = unity / 1e6
-    found["pm_local_deg"] = min(margin for margin, _ in local.values())
-    found["pm_cmfb_deg"] = min(cmfb.values())
+    found.update(settling(folder))
+    found["pm_local_deg"] = measure.lowest([margin for margin, _ in local.values()])
+    found["pm_cmfb_deg"] = measure.lowest(cmfb.values())
     return found
 
 

@@ -146,15 +146,15 @@ def tian_loop(tv, ti):
     return (tv * ti - 1) / denominator
 
 
-def loop_margin(freq, loop, unstable_plant=False):
-    """Phase margin in degrees and unity-gain frequency of a return ratio.
+def loop_margin(freq, loop):
+    """Phase margin in degrees and unity-gain frequency of a negative-feedback return ratio.
 
-    The margin is read where the magnitude first falls through unity. A negative feedback loop
-    starts above unity with a phase within 45 degrees of zero, and its margin is 180 degrees plus
-    the phase unwrapped from there, so a loop past -180 degrees gets a negative margin. A
-    plant with one right-half-plane pole, held stable by the loop, starts within 45 degrees of 180
-    instead; the caller must know that it is such a plant and say so with unstable_plant, and its
-    margin is the angle between the loop gain and -1 at the crossing.
+    The margin is read where the magnitude first falls through unity. The sign of the loop gain at
+    the lowest frequency tells the plant apart. Within 45 degrees of zero the open plant is stable,
+    and the margin is 180 degrees plus the phase unwrapped from there, so a loop past -180 degrees
+    gets a negative margin. Within 45 degrees of 180 the plant has one right-half-plane pole held
+    stable by the loop (as on a node whose common mode feeds itself back), and the margin is the
+    angle between the loop gain and -1 at the crossing. Any other starting phase is an error.
     """
     (freq,) = _checked(freq)
     (loop,) = _checked(loop, dtype=complex)
@@ -167,9 +167,9 @@ def loop_margin(freq, loop, unstable_plant=False):
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
     start = math.degrees(abs(np.angle(loop[0])))
-    expected = 180.0 if unstable_plant else 0.0
-    if abs(start - expected) > 45:
-        raise MeasureError(f"loop phase at the lowest frequency is {start:.0f} deg, not near {expected:.0f} deg")
+    if 45 < start < 135:
+        raise MeasureError(f"loop phase at the lowest frequency is {start:.0f} deg, neither near 0 nor 180 deg")
+    unstable_plant = start >= 135
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to unity")
@@ -184,3 +184,36 @@ def loop_margin(freq, loop, unstable_plant=False):
         return 180.0 - math.degrees(abs(np.angle(crossing))), unity
     phase = np.degrees(np.unwrap(np.angle(loop)))
     return 180.0 + phase[lower] + share * (phase[upper] - phase[lower]), unity
+
+
+def lowest(values):
+    """The smallest of a set of margins; every one must be finite."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("values hold nan or inf")
+    return min(values)
+
+
+def settling_time(time, signal, start, end, share):
+    """Time from start until a step's response last leaves a band of share times its peak.
+
+    The level just before start is the reference, and only the window from start to end is read.
+    A response still outside the band at end gives the whole window.
+    """
+    time, signal = _checked(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    if not (time[0] < start < end <= time[-1]) or not 0 < share < 1:
+        raise MeasureError("window or share out of range")
+    before = signal[time < start]
+    reference = before[-1]
+    inside = (time >= start) & (time <= end)
+    error = np.abs(signal[inside] - reference)
+    window = time[inside]
+    peak = error.max()
+    if peak == 0:
+        raise MeasureError("no response in the window")
+    outside = np.nonzero(error > share * peak)[0]
+    return window[outside[-1]] - start

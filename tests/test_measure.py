@@ -149,7 +149,7 @@ def test_read_columns_missing_fails(tmp_path):
 
 # loop gain
 
-from dowtune.measure import loop_margin, tian_loop
+from dowtune.measure import loop_margin, lowest, settling_time, tian_loop
 
 
 def two_pole(freq, gain, first, second):
@@ -181,10 +181,19 @@ def test_margin_goes_negative_past_180():
     assert margin < -10
 
 
-def test_margin_refuses_positive_feedback():
+def test_margin_reads_swapped_sign_as_unstable_plant():
+    # the same loop with its sign swapped starts at 180 deg, so it is read against -1 at the crossing
+    freq = np.logspace(1, 8, 1401)
+    normal, unity = loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6))
+    swapped, swapped_unity = loop_margin(freq, -two_pole(freq, 1000, 1e3, 1e6))
+    assert swapped_unity == pytest.approx(unity, rel=1e-6)
+    assert swapped == pytest.approx(180 - normal, abs=0.3)
+
+
+def test_margin_starting_in_between_fails():
     freq = np.logspace(1, 8, 401)
     with pytest.raises(MeasureError):
-        loop_margin(freq, -two_pole(freq, 1000, 1e3, 1e6))
+        loop_margin(freq, 1j * two_pole(freq, 1000, 1e3, 1e6))
 
 
 def test_margin_without_crossing_fails():
@@ -219,11 +228,54 @@ def test_margin_of_loop_around_unstable_plant():
     freq = np.logspace(-1, 8, 1801)
     s = 1j * freq
     loop = 1000 / ((s / 100 - 1) * (1 + s / 1e6))
-    margin, unity = loop_margin(freq, loop, unstable_plant=True)
+    margin, unity = loop_margin(freq, loop)
     expected = 180 - abs(np.degrees(np.angle(1000 / ((1j * unity / 100 - 1) * (1 + 1j * unity / 1e6)))))
     assert margin == pytest.approx(expected, abs=0.5)
     assert 80 < margin < 88 and unity == pytest.approx(99.5e3, rel=0.02)
+
+
+def test_lowest_margin_in_both_orders():
+    assert lowest([62.0, 47.5]) == 47.5
+    assert lowest([47.5, 62.0]) == 47.5
+    assert lowest([-3.0, 12.0]) == -3.0
+
+
+@pytest.mark.parametrize("values", [[], [50.0, float("nan")]])
+def test_lowest_garbled_fails(values):
     with pytest.raises(MeasureError):
-        loop_margin(freq, loop)
+        lowest(values)
+
+
+# settling
+
+def ring(decay):
+    time = np.linspace(0, 20e-6, 4001)
+    after = time >= 2e-6
+    wave = np.where(after, 5e-3 * np.exp(-(time - 2e-6) / decay) * np.cos(2 * np.pi * 1e6 * (time - 2e-6)), 0.0)
+    return time, 0.6 + wave
+
+
+def test_settling_of_known_ring():
+    # 5% of the peak is reached after ln(20) time constants, to within one period of the ring
+    time, wave = ring(1e-6)
+    assert settling_time(time, wave, 2e-6, 20e-6, 0.05) == pytest.approx(3.0e-6, abs=0.5e-6)
+
+
+def test_settling_tells_decays_apart():
+    slow = settling_time(*ring(3e-6), 2e-6, 20e-6, 0.05)
+    fast = settling_time(*ring(1e-6), 2e-6, 20e-6, 0.05)
+    assert slow > 2.5 * fast
+
+
+@pytest.mark.parametrize("window", [(0.0, 5e-6), (2e-6, 30e-6), (5e-6, 4e-6)])
+def test_settling_bad_window_fails(window):
+    time, wave = ring(1e-6)
     with pytest.raises(MeasureError):
-        loop_margin(freq, two_pole(freq, 1000, 1e3, 1e6), unstable_plant=True)
+        settling_time(time, wave, *window, 0.05)
+
+
+def test_settling_garbled_fails():
+    time, wave = ring(1e-6)
+    wave[10] = float("nan")
+    with pytest.raises(MeasureError):
+        settling_time(time, wave, 2e-6, 20e-6, 0.05)
