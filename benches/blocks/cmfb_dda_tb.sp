@@ -36,7 +36,8 @@ xnc_n outn vnc as_n 0 sky130_fd_pr__nfet_01v8 W=1.25 L=1 nf=1 ad=0.3625 as=0.362
 * node capacitance of the outputs with their load, and a differential signal path
 cop outp 0 0.4p
 con outn 0 0.4p
-idiff outn outp dc 0 sin(0 20n 100k 20u)
+rdiff outp outn 10meg
+idiff outn outp dc 0 sin(0 5n 100k 20u)
 
 * CM kick: 5 fC into each node at 5 us
 ikp 0 outp pulse(0 1u 5u 1n 1n 5n 1)
