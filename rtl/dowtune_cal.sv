@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // Power-up calibration of the Dowtune filter. After rst_n is released we wait WARM_PERIODS clk
-// periods for the replica to settle, then run a six-bit successive-approximation search for the
+// periods for the replica to settle, then run a seven-bit successive-approximation search for the
 // 25 kHz range and, after a short gap, for the 100 kHz range, one five-period replica trial per
-// bit. Both codes are stored; then the replica is powered down, cal_done is asserted and the
-// code of the present range pin reaches tune_dac through a mux, so a range change needs no clock.
+// bit. The six DAC bits come first and the half-step unit is the seventh. Both settings are
+// stored; then the replica is powered down, cal_done is asserted, the quarter-step unit is turned
+// on and the setting of the present range pin reaches tune_dac through a mux, so a range change
+// needs no clock.
 module dowtune_cal #(
     parameter int WARM_PERIODS = 32,
     parameter int GAP_PERIODS  = 8
@@ -20,6 +22,7 @@ module dowtune_cal #(
     output logic       rep_rng,
     output logic       pd_rep,
     output logic       half,
+    output logic       quarter,
     output logic       cal_done,
     output logic [5:0] code
 );
@@ -36,17 +39,19 @@ module dowtune_cal #(
   logic [2:0]  phase;
   logic [2:0]  bit_index;
   logic        range_100;
-  logic [5:0]  result;
-  logic [5:0]  code25;
-  logic [5:0]  code100;
+  logic [6:0]  result;
+  logic [6:0]  setting25;
+  logic [6:0]  setting100;
 
-  logic [5:0]  trial_code;
-  logic [5:0]  decided;
+  // Setting bit 0 is the half-step unit, below the DAC's six bits
+  logic [6:0]  trial_setting;
+  logic [6:0]  decided;
+  logic [6:0]  stored;
 
-  assign trial_code = result | (6'b1 << bit_index);
+  assign trial_setting = result | (7'b1 << bit_index);
 
   // Comparator high means the replica integrated past zero, so Gm is above target: drop the bit
-  assign decided = cmp ? result : trial_code;
+  assign decided = cmp ? result : trial_setting;
 
   // Sequencer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -54,11 +59,11 @@ module dowtune_cal #(
       state     <= WARM;
       count     <= '0;
       phase     <= '0;
-      bit_index <= 3'd5;
+      bit_index <= 3'd6;
       range_100 <= 1'b0;
       result    <= '0;
-      code25    <= '0;
-      code100   <= '0;
+      setting25 <= '0;
+      setting100 <= '0;
     end else begin
       case (state)
         WARM: begin
@@ -79,14 +84,14 @@ module dowtune_cal #(
               result    <= decided;
               bit_index <= bit_index - 3'd1;
             end else if (!range_100) begin
-              code25    <= decided;
+              setting25 <= decided;
               result    <= '0;
-              bit_index <= 3'd5;
+              bit_index <= 3'd6;
               range_100 <= 1'b1;
               state     <= GAP;
             end else begin
-              code100 <= decided;
-              state   <= DONE;
+              setting100 <= decided;
+              state      <= DONE;
             end
           end
         end
@@ -150,10 +155,12 @@ module dowtune_cal #(
 
   assign rep_rng  = range_100 && (state != DONE);
   assign pd_rep   = (state == DONE);
-  assign half     = (state == DONE);
+  assign quarter  = (state == DONE);
   assign cal_done = (state == DONE);
 
-  // Stored code follows the range pin once both are held
-  assign code = (state == DONE) ? (range_high ? code100 : code25) : trial_code;
+  // Stored setting follows the range pin once both are held
+  assign stored = (state == DONE) ? (range_high ? setting100 : setting25) : trial_setting;
+  assign code   = stored[6:1];
+  assign half   = stored[0];
 
 endmodule
