@@ -8,29 +8,43 @@ Dowtune tuning span: codes 0 and 63 held at the DAC, .ac in both ranges
 .control
 set num_threads=1
 
-alterparam hold_code=0
-alterparam hold_half=0
-reset
-ac dec 40 100 2meg
-wrdata span_25k_0.txt mag(v(outp)-v(outn))
-destroy all
-
+* Each point starts from the last one's solution: a fresh solve at code 0 (tt, 0 C) fell back to
+* a transient operating point with the filter's cells off.
 alterparam hold_code=63
+alterparam hold_half=0
+alterparam hold_quarter=0
 reset
+op
+let vs = v(supply)
+set supply_level = "$&vs"
 ac dec 40 100 2meg
 wrdata span_25k_63.txt mag(v(outp)-v(outn))
 destroy all
 
-alterparam range0=1
-alterparam range1=1
-alterparam hold_code=0
-reset
+* Code 0 with the quarter step on, as it is while filtering
+alter @v.xdut.xlogic.vd5[dc] = 0
+alter @v.xdut.xlogic.vd4[dc] = 0
+alter @v.xdut.xlogic.vd3[dc] = 0
+alter @v.xdut.xlogic.vd2[dc] = 0
+alter @v.xdut.xlogic.vd1[dc] = 0
+alter @v.xdut.xlogic.vd0[dc] = 0
+alter @v.xdut.xlogic.vquarter[dc] = $supply_level
+ac dec 40 100 2meg
+wrdata span_25k_0.txt mag(v(outp)-v(outn))
+destroy all
+
+alter @vrange[dc] = $supply_level
 ac dec 40 100 2meg
 wrdata span_100k_0.txt mag(v(outp)-v(outn))
 destroy all
 
-alterparam hold_code=63
-reset
+alter @v.xdut.xlogic.vquarter[dc] = 0
+alter @v.xdut.xlogic.vd5[dc] = $supply_level
+alter @v.xdut.xlogic.vd4[dc] = $supply_level
+alter @v.xdut.xlogic.vd3[dc] = $supply_level
+alter @v.xdut.xlogic.vd2[dc] = $supply_level
+alter @v.xdut.xlogic.vd1[dc] = $supply_level
+alter @v.xdut.xlogic.vd0[dc] = $supply_level
 ac dec 40 100 2meg
 wrdata span_100k_63.txt mag(v(outp)-v(outn))
 .endc

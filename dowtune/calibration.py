@@ -5,7 +5,8 @@ from . import bench, measure
 PERIOD = 4e-6
 RELEASE = 10e-6
 FIRST_EDGE = RELEASE + PERIOD / 2
-WARM, GAP, PHASES, BITS = 32, 8, 5, 6
+WARM, GAP, PHASES, BITS = 32, 8, 5, 7
+SETTINGS = 128
 NOMINAL = {"25k": 25e3, "100k": 100e3}
 
 
@@ -15,7 +16,7 @@ def edge(number):
 
 
 def strobe_edges(range_name):
-    """The rising edges that open the strobing period of each trial, MSB first."""
+    """The rising edges that open the strobing period of each trial, MSB first, the half step last."""
     first = WARM + PHASES - 1 if range_name == "25k" else WARM + BITS * PHASES + GAP + PHASES - 1
     return [first + PHASES * trial for trial in range(BITS)]
 
@@ -28,20 +29,37 @@ READ_100K = RANGE_STEP + 4e-6
 END = READ_100K + 2e-6
 
 
-def code_measures(name, when):
-    return "\n".join(f"meas tran {name}_{bit} find v(xdut.dac{bit}) at={when:.9g}" for bit in range(6))
+# DAC inputs of a stored setting: the six code bits, the half step and the quarter step
+SETTING_NODES = [f"dac{bit}" for bit in range(6)] + ["dac_half", "dac_quarter"]
 
 
-def code_of(found, name, vdd):
-    bits = [found[f"{name}_{bit}"] for bit in range(6)]
-    for level in bits:
+def setting_measures(name, when):
+    return "\n".join(f"meas tran {name}_{node} find v(xdut.{node}) at={when:.9g}" for node in SETTING_NODES)
+
+
+def setting_of(found, name, vdd):
+    """The code, half bit and quarter bit read at the DAC's inputs."""
+    levels = {node: found[f"{name}_{node}"] for node in SETTING_NODES}
+    for node, level in levels.items():
         if vdd * 0.1 < level < vdd * 0.9:
-            raise bench.BenchError(f"code bit of {name} sits at {level:.3f} V, between the rails")
-    return sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
+            raise bench.BenchError(f"{node} of {name} sits at {level:.3f} V, between the rails")
+    high = {node: level > vdd / 2 for node, level in levels.items()}
+    code = sum(1 << bit for bit in range(6) if high[f"dac{bit}"])
+    return code, int(high["dac_half"]), int(high["dac_quarter"])
+
+
+def trial_names():
+    return [f"vo{name}_{trial}" for name in NOMINAL for trial in range(BITS)]
+
+
+def trial_voltages(text):
+    """The replica's V_o before each strobe, by range, from the calibration log."""
+    found = bench.values(text, trial_names())
+    return {name: [found[f"vo{name}_{trial}"] for trial in range(BITS)] for name in NOMINAL}
 
 
 def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
-    """Run the calibration transient. Return the codes, the replica's V_o before each strobe and the log."""
+    """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
     trials = {name: strobe_edges(name) for name in NOMINAL}
     lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g} supply_start=0",
              extra_params, ".control", "set num_threads=1", f"tran 20n {END:.9g}",
@@ -51,28 +69,39 @@ def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
             when = edge(number) + 0.45 * PERIOD
             lines.append(f"meas tran vo{name}_{trial} find vo at={when:.9g}")
     # A numeric threshold: inside .control, ngspice reads {0.5*vdd} as an expression of the node vdd
-    lines += [f"meas tran done_us when v(cal_done)={0.5 * vdd:.6g} rise=1", code_measures("c25", READ_25K),
-              code_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
+    lines += [f"meas tran done_us when v(cal_done)={0.5 * vdd:.6g} rise=1", setting_measures("c25", READ_25K),
+              setting_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
     path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
     text = bench.run(path)
-    names = [f"vo{name}_{trial}" for name in trials for trial in range(BITS)]
-    names += [f"c{name}_{bit}" for name in ("25", "100") for bit in range(6)] + ["done_us"]
+    names = trial_names() + [f"c{name}_{node}" for name in ("25", "100") for node in SETTING_NODES] + ["done_us"]
     found = bench.values(text, names)
     if not 0 < found["done_us"] < CLOCK_STOP * 1e6:
         raise bench.BenchError(f"cal_done rose at {found['done_us']:.1f} us, not before the clock stopped")
-    codes = {"25k": code_of(found, "c25", vdd), "100k": code_of(found, "c100", vdd)}
-    trial_vo = {name: [found[f"vo{name}_{trial}"] for trial in range(BITS)] for name in NOMINAL}
-    return codes, trial_vo, found["done_us"], text
+    codes, halves = {}, {}
+    for range_name, name in (("25k", "c25"), ("100k", "c100")):
+        code, half, quarter = setting_of(found, name, vdd)
+        if not quarter:
+            raise bench.BenchError(f"the quarter step is off after calibration ({range_name} range)")
+        codes[range_name], halves[range_name] = code, half
+    return codes, halves, found["done_us"], text
 
 
-def hold_control(code, half, vdd):
+def split(setting):
+    """A setting in half steps (0 to 127) as the code and the half bit."""
+    if not 0 <= setting < SETTINGS:
+        raise ValueError(f"setting {setting} is outside 0 to {SETTINGS - 1}")
+    return setting >> 1, setting & 1
+
+
+def hold_control(code, half, vdd, quarter=True):
     lines = [f"alter @v.xdut.xlogic.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
     lines.append(f"alter @v.xdut.xlogic.vhalf[dc]={vdd if half else 0}")
+    lines.append(f"alter @v.xdut.xlogic.vquarter[dc]={vdd if quarter else 0}")
     return lines
 
 
 def cutoffs(folder, header, netlist, vdd, range_name, settings):
-    """Cutoff in Hz at each (code, half) of settings, the filter held at that code in the given range."""
+    """Cutoff in Hz at each (code, half) of settings, the quarter step on, in the given range."""
     level = 1 if range_name == "100k" else 0
     lines = [f".param range0={level} range1={level}", ".control", "set num_threads=1"]
     for index, (code, half) in enumerate(settings):

@@ -1,8 +1,9 @@
-* tune_dac bench, code sweep, vxref tracking and settling into ten MN10 gates
+* tune_dac bench, code sweep, vxref tracking and settling into the ten triode gates of five gm cells
 * netlist first: xschem ... -N tune_dac.spice xschem/tune_dac.sch, then run from the repository root
+* Written for tt, 1.8 V and 27 C. For ss use section ss, vsup=1.7 and .temp 0, for ff section ff.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.subckt tune_dac VDD VSS d5 d4 d3 d2 d1 d0 half ibn vxref vtune
+.subckt tune_dac VDD VSS d5 d4 d3 d2 d1 d0 half quarter ibn vxref vtune
 .include build/xschem/tune_dac.spice
 .ends
 
@@ -23,6 +24,7 @@ vd2 d2s 0 dc 0 pwl(0 0 10u 0 {10u+e} {vsup} 30u {vsup} {30u+e} 0 40u 0 {40u+e} {
 vd1 d1s 0 dc 0 pwl(0 0 10u 0 {10u+e} {vsup} 30u {vsup} {30u+e} 0 40u 0 {40u+e} {vsup} 50u {vsup} {50u+e} 0)
 vd0 d0s 0 dc 0 pwl(0 0 10u 0 {10u+e} {vsup} 30u {vsup} {30u+e} 0 40u 0 {40u+e} {vsup} 50u {vsup} {50u+e} 0)
 vhf hfs 0 dc 0
+vqt qts 0 dc 0
 rd5 d5s d5 1k
 rd4 d4s d4 1k
 rd3 d3s d3 1k
@@ -30,40 +32,47 @@ rd2 d2s d2 1k
 rd1 d1s d1 1k
 rd0 d0s d0 1k
 rhf hfs half 1k
+rqt qts quarter 1k
 
-xdut vdd_dut 0 d5 d4 d3 d2 d1 d0 half ibn vxref vtune tune_dac
+xdut vdd_dut 0 d5 d4 d3 d2 d1 d0 half quarter ibn vxref vtune tune_dac
 
-* ten MN10 gates, channel at vxref, plus a wire estimate
-xl0 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl1 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl5 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl6 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl7 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl8 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl9 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MN10 and MN11 of the five gm cells, channel at the X level, plus a wire estimate
+xl0 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl1 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl2 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl3 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl4 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl5 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl6 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl7 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl8 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xl9 vxref vtune vxref 0 sky130_fd_pr__nfet_01v8 W=6.4 L=2 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 cwire vtune 0 50f
 
 .control
 set num_threads=1
-save v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
+save v(xdut.c_ga) v(xdut.c_gc) v(xdut.c_d0) @m.xdut.xmpc_ga_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_gc_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat] v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
 let vs = @vdd[dc]
 let vx = @vxref[dc]
 
-* static sweep, codes 0 to 63 with half off, then with half on
-let vov = vector(128)
-let isup = vector(128)
-let vxc = vector(128)
+* static sweep: codes 0 to 63 with half off, half on, and quarter on
+let vov = vector(192)
+let isup = vector(192)
+let vxc = vector(192)
 let ovlo = vector(3)
 let ovhi = vector(3)
 let vthi = vector(3)
+let sat_ga = vector(1)
+let sat_gc = vector(1)
+let sat_d0 = vector(1)
+let vtune63 = vector(1)
 let k = 0
-while k < 128
+while k < 192
   let c = k % 64
-  let lv = vs * (floor(k / 64) % 2)
+  let lv = vs * (floor(k / 64) = 1)
   alter vhf dc = $&lv
+  let lv = vs * (floor(k / 64) = 2)
+  alter vqt dc = $&lv
   let lv = vs * (floor(c / 32) % 2)
   alter vd5 dc = $&lv
   let lv = vs * (floor(c / 16) % 2)
@@ -80,12 +89,20 @@ while k < 128
   let vov[k] = v(vtune) - vx - @m.xl0.msky130_fd_pr__nfet_01v8[vth]
   let isup[k] = i(vdut) + 0.5u
   let vxc[k] = v(xdut.xcopy) - vx
+  if k = 63
+    let sat_ga[0] = vs - v(xdut.c_ga) - @m.xdut.xmpc_ga_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_gc[0] = vs - v(xdut.c_gc) - @m.xdut.xmpc_gc_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_d0[0] = vs - v(xdut.c_d0) - @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let vtune63[0] = v(vtune)
+  end
   destroy op1
   let k = k + 1
 end
 let lsb = (vov[63] - vov[0]) / 63
 let dnl = vector(63)
 let inl = vector(64)
+let halfstep = vector(64)
+let quarterstep = vector(64)
 let k = 0
 while k < 63
   let dnl[k] = (vov[k + 1] - vov[k]) / lsb - 1
@@ -94,30 +111,36 @@ end
 let k = 0
 while k < 64
   let inl[k] = (vov[k] - vov[0]) / lsb - k
-  let k = k + 1
-end
-let halfstep = vector(64)
-let k = 0
-while k < 64
   let halfstep[k] = (vov[k + 64] - vov[k]) / lsb
+  let quarterstep[k] = (vov[k + 128] - vov[k]) / lsb
   let k = k + 1
 end
 let vov0 = vov[0]
 let vov63 = vov[63]
-let vov63h = vov[127]
-let span = vov[127] - vov[0]
+let span = vov[63] - vov[0]
 let dnl_max = vecmax(abs(dnl))
 let inl_max = vecmax(abs(inl))
 let half_min = vecmin(halfstep)
 let half_max = vecmax(halfstep)
+let quarter_min = vecmin(quarterstep)
+let quarter_max = vecmax(quarterstep)
 let isup_min = vecmin(isup)
 let isup_max = vecmax(isup)
 let xcopy_err = vecmax(abs(vxc))
-print vov0 vov63 vov63h lsb span dnl_max inl_max half_min half_max isup_min isup_max xcopy_err
+let sat_min = sat_ga
+if sat_gc < sat_min
+  let sat_min = sat_gc
+end
+if sat_d0 < sat_min
+  let sat_min = sat_d0
+end
+print vov0 vov63 vtune63 lsb span dnl_max inl_max half_min half_max quarter_min quarter_max
+print isup_min isup_max xcopy_err sat_ga sat_gc sat_d0 sat_min
 print dnl inl
 
 * vxref tracking at codes 0 and 63
 alter vhf dc = 0
+alter vqt dc = 0
 let j = 0
 foreach vxv 0.3 0.45 0.6
   alter vxref dc = $vxv
