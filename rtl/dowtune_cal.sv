@@ -56,13 +56,13 @@ module dowtune_cal #(
   // Sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= WARM;
-      count     <= '0;
-      phase     <= '0;
-      bit_index <= 3'd6;
-      range_100 <= 1'b0;
-      result    <= '0;
-      setting25 <= '0;
+      state      <= WARM;
+      count      <= '0;
+      phase      <= '0;
+      bit_index  <= 3'd6;
+      range_100  <= 1'b0;
+      result     <= '0;
+      setting25  <= '0;
       setting100 <= '0;
     end else begin
       case (state)
