@@ -23,7 +23,7 @@ xcxb2 cr100n cr100p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 xcxb3 cr100n cr100p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 
 * Comparator on C_R
-xcmp VDD VSS crp crn strobe cmp strongarm
+xcmp VDD VSS crp crn strobe cmp chop park vcm vbp strongarm
 
 * Estimated wiring and bottom-plate loads
 cwcrp crp VSS 25f
