@@ -12,17 +12,16 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "blocks" / "strongarm_offset.sp"
 RESULTS = ("vos_mv", "vos_after_low_mv", "vos_after_high_mv", "hysteresis_mv", "resolution_uv",
-           "tdelay_up_ns", "tdelay_down_ns", "cin_ff")
+           "tdelay_up_ns", "tdelay_down_ns", "kick_uv", "connect_uv", "cin_ff", "cin_n_ff", "cin_az_ff")
 
 
 def deck(args, seed):
     text = BENCH.read_text()
     section = f"{args.corner}_mm" if seed is not None else args.corner
     edits = [
-        (r"^(\.lib \S+sky130\.lib\.spice) tt$", rf"\1 {section}"),
-        (r"^\.temp 27$", f".temp {args.temp}"),
-        (r"^\.param vsup=1\.8 vcm=0\.6 shiftp=0 shiftn=0$",
-         f".param vsup={args.vsup} vcm={args.vcm} shiftp={args.shiftp} shiftn={args.shiftn}"),
+        (r"^(\.lib \S+sky130\.lib\.spice) tt$", rf"\1 {section}\n.temp {args.temp}\n.param vdd={args.vsup}"),
+        (r"^\.param vcm=0\.6 shiftp=0 shiftn=0$",
+         f".param vcm={args.vcm} shiftp={args.shiftp} shiftn={args.shiftn}"),
         (r"^\.include build/xschem/strongarm\.spice$", f".include {args.netlist}"),
     ]
     for pattern, replacement in edits:
@@ -81,11 +80,12 @@ def main():
     print(f"corner {args.corner}{'_mm' if args.seeds else ''}, {args.vsup} V, {args.temp} C, vcm {args.vcm} V, "
           f"shiftp {args.shiftp}, shiftn {args.shiftn}, netlist {args.netlist}")
     print(f"{'seed':>4} {'vos_mv':>9} {'after_lo':>9} {'after_hi':>9} {'hyst_mv':>8} {'tup_ns':>7} {'tdn_ns':>7} "
-          f"{'cin_ff':>7}")
+          f"{'kick_uv':>8} {'cin_ff':>7} {'cin_n_ff':>8}")
     for seed, values in results:
         print(f"{seed or '-':>4} {values['vos_mv']:9.4f} {values['vos_after_low_mv']:9.4f} "
               f"{values['vos_after_high_mv']:9.4f} {values['hysteresis_mv']:8.4f} {values['tdelay_up_ns']:7.2f} "
-              f"{values['tdelay_down_ns']:7.2f} {values['cin_ff']:7.1f}")
+              f"{values['tdelay_down_ns']:7.2f} {values['kick_uv']:8.2f} {values['cin_ff']:7.1f} "
+              f"{values['cin_n_ff']:8.1f}")
     if len(results) > 1:
         offsets = [values["vos_mv"] for _, values in results]
         if len(set(offsets)) < len(results):
