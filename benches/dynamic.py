@@ -57,11 +57,15 @@ def output_devices(netlist):
     return paths
 
 
-def noise(folder, header, netlist, code, range_name, probes):
+def held(setting):
+    """Parameters of the held-code logic for a stored setting, the quarter step on as when filtering."""
+    return " ".join(f"{name}={value}" for name, value in setting.items())
+
+
+def noise(folder, header, netlist, setting, range_name, probes):
     level = RANGES[range_name]
     grid = f"dec 40 {BAND[0]:g} {BAND[1]:g}"
-    body = [f".param range0={level} range1={level} hold_code={code} hold_half=1", ".control", "set num_threads=1",
-            "op"]
+    body = [f".param range0={level} range1={level} {held(setting)}", ".control", "set num_threads=1", "op"]
     body += [f"let idop{index} = {path}" for index, path in enumerate(probes)]
     body += [f"print idop{index}" for index in range(len(probes))]
     body += ["alter @vinp[acmag]=1", "alter @vinn[acmag]=0", f"ac {grid}",
@@ -94,10 +98,10 @@ def common_modes():
             "let cm2 = (v(outp) + v(outn))/2 - v(vcm)", "let vout = v(outp) - v(outn)"]
 
 
-def tone(folder, header, netlist, code, range_name):
+def tone(folder, header, netlist, setting, range_name):
     level = RANGES[range_name]
     end = (SETTLE_PERIODS + PERIODS) / TONE_HZ
-    body = [f".param range0={level} range1={level} hold_code={code} hold_half=1 vsin={TONE_VPP / 2} fsin={TONE_HZ:g}",
+    body = [f".param range0={level} range1={level} {held(setting)} vsin={TONE_VPP / 2} fsin={TONE_HZ:g}",
             ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n",
             f"tran 0.2u {end:.9g} 0 0.5u", *common_modes(), f"wrdata tone_{range_name}.txt vout cm1 cm2", ".endc"]
     path = bench.deck(folder, f"tone{range_name}", header, netlist, "hold", "\n".join(body))
@@ -135,9 +139,8 @@ def switched_logic(folder, name, before, after, vdd):
     return path
 
 
-def range_change(folder, header, netlist, codes, vdd, first, second):
+def range_change(folder, header, netlist, settings, vdd, first, second):
     name = f"step_{first}_{second}"
-    settings = {range_name: {"hold_code": codes[range_name], "hold_half": 1} for range_name in RANGES}
     logic = switched_logic(folder, name, settings[first], settings[second], vdd)
     end = STEP_AT + STEP_RUN
     body = [f".param range0={RANGES[first]} range1={RANGES[second]} trange={STEP_AT:.9g} vdiff={STEP_DIFF}",
@@ -159,12 +162,17 @@ def range_change(folder, header, netlist, codes, vdd, first, second):
 
 def figures():
     folder, header, netlist, vdd = bench.context()
-    codes, _, _, _ = calibration.calibrate(folder, header, netlist, vdd)
+    codes, halves, _, _ = calibration.calibrate(folder, header, netlist, vdd)
+    settings = {range_name: {"hold_code": codes[range_name], "hold_half": halves[range_name], "hold_quarter": 1}
+                for range_name in RANGES}
     probes = output_devices(netlist)
-    found = {"code25k": codes["25k"], "code100k": codes["100k"]}
+    found = {}
+    for range_name in RANGES:
+        found[f"code{range_name}"] = codes[range_name]
+        found[f"half{range_name}"] = halves[range_name]
     levels = {}
     for range_name in RANGES:
-        levels[range_name], top, op_error, gain_error = noise(folder, header, netlist, codes[range_name],
+        levels[range_name], top, op_error, gain_error = noise(folder, header, netlist, settings[range_name],
                                                               range_name, probes)
         found[f"noise{range_name}_uvrms"] = 1e6 * levels[range_name]
         found[f"noise{range_name}_op_error_pct"] = 100 * op_error
@@ -177,14 +185,14 @@ def figures():
     found["noise_uvrms"] = 1e6 * max(levels.values())
 
     for range_name in RANGES:
-        thd, cm1, cm2 = tone(folder, header, netlist, codes[range_name], range_name)
+        thd, cm1, cm2 = tone(folder, header, netlist, settings[range_name], range_name)
         found[f"thd{range_name}_db"] = thd
         found[f"tone{range_name}_cm1_mv"] = 1e3 * cm1
         found[f"tone{range_name}_cm2_mv"] = 1e3 * cm2
     found["thd_db"] = found["thd25k_db"]
 
-    found.update(range_change(folder, header, netlist, codes, vdd, "25k", "100k"))
-    found.update(range_change(folder, header, netlist, codes, vdd, "100k", "25k"))
+    found.update(range_change(folder, header, netlist, settings, vdd, "25k", "100k"))
+    found.update(range_change(folder, header, netlist, settings, vdd, "100k", "25k"))
     return found
 
 

@@ -5,7 +5,7 @@
 * The supply and bias stand at their full values from time 0 (see the fixture)
 .param hold_code=32 hold_half=1 hold_quarter=1 supply_start={vdd}
 
-.subckt dowtune_logic VSS clk rst_n range cmp preset park chop strobe rep_rng pd_rep half quarter cal_done d5 d4 d3 d2 d1 d0
+.subckt dowtune_logic VDD VSS clk rst_n range cmp preset park chop strobe rep_rng pd_rep half quarter cal_done d5 d4 d3 d2 d1 d0
 vpreset preset VSS 0
 vpark park VSS {vdd}
 vchop chop VSS 0

@@ -10,7 +10,7 @@ xinrange range VSS VSS VDD VDD range_logic sky130_fd_sc_hd__buf_2
 xincmp cmp VSS VSS VDD VDD cmp_logic sky130_fd_sc_hd__buf_2
 
 * Calibration logic
-xlogic VSS clk_logic rst_logic range_logic cmp_logic preset_logic park_logic chop_logic strobe_logic
+xlogic VDD VSS clk_logic rst_logic range_logic cmp_logic preset_logic park_logic chop_logic strobe_logic
 + rep_rng_logic pd_rep_logic half_logic quarter_logic done_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic dowtune_logic
 
 * Outputs of the logic
