@@ -537,127 +537,113 @@ C {devices/lab_pin.sym} 1240 2160 0 0 {name=l296 lab=VSS}
 T {R1 segment} 1300 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2160 0 0 {name=MN16 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 2130 0 1 {name=l297 lab=cdp}
+C {devices/lab_pin.sym} 1700 2130 0 1 {name=l297 lab=vbl}
 C {devices/lab_pin.sym} 1660 2160 0 0 {name=l298 lab=dp}
 C {devices/lab_pin.sym} 1700 2190 0 1 {name=l299 lab=VSS}
 C {devices/lab_pin.sym} 1700 2160 0 1 {name=l300 lab=VSS}
-T {load copy unit, same as loop unit, p side} 1720 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=MN17 L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {load copy unit, same as loop unit, drain at vbl near the units' 0.45 V} 1720 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=MN18 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 2130 0 1 {name=l301 lab=vbl}
-C {devices/lab_pin.sym} 2080 2160 0 0 {name=l302 lab=vb8}
-C {devices/lab_pin.sym} 2120 2190 0 1 {name=l303 lab=cdp}
+C {devices/lab_pin.sym} 2080 2160 0 0 {name=l302 lab=dn}
+C {devices/lab_pin.sym} 2120 2190 0 1 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 2120 2160 0 1 {name=l304 lab=VSS}
-T {cascode as on the output units, so the copy sits at X} 2140 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 2160 0 0 {name=MN18 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {load copy unit, n side, so vbl carries no differential signal} 2140 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 2160 0 0 {name=MP22 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 2130 0 1 {name=l305 lab=cdn}
-C {devices/lab_pin.sym} 2500 2160 0 0 {name=l306 lab=dn}
-C {devices/lab_pin.sym} 2540 2190 0 1 {name=l307 lab=VSS}
-C {devices/lab_pin.sym} 2540 2160 0 1 {name=l308 lab=VSS}
-T {load copy unit, n side, so vbl carries no differential signal} 2560 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 2160 0 0 {name=MN19 L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 2130 0 1 {name=l309 lab=vbl}
-C {devices/lab_pin.sym} 2920 2160 0 0 {name=l310 lab=vb8}
-C {devices/lab_pin.sym} 2960 2190 0 1 {name=l311 lab=cdn}
-C {devices/lab_pin.sym} 2960 2160 0 1 {name=l312 lab=VSS}
-T {cascode as on the output units} 2980 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MP22 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2540 2190 0 1 {name=l305 lab=ldp}
+C {devices/lab_pin.sym} 2500 2160 0 0 {name=l306 lab=vbl}
+C {devices/lab_pin.sym} 2540 2130 0 1 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 2540 2160 0 1 {name=l308 lab=VDD}
+T {copy diode unit, same as a load unit} 2560 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 2160 0 0 {name=MP23 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2960 2190 0 1 {name=l309 lab=vbl}
+C {devices/lab_pin.sym} 2920 2160 0 0 {name=l310 lab=vbcp}
+C {devices/lab_pin.sym} 2960 2130 0 1 {name=l311 lab=ldp}
+C {devices/lab_pin.sym} 2960 2160 0 1 {name=l312 lab=VDD}
+T {diode cascode, so the diode unit sees the loads' Vds} 2980 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MP24 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l313 lab=ldp}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l313 lab=ldn}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l314 lab=vbl}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l315 lab=VDD}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l316 lab=VDD}
 T {copy diode unit, same as a load unit} 40 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2400 0 0 {name=MP23 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2400 0 0 {name=MP25 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 2430 0 1 {name=l317 lab=vbl}
 C {devices/lab_pin.sym} 400 2400 0 0 {name=l318 lab=vbcp}
-C {devices/lab_pin.sym} 440 2370 0 1 {name=l319 lab=ldp}
+C {devices/lab_pin.sym} 440 2370 0 1 {name=l319 lab=ldn}
 C {devices/lab_pin.sym} 440 2400 0 1 {name=l320 lab=VDD}
-T {diode cascode, so the diode unit sees the loads' Vds} 460 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2400 0 0 {name=MP24 L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {diode cascode} 460 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2400 0 0 {name=MN10 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 2370 0 1 {name=l321 lab=xp}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l322 lab=vtune}
+C {devices/lab_pin.sym} 860 2430 0 1 {name=l323 lab=xm}
+C {devices/lab_pin.sym} 860 2400 0 1 {name=l324 lab=VSS}
+T {triode half, L=2 fixed by the tune_dac replica} 880 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2400 0 0 {name=MN11 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 2370 0 1 {name=l325 lab=xm}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l326 lab=vtune}
+C {devices/lab_pin.sym} 1280 2430 0 1 {name=l327 lab=xn}
+C {devices/lab_pin.sym} 1280 2400 0 1 {name=l328 lab=VSS}
+T {triode half, two in series halve sigma of r10} 1300 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2400 0 0 {name=MP30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 2430 0 1 {name=l321 lab=ldn}
-C {devices/lab_pin.sym} 820 2400 0 0 {name=l322 lab=vbl}
-C {devices/lab_pin.sym} 860 2370 0 1 {name=l323 lab=VDD}
-C {devices/lab_pin.sym} 860 2400 0 1 {name=l324 lab=VDD}
-T {copy diode unit, same as a load unit} 880 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 2400 0 0 {name=MP25 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 2430 0 1 {name=l325 lab=vbl}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l326 lab=vbcp}
-C {devices/lab_pin.sym} 1280 2370 0 1 {name=l327 lab=ldn}
-C {devices/lab_pin.sym} 1280 2400 0 1 {name=l328 lab=VDD}
-T {diode cascode} 1300 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2400 0 0 {name=MN10 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 2370 0 1 {name=l329 lab=xp}
-C {devices/lab_pin.sym} 1660 2400 0 0 {name=l330 lab=vtune}
-C {devices/lab_pin.sym} 1700 2430 0 1 {name=l331 lab=xm}
-C {devices/lab_pin.sym} 1700 2400 0 1 {name=l332 lab=VSS}
-T {triode half, L=2 fixed by the tune_dac replica} 1720 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2400 0 0 {name=MN11 L=2 W=6.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 2370 0 1 {name=l333 lab=xm}
-C {devices/lab_pin.sym} 2080 2400 0 0 {name=l334 lab=vtune}
-C {devices/lab_pin.sym} 2120 2430 0 1 {name=l335 lab=xn}
+C {devices/lab_pin.sym} 1700 2430 0 1 {name=l329 lab=rng_b}
+C {devices/lab_pin.sym} 1660 2400 0 0 {name=l330 lab=rng}
+C {devices/lab_pin.sym} 1700 2370 0 1 {name=l331 lab=VDD}
+C {devices/lab_pin.sym} 1700 2400 0 1 {name=l332 lab=VDD}
+T {range inverter} 1720 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2400 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 2370 0 1 {name=l333 lab=rng_b}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l334 lab=rng}
+C {devices/lab_pin.sym} 2120 2430 0 1 {name=l335 lab=VSS}
 C {devices/lab_pin.sym} 2120 2400 0 1 {name=l336 lab=VSS}
-T {triode half, two in series halve sigma of r10} 2140 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 2400 0 0 {name=MP30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {range inverter} 2140 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 2400 0 0 {name=MN31 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 2430 0 1 {name=l337 lab=rng_b}
+C {devices/lab_pin.sym} 2540 2370 0 1 {name=l337 lab=vb8}
 C {devices/lab_pin.sym} 2500 2400 0 0 {name=l338 lab=rng}
-C {devices/lab_pin.sym} 2540 2370 0 1 {name=l339 lab=VDD}
-C {devices/lab_pin.sym} 2540 2400 0 1 {name=l340 lab=VDD}
-T {range inverter} 2560 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 2400 0 0 {name=MN30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 2370 0 1 {name=l341 lab=rng_b}
-C {devices/lab_pin.sym} 2920 2400 0 0 {name=l342 lab=rng}
-C {devices/lab_pin.sym} 2960 2430 0 1 {name=l343 lab=VSS}
-C {devices/lab_pin.sym} 2960 2400 0 1 {name=l344 lab=VSS}
-T {range inverter} 2980 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MN31 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2540 2430 0 1 {name=l339 lab=vb8_sw}
+C {devices/lab_pin.sym} 2540 2400 0 1 {name=l340 lab=VSS}
+T {cascode gate switch, min L} 2560 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 2400 0 0 {name=MP31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2610 0 1 {name=l345 lab=vb8}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l346 lab=rng}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=l347 lab=vb8_sw}
+C {devices/lab_pin.sym} 2960 2430 0 1 {name=l341 lab=vb8_sw}
+C {devices/lab_pin.sym} 2920 2400 0 0 {name=l342 lab=rng_b}
+C {devices/lab_pin.sym} 2960 2370 0 1 {name=l343 lab=vb8}
+C {devices/lab_pin.sym} 2960 2400 0 1 {name=l344 lab=VDD}
+T {cascode gate switch, min L} 2980 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MN32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l345 lab=vb8_sw}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l346 lab=rng_b}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l347 lab=VSS}
 C {devices/lab_pin.sym} 20 2640 0 1 {name=l348 lab=VSS}
-T {cascode gate switch, min L} 40 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MP31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {parks the switched NMOS cascodes off} 40 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2640 0 0 {name=MN33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 2670 0 1 {name=l349 lab=vb8_sw}
-C {devices/lab_pin.sym} 400 2640 0 0 {name=l350 lab=rng_b}
-C {devices/lab_pin.sym} 440 2610 0 1 {name=l351 lab=vb8}
-C {devices/lab_pin.sym} 440 2640 0 1 {name=l352 lab=VDD}
+C {devices/lab_pin.sym} 440 2610 0 1 {name=l349 lab=vbcp}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l350 lab=rng}
+C {devices/lab_pin.sym} 440 2670 0 1 {name=l351 lab=vbcp_sw}
+C {devices/lab_pin.sym} 440 2640 0 1 {name=l352 lab=VSS}
 T {cascode gate switch, min L} 460 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=MN32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 2610 0 1 {name=l353 lab=vb8_sw}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=MP33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 2670 0 1 {name=l353 lab=vbcp_sw}
 C {devices/lab_pin.sym} 820 2640 0 0 {name=l354 lab=rng_b}
-C {devices/lab_pin.sym} 860 2670 0 1 {name=l355 lab=VSS}
-C {devices/lab_pin.sym} 860 2640 0 1 {name=l356 lab=VSS}
-T {parks the switched NMOS cascodes off} 880 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=MN33 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 2610 0 1 {name=l357 lab=vbcp}
-C {devices/lab_pin.sym} 1240 2640 0 0 {name=l358 lab=rng}
-C {devices/lab_pin.sym} 1280 2670 0 1 {name=l359 lab=vbcp_sw}
-C {devices/lab_pin.sym} 1280 2640 0 1 {name=l360 lab=VSS}
-T {cascode gate switch, min L} 1300 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MP33 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 2670 0 1 {name=l361 lab=vbcp_sw}
-C {devices/lab_pin.sym} 1660 2640 0 0 {name=l362 lab=rng_b}
-C {devices/lab_pin.sym} 1700 2610 0 1 {name=l363 lab=vbcp}
-C {devices/lab_pin.sym} 1700 2640 0 1 {name=l364 lab=VDD}
-T {cascode gate switch, min L} 1720 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2640 0 0 {name=MP32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 860 2610 0 1 {name=l355 lab=vbcp}
+C {devices/lab_pin.sym} 860 2640 0 1 {name=l356 lab=VDD}
+T {cascode gate switch, min L} 880 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2640 0 0 {name=MP32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 2670 0 1 {name=l365 lab=vbcp_sw}
-C {devices/lab_pin.sym} 2080 2640 0 0 {name=l366 lab=rng}
-C {devices/lab_pin.sym} 2120 2610 0 1 {name=l367 lab=VDD}
-C {devices/lab_pin.sym} 2120 2640 0 1 {name=l368 lab=VDD}
-T {parks the switched PMOS cascodes off} 2140 2580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l357 lab=vbcp_sw}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l358 lab=rng}
+C {devices/lab_pin.sym} 1280 2610 0 1 {name=l359 lab=VDD}
+C {devices/lab_pin.sym} 1280 2640 0 1 {name=l360 lab=VDD}
+T {parks the switched PMOS cascodes off} 1300 2580 0 0 0.2 0.2 {}
