@@ -64,7 +64,7 @@ are now lvt and wide, which leaves MN9 about 0.2 V.
 
 | corner | cmfb1 25k / 100k | cmfb2 25k / 100k | cmfbr 25k / 100k | worst |
 |---|---|---|---|---|
-| tt | 80.2 / 83.5 deg at 1.05 / 1.21 MHz | 86.9 / 87.0 at 0.31 MHz | 66.0 / 66.8 at 2.4 / 2.3 MHz | 66.0 |
+| tt, copy still cascoded | 80.2 / 83.5 deg at 1.05 / 1.21 MHz | 86.9 / 87.0 at 0.31 MHz | 66.0 / 66.8 at 2.4 / 2.3 MHz | 66.0 |
 | ff | 89.5 / 95.4 at 0.84 MHz | 87.5 / 87.6 at 0.29 MHz | 69.5 / 70.9 at 2.3 MHz | 69.5 |
 
 Codes 0 and 63 differ by less than 0.5 degrees. The charge steps settle within 0.45 to 0.72 us on
