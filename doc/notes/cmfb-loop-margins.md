@@ -65,11 +65,14 @@ are now lvt and wide, which leaves MN9 about 0.2 V.
 | corner | cmfb1 25k / 100k | cmfb2 25k / 100k | cmfbr 25k / 100k | worst |
 |---|---|---|---|---|
 | tt, copy still cascoded | 80.2 / 83.5 deg at 1.05 / 1.21 MHz | 86.9 / 87.0 at 0.31 MHz | 66.0 / 66.8 at 2.4 / 2.3 MHz | 66.0 |
+| ss | 65.0 / 21.5 at 1.17 / 1.37 MHz | 87.7 / 88.8 at 0.31 MHz | 67.1 / 67.1 at 2.4 / 2.2 MHz | 21.5 |
 | ff | 89.5 / 95.4 at 0.84 MHz | 87.5 / 87.6 at 0.29 MHz | 69.5 / 70.9 at 2.3 MHz | 69.5 |
 
 Codes 0 and 63 differ by less than 0.5 degrees. The charge steps settle within 0.45 to 0.72 us on
-node 1 and 1.48 to 1.63 us on the outputs (tt and ff, both ranges). The ss run was not finished
-when this was written.
+node 1 and 1.48 to 1.63 us on the outputs (tt and ff, both ranges). At ss node 1's loop in the 100 kHz range has only 21.5 degrees, which is the ring that the held
+tone shows (note "100 kHz range: common modes under a held tone at ss"). Its cause, a pole near
+1.4 MHz that only the 100 kHz range brings onto node 1 at 0 C and 1.7 V, has not been traced, and
+the row pm_cmfb stays unmet at ss.
 
 The bench also puts 5 fC on each side of node 1 and of the outputs in the held deck and prints
 the time to settle within 5% of the peak (settle_cm1_25k_us and the like).
