@@ -70,6 +70,8 @@ rd2 d2s dac2 1k
 rd1 d1s dac1 1k
 rd0 d0s dac0 1k
 rhalf halfs dac_half 1k
+* quarter step off, as during the trials
+rquarter 0 dac_quarter 1k
 rrng rngs rep_rng 1k
 rpd pd_reps pd_rep 1k
 
@@ -95,7 +97,7 @@ xbias vdd 0 iref pd_rep ibn_cmfb1 ibn_cmfb2 ibn_cmfbr ibn_dac vxref vbp_f vbn_f 
 + vbp_r vbn_r vb8_r vbcp_r bias_gen
 vcmfb1 ibn_cmfb1 0 0.7
 vcmfb2 ibn_cmfb2 0 0.7
-xdac vdd 0 dac5 dac4 dac3 dac2 dac1 dac0 dac_half ibn_dac vxref vtune tune_dac
+xdac vdd 0 dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter ibn_dac vxref vtune tune_dac
 xladder 0 refp refn tap25p tap25n tap100p tap100n ref_ladder
 xrep vdd 0 vtune rep_rng refp refn tap25p tap25n tap100p tap100n chop preset park strobe cmp
 + vcm ibn_cmfbr vbp_r vbn_r vb8_r vbcp_r replica
@@ -116,7 +118,7 @@ xbias2 vdd 0 g_iref pd_rep g_cmfb1 g_cmfb2 g_ibn g_ibn_dac g_vxref g_vbp_f g_vbn
 + g_vbp g_vbn g_vb8 g_vbcp bias_gen
 vgcmfb1 g_cmfb1 0 0.7
 vgcmfb2 g_cmfb2 0 0.7
-xdac2 vdd 0 dac5 dac4 dac3 dac2 dac1 dac0 dac_half g_ibn_dac g_vxref g_vtune tune_dac
+xdac2 vdd 0 dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter g_ibn_dac g_vxref g_vtune tune_dac
 vgvcm g_vcm_source 0 0.6
 rgvcm g_vcm_source g_vcm 100k
 vgincm g_incm 0 0.6
