@@ -12,8 +12,8 @@ the preamplifier's offset stored on two series capacitors (output offset storage
 comparator is idle in a trial, the preamplifier's inputs sit on vcm and the latch gates (lp, lm)
 are held on a local level vlb, so CCP and CCN charge to the preamplifier's amplified offset. In
 the hold period the gates are let go and the preamplifier's inputs move onto C_R. The latch then
-sees the preamplifier's gain (about 9 at tt) times the input, and its own offset is divided by
-that gain. The preamplifier's input devices, switches and capacitors need no matching.
+sees the preamplifier's gain (about 9 at tt) times the input, and the latch's own offset is
+divided by that gain. The preamplifier's input devices, switches and capacitors need no matching.
 
 Two small gates decode the trial's own controls. armed is set when chop is high and park low (the
 second window) and cleared when chop falls; connect is armed and park, which is the hold period
@@ -36,7 +36,9 @@ The comparator is on C_R only in the hold, while C_R floats. Connecting it share
 C_R and the preamplifier's input capacitance, which were both about vcm, so V_o is scaled by
 C_R/(C_R + C_in/2) and keeps its sign. In the windows C_R now carries 0.3 fF of the comparator
 a side instead of the 71 fF of the first cut, so the replica's C_R, drawn net of its parasitics,
-loses about 35 fF (differential) in both ranges.
+loses about 35 fF (differential) in both ranges. That is 2.3% of C_R in the 25 kHz range and 0.6%
+in the 100 kHz range, and the ladder taps, which absorb the systematic terms, must be trimmed again
+for it.
 
 | port | direction | function |
 |---|---|---|
