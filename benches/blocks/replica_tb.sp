@@ -16,7 +16,7 @@
 + crp crn cr100p cr100n
 .include ../../build/xschem/rep_switch.spice
 .ends
-.subckt strongarm VDD VSS inp inn strobe out
+.subckt strongarm VDD VSS inp inn strobe out chop park vcm vbp
 .include ../../build/xschem/strongarm.spice
 .ends
 .subckt bias_gen VDD VSS iref pd_rep ibn_cmfb1 ibn_cmfb2 ibn_cmfbr ibn_dac vxref vbp_f vbn_f vb8_f vbcp_f
