@@ -25,7 +25,6 @@ CM_BAND, OUT_BAND = 1e-3, 1e-3
 
 TOTAL = re.compile(r"^onoise_total[._](?P<device>\S+?) = (?P<value>\S+)$", re.M)
 PART = re.compile(r"(\.(1overf|id|ig[bds]|rb\w\w|r[dgs])|_1overf|_thermal)$")
-NODE_VOLTAGE = re.compile(r"^([\w.#]+) = ([-+]?\d\.\d+e[-+]\d+)$", re.M)
 HOLD_SOURCE = re.compile(r"^(v\w+)\s+(\w+)\s+VSS\s+\{(.*)\}\s*$", re.M | re.I)
 
 
@@ -63,25 +62,13 @@ def held(setting):
     return " ".join(f"{name}={value}" for name, value in setting.items())
 
 
-def working_point(folder, header, netlist, setting, range_name):
-    """Nodesets at the operating point that .op finds, which .noise would not reach on its own."""
-    level = RANGES[range_name]
-    body = [f".param range0={level} range1={level} {held(setting)}", ".control", "set num_threads=1", "op",
-            "print all", ".endc"]
-    text = bench.run(bench.deck(folder, f"op{range_name}", header, netlist, "hold", "\n".join(body)))
-    nodes = [(name, value) for name, value in NODE_VOLTAGE.findall(text) if "#" not in name]
-    if len(nodes) < 100:
-        raise bench.BenchError(f"the {range_name} operating point printed only {len(nodes)} node voltages")
-    path = folder / f"nodeset_{range_name}.spice"
-    path.write_text("".join(f".nodeset v({name})={value}\n" for name, value in nodes))
-    return path
-
-
 def noise(folder, header, netlist, setting, range_name, probes):
     level = RANGES[range_name]
     grid = f"dec 40 {BAND[0]:g} {BAND[1]:g}"
-    nodeset = working_point(folder, header, netlist, setting, range_name)
-    body = [f".param range0={level} range1={level} {held(setting)}", f'.include "{nodeset}"', ".control",
+    # With the default gmin of 1e-12 the .noise analysis's own operating point fails its gmin
+    # stepping and falls back to a transient one, which leaves tune_dac's bias off. At 1e-10 the
+    # stepping completes on the working point; the checks below prove it in every run.
+    body = [f".param range0={level} range1={level} {held(setting)}", ".option gmin=1e-10", ".control",
             "set num_threads=1", "op"]
     body += [f"let idop{index} = {path}" for index, path in enumerate(probes)]
     body += [f"print idop{index}" for index in range(len(probes))]
