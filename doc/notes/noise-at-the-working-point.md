@@ -20,7 +20,7 @@ of the dynamic bench's noise deck run with ngspice outside signoff).
 ## The noise itself
 
 At that working point the output noise is 365 uV rms over 100 Hz to 100 kHz in the 25 kHz range
-at tt (code 22, half step off, quarter on), against the specification's 150 uV. Nearly all of it
+at tt (code 33, half step off, quarter on, as the calibration stored it), against the specification's 150 uV. Nearly all of it
 is flicker noise:
 
 | device | each | share |
