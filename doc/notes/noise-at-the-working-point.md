@@ -33,6 +33,16 @@ MN8's channel noise reaches the output through the triode divider: the loop hold
 current, so a noise current in MN8 moves X by i/gm8 and the divider passes about (F - 1) times
 it to the output mirror. The trim sinks inject uncorrelated noise into the two sides of each node.
 
+## Attempts
+
+| attempt | change (copy of the noise deck, tt, 25 kHz range, same held setting) | noise | cutoff at the held setting |
+|---|---|---|---|
+| 0 | as drawn | 365 uV | 24.5 kHz |
+| 1 | MN8 and MN9 at W=40 L=4 (16 times the area, same W/L) | 231 uV | 20.1 kHz |
+
+Attempt 1 left bias_gen's copy of MN8 (which sets vb8) at its old size, so the X level and F moved
+and the cutoff fell; a real change scales that copy too and lets the calibration find the code.
+
 ## Fix, not made yet
 
 In weak inversion gm8 depends on the current alone, so MN8 and MN9 can take about 16 times the
