@@ -51,7 +51,7 @@ cwire vtune 0 50f
 
 .control
 set num_threads=1
-save v(xdut.c_ga) v(xdut.c_gc) v(xdut.c_d0) @m.xdut.xmpc_ga_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_gc_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat] v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
+save v(xdut.c_g1) v(xdut.c_g7) v(xdut.c_d0) @m.xdut.xmpc_g1_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_g7_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat] v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
 let vs = @vdd[dc]
 let vx = @vxref[dc]
 
@@ -62,8 +62,8 @@ let vxc = vector(192)
 let ovlo = vector(3)
 let ovhi = vector(3)
 let vthi = vector(3)
-let sat_ga = vector(1)
-let sat_gc = vector(1)
+let sat_g1 = vector(1)
+let sat_g7 = vector(1)
 let sat_d0 = vector(1)
 let vtune63 = vector(1)
 let k = 0
@@ -90,8 +90,8 @@ while k < 192
   let isup[k] = i(vdut) + 0.5u
   let vxc[k] = v(xdut.xcopy) - vx
   if k = 63
-    let sat_ga[0] = vs - v(xdut.c_ga) - @m.xdut.xmpc_ga_0.msky130_fd_pr__pfet_01v8[vdsat]
-    let sat_gc[0] = vs - v(xdut.c_gc) - @m.xdut.xmpc_gc_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_g1[0] = vs - v(xdut.c_g1) - @m.xdut.xmpc_g1_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_g7[0] = vs - v(xdut.c_g7) - @m.xdut.xmpc_g7_0.msky130_fd_pr__pfet_01v8[vdsat]
     let sat_d0[0] = vs - v(xdut.c_d0) - @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat]
     let vtune63[0] = v(vtune)
   end
@@ -127,15 +127,15 @@ let quarter_max = vecmax(quarterstep)
 let isup_min = vecmin(isup)
 let isup_max = vecmax(isup)
 let xcopy_err = vecmax(abs(vxc))
-let sat_min = sat_ga
-if sat_gc < sat_min
-  let sat_min = sat_gc
+let sat_min = sat_g1
+if sat_g7 < sat_min
+  let sat_min = sat_g7
 end
 if sat_d0 < sat_min
   let sat_min = sat_d0
 end
 print vov0 vov63 vtune63 lsb span dnl_max inl_max half_min half_max quarter_min quarter_max
-print isup_min isup_max xcopy_err sat_ga sat_gc sat_d0 sat_min
+print isup_min isup_max xcopy_err sat_g1 sat_g7 sat_d0 sat_min
 print dnl inl
 
 * vxref tracking at codes 0 and 63

@@ -22,3 +22,6 @@ excess-phase case of the second plan review.
 Attempt 3 is the one in xschem/ref_ladder.cell (signoff sim calib --corner tt, schematic): the
 100 kHz code 14 lies between -4.02% (code 14 without the half-step) and +1.29% (code 15), and the
 half-step puts it at -1.42%. The 25 kHz code 17 lies between -1.66% and +2.75%.
+
+The ladder units were later widened to W=2.85 with the lengths scaled to keep both ratios
+(ref_ladder: tap ratio matching), so the Lm above are now 405.06 and 450.74 um.
