@@ -63,3 +63,70 @@ Lowering code 0 by about 100 mV keeps every cell in saturation at code 63 at ss,
 and the first 15 or so codes now sit below MN10's threshold. The step size in volts did not
 change, so the step in % of the cutoff at the calibrated code is the same as before, and the
 calibrated codes moved up by about 12.
+
+## Figures
+
+The calib bench (no mismatch, schematic, logic in Icarus) gave these stored settings. The
+neighbours are the settings one half step down and up, each with the quarter step on, and the
+step is the cutoff from the lower to the upper neighbour over the cutoff at the stored setting.
+
+| corner | range | code, half | error | neighbours | step |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 25 kHz | 29, 0 | -0.01% | -2.15%, +2.26% | 4.41% |
+| tt, 1.8 V, 27 C | 100 kHz | 26, 1 | +0.71% | -2.12%, +3.28% | 5.37% |
+| ss, 1.7 V, 0 C | 25 kHz | 27, 0 | -15.2% | -17.3%, -13.1% | 4.93% |
+| ss, 1.7 V, 0 C | 100 kHz | 27, 1 | -2.31% | -5.18%, +0.56% | 5.88% |
+| ff, 1.9 V, 70 C | 25 kHz | 29, 0 | +0.16% | -1.62%, +2.08% | 3.70% |
+| ff, 1.9 V, 70 C | 100 kHz | 25, 1 | -0.74% | -2.93%, +1.27% | 4.23% |
+
+At tt and ff the stored setting is the nearest of the three every time, and the error stays
+inside a quarter step (1.10% and 1.34% at tt, 0.92% and 1.06% at ff). At ss the replica's trial
+voltages do not follow the code (code 27 gave -53.7 mV after code 26 gave -45.6 mV in the 25 kHz
+search), and the filter sits 13 to 17% below the replica's target around the stored code. This is
+the common-mode loops' failure at ss (first-circuit review, finding C1), which the search cannot
+mend. Only the step sizes are read from that run.
+
+The quarter cell gives 0.27 of an LSB rather than 0.25 (benches/blocks/tune_dac_tb.sp, every
+corner), so the centring is 0.02 LSB high, about 0.1% of the cutoff.
+
+## Error budget lines
+
+| line | sigma | 3 sigma or bound |
+|---|---|---|
+| quantization, a quarter of the largest step (5.9%, ss, 100 kHz) | | 1.5% |
+| DNL at a group carry, 0.060 LSB at a 5.4% step (tt, 100 kHz) | 0.32% | 0.97% |
+| DNL at a group carry at the largest step (5.9%) | 0.35% | 1.06% |
+| ladder tap ratio, W=2.85 units | 0.057% | 0.17% |
+
+The DNL and ladder terms are random and go into the random line together with the four cells,
+sqrt(2.1^2 + 1.06^2 + 0.17^2) = 2.36% at 3 sigma. With 1.0% of systematic terms the budget is
+1.5 + 1.0 + 2.36 = 4.86%, inside the specification's 5%. A smaller DAC step would cost span
+(below), so the step was kept at 8 mV.
+
+## Span and the DAC bench
+
+| corner (span bench, 0 and 70 C) | code 0, highest | code 63, lowest |
+|---|---|---|
+| tt | 0.473 | 2.50 |
+| ss | 0.390 | 2.14 |
+| ff | 0.630 | 2.79 |
+
+Code 63 at ss and 70 C fell from 2.41 to 2.14 with the lower code 0, which leaves room for the
+transconductor's R1 to rise by 20% (about 1.78) but not for a smaller step. Code 0 at ff and 0 C
+fell from 0.735 to 0.630, because 23 mV below threshold MN10 still conducted in weak inversion.
+
+The DAC's own bench (benches/blocks/tune_dac_tb.sp, vxref at 0.45 V, loaded by MN10 and MN11 of
+five gm cells) gave:
+
+| corner | code 0 overdrive | LSB | DNL, largest | half step | quarter step | 0 to 63 settling | supply |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | -119 mV | 8.07 mV | 0.012 LSB | 0.51 to 0.52 LSB | 0.27 LSB | 2.7 us | 6.4 uA |
+| ss, 1.7 V, 0 C | -121 mV | 7.59 mV | 0.050 LSB | 0.49 to 0.52 LSB | 0.25 to 0.27 LSB | 3.6 us | 6.3 uA |
+| ff, 1.9 V, 70 C | -124 mV | 8.61 mV | 0.011 LSB | 0.52 to 0.53 LSB | 0.27 to 0.28 LSB | 2.8 us | 6.4 uA |
+| ff, 1.9 V, 0 C | -115 mV | 8.29 mV | 0.007 LSB | 0.51 to 0.52 LSB | 0.27 LSB | 2.5 us | 6.4 uA |
+
+Settling is read into 0.8 mV, a tenth of a step. In the whole circuit at ss, 1.7 V and 0 C, vxref
+is 0.49 V, and at the top setting (code 63 with both small cells on) vtune is 1.585 V. The first
+group's cell then sits 25 mV above its saturation voltage, against a shortfall of about 70 mV
+before. The DAC bench at that vxref shows the first sign of it, as the span from code 0 to 63
+is 1.5% smaller than at vxref = 0.3 V.

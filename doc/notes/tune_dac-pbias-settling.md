@@ -17,7 +17,7 @@ step, same bench:
 | 1 uA | 32 | 4.6 us | not run | not read |
 | 1.5 uA | 48 | 3.6 us | 5.1 us | 4.9 uA |
 | 2 uA | 64 | not run | 4.4 us | not read |
-| 3 uA | 96 | 3.6 us | 3.6 us | 6.4 uA |
+| 3 uA | 96 | 2.7 us | 3.6 us | 6.4 uA |
 
 The cell keeps 3 uA (24 MNP units, 96 MPR units). The DAC's supply current rose from 3.9 uA to
 6.4 uA, and the diode adds about 3000 um2 of gate.
