@@ -126,7 +126,8 @@ five gm cells) gave:
 | ff, 1.9 V, 0 C | -115 mV | 8.29 mV | 0.007 LSB | 0.51 to 0.52 LSB | 0.27 LSB | 2.5 us | 6.4 uA |
 
 Settling is read into 0.8 mV, a tenth of a step. In the whole circuit at ss, 1.7 V and 0 C, vxref
-is 0.49 V, and at the top setting (code 63 with both small cells on) vtune is 1.585 V. The first
-group's cell then sits 25 mV above its saturation voltage, against a shortfall of about 70 mV
-before. The DAC bench at that vxref shows the first sign of it, as the span from code 0 to 63
-is 1.5% smaller than at vxref = 0.3 V.
+is 0.49 V, and at the top setting (code 63 with both small cells on) vtune is 1.585 V. The source-drain
+voltage of the first group's cells is then 25 mV above their saturation voltage, where the old
+DAC fell about 70 mV short. The DAC bench at that vxref shows the first sign of the edge, as the
+span from code 0 to 63 is 1.5% smaller than at vxref = 0.3 V. MND at W=100 lowered code 0 by
+another 30 mV in the same bench and cut that loss only to 1.0%, so we kept W=40 and its span.
