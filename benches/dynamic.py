@@ -11,7 +11,7 @@ from dowtune import bench, calibration, measure, response, transient
 
 BAND = (100.0, 100e3)
 TONE_HZ, TONE_VPP = 5e3, 0.2
-SETTLE_PERIODS, PERIODS = 2, 4
+SETTLE_PERIODS, PERIODS = 1, 2
 RANGES = {"25k": 0, "100k": 1}
 
 # The .noise analysis solves its own operating point, which may differ from .op's where the

@@ -15,25 +15,30 @@ def _window(time, signal, start):
     return time[keep], signal[keep]
 
 
-def settle_time(time, signal, start, band, final=None):
+def settle_time(time, signal, start, band, final=None, tail=0.1):
     """Time from start until the signal enters and stays within band of its final value.
 
-    The final value is the last sample unless given. The exit from the band is interpolated
-    linearly between samples. A signal still outside the band at the end raises MeasureError.
+    The final value is the mean of the last `tail` share of the window unless given, and every
+    sample of that tail must lie within band of it, or the signal has not settled and
+    MeasureError is raised. The exit from the band is interpolated linearly between samples.
     """
     if not band > 0:
         raise MeasureError("the settling band must be positive")
+    if not 0 < tail < 1:
+        raise MeasureError("the tail must be a share between 0 and 1")
     time, signal = _window(time, signal, start)
-    target = signal[-1] if final is None else final
+    last = time >= time[-1] - tail * (time[-1] - start)
+    target = float(np.mean(signal[last])) if final is None else final
     error = np.abs(signal - target)
-    if error[-1] > band:
-        raise MeasureError(f"still {error[-1]:.3g} from the final value at the end, band {band:.3g}")
+    if np.any(error[last] > band):
+        raise MeasureError(f"still {error[last].max():.3g} from the final value in the last "
+                           f"{100 * tail:g}% of the window, band {band:.3g}")
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:
         return 0.0
-    last = outside[-1]
-    share = (error[last] - band) / (error[last] - error[last + 1])
-    return time[last] + share * (time[last + 1] - time[last]) - start
+    index = outside[-1]
+    share = (error[index] - band) / (error[index] - error[index + 1])
+    return time[index] + share * (time[index + 1] - time[index]) - start
 
 
 def excursion(time, signal, start, reference=0.0):

@@ -52,6 +52,25 @@ def test_settle_outside_at_end_fails():
         settle_time(time, signal, 0.0, 0.01, final=0.0)
 
 
+def test_settle_still_drifting_fails_without_a_final_value():
+    # a slow ramp through the whole window ends near its last sample but has not settled
+    time, signal = decay(20e-6)
+    with pytest.raises(MeasureError):
+        settle_time(time, signal, 0.0, 0.01)
+
+
+def test_settle_ringing_at_the_end_fails():
+    time = np.linspace(0, 10e-6, 2001)
+    signal = 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(MeasureError):
+        settle_time(time, signal, 0.0, 0.01)
+
+
+def test_settle_finds_final_value_from_the_tail():
+    time, signal = decay(1e-6)
+    assert settle_time(time, signal + 0.5, 0.0, 0.01) == pytest.approx(4.605e-6, rel=2e-3)
+
+
 @pytest.mark.parametrize("signal", [[0.0, float("nan"), 0.0], [0.0, 1.0]])
 def test_settle_garbled_fails(signal):
     with pytest.raises(MeasureError):

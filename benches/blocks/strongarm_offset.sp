@@ -85,10 +85,10 @@ destroy all
 * show a settled latch and an output that holds after the strobe falls.
 foreach prior -10e-3 10e-3
   alter vprelevel dc = $prior
-  set lo = -10e-3
-  set hi = 10e-3
+  set lo = -3e-3
+  set hi = 3e-3
   let pass = 0
-  while pass lt 14
+  while pass lt 11
     set pass = "$&pass"
     if pass eq 0
       let vin = $lo
@@ -101,7 +101,7 @@ foreach prior -10e-3 10e-3
     end
     set vin = "$&vin"
     alter vdiff dc = $vin
-    tran 1n 42.4u 0 5n
+    tran 1n 42.4u 0 20n
 
     let supply = v(vdd)[0]
     let low = 0.1 * supply
