@@ -5,6 +5,11 @@ into the 10 us supply ramp, with the supply near 25 mV: "Timestep too small", at
 each time (an output cascode of Gq, vtune, a source of Gin's input pair). The nominal ff calib run
 passed the same ramp.
 
+With the first segmented DAC, calib at ff also stopped 40 ns into the ramp, at the X node of the
+input cell; starting calib from the powered circuit with rst_n held low then passed at ff but
+failed its operating point at ss ("Too many analog/event-driven solution alternations"), so that
+was taken out again.
+
 Earlier tries on one ff mismatch sample, over the first 3 us: the gear method (did not stop, but
 crawled at about 1 ns of circuit time a second), rshunt 1e9, gmin 1e-10, itl4 = 200, the
 references and inputs ramped with the supply, a 10 ns step of the supply to 0.2 V before the ramp,
@@ -35,5 +40,6 @@ was not traced further.
 
 The logic's outputs follow its supply: the bridges give 0 to 1 V and each output is that level
 times v(VDD, VSS), as a CMOS output stage would give. The logic subcircuit has a VDD port for it.
-calib starts from the powered circuit with rst_n held low, as the ports allow, and the startup
-bench keeps the ramp.
+Every bench keeps the supply ramp. With this change the startup bench at ff runs its whole 200 us
+(signoff sim startup --corner ff, schematic, with the redesigned common-mode loops and the
+segmented DAC), where it had stopped 5 ps into the ramp on the same circuit without it.
