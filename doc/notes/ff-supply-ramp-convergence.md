@@ -42,4 +42,5 @@ The logic's outputs follow its supply: the bridges give 0 to 1 V and each output
 times v(VDD, VSS), as a CMOS output stage would give. The logic subcircuit has a VDD port for it.
 Every bench keeps the supply ramp. With this change the startup bench at ff runs its whole 200 us
 (signoff sim startup --corner ff, schematic, with the redesigned common-mode loops and the
-segmented DAC), where it had stopped 5 ps into the ramp on the same circuit without it.
+segmented DAC). The same circuit without the change was not run again, so what the change does
+on it alone is shown by the table above only for the first circuit.
