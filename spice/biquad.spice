@@ -13,15 +13,19 @@ xg12 VDD VSS n1p n1n outp outn vtune rng vbp vbn vb8 vbcp gm_cell
 xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda
 xcmfb2 VDD VSS outp outn vcm ibn_cmfb2 vcmfb2 cmfb_dda
 
-* C1d: eight 0.75 pF units, half each way round so both nodes see the same plate
-xc1a1 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1a2 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1a3 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1a4 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1b1 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1b2 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1b3 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc1b4 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+* C1d: eight floating units, half each way round so both nodes see the same plate, and a grounded
+* half unit a side. The grounded part sets node 1's common-mode pole below the cells' own poles;
+* the floating units are shrunk by it so that C1d stays 6 pF.
+xc1a1 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a2 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a3 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a4 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b1 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b2 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b3 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b4 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1gp n1p VSS sky130_fd_pr__cap_mim_m3_1 W=13.59 L=13.59 MF=1
+xc1gn n1n VSS sky130_fd_pr__cap_mim_m3_1 W=13.59 L=13.59 MF=1
 
 * C2d: sixteen units, the same way
 xc2a1 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1

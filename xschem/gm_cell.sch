@@ -505,32 +505,32 @@ C {devices/lab_pin.sym} 2080 1920 0 0 {name=l276 lab=vbcp_sw}
 C {devices/lab_pin.sym} 2120 1890 0 1 {name=l277 lab=ln4}
 C {devices/lab_pin.sym} 2120 1920 0 1 {name=l278 lab=VDD}
 T {load cascode, lvt for headroom} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 1920 0 0 {name=R1_1 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2520 1920 0 0 {name=R1_1 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2520 1890 0 0 {name=l279 lab=sp}
 C {devices/lab_pin.sym} 2520 1950 0 0 {name=l280 lab=r1}
 C {devices/lab_pin.sym} 2500 1920 0 0 {name=l281 lab=VSS}
-T {R1 segment, 41.2 kohm, six equal for interdigitation} 2560 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 1920 0 0 {name=R1_2 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+T {R1 segment, 41.2 kohm, six equal for interdigitation, narrow so its substrate capacitance stays small} 2560 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2940 1920 0 0 {name=R1_2 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2940 1890 0 0 {name=l282 lab=r1}
 C {devices/lab_pin.sym} 2940 1950 0 0 {name=l283 lab=r2}
 C {devices/lab_pin.sym} 2920 1920 0 0 {name=l284 lab=VSS}
 T {R1 segment} 2980 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=R1_3 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=R1_3 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l285 lab=r2}
 C {devices/lab_pin.sym} 0 2190 0 0 {name=l286 lab=r3}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l287 lab=VSS}
 T {R1 segment} 40 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2160 0 0 {name=R1_4 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 2160 0 0 {name=R1_4 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l288 lab=r3}
 C {devices/lab_pin.sym} 420 2190 0 0 {name=l289 lab=r4}
 C {devices/lab_pin.sym} 400 2160 0 0 {name=l290 lab=VSS}
 T {R1 segment} 460 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2160 0 0 {name=R1_5 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 2160 0 0 {name=R1_5 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2130 0 0 {name=l291 lab=r4}
 C {devices/lab_pin.sym} 840 2190 0 0 {name=l292 lab=r5}
 C {devices/lab_pin.sym} 820 2160 0 0 {name=l293 lab=VSS}
 T {R1 segment} 880 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2160 0 0 {name=R1_6 W=1.41 L=177.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 2160 0 0 {name=R1_6 W=0.69 L=86.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 2130 0 0 {name=l294 lab=r5}
 C {devices/lab_pin.sym} 1260 2190 0 0 {name=l295 lab=sn}
 C {devices/lab_pin.sym} 1240 2160 0 0 {name=l296 lab=VSS}

@@ -78,12 +78,12 @@ iinj2 0 c2g dc 0 ac 0
 
 * R1 as drawn, for F = Gm*R1/k
 vr1 r1a 0 1
-xr1 r1a r1b 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
-xr2 r1b r1c 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
-xr3 r1c r1d 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
-xr4 r1d r1e 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
-xr5 r1e r1f 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
-xr6 r1f 0 0 sky130_fd_pr__res_high_po W=1.41 L=177.6 mult=1 m=1
+xr1 r1a r1b 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
+xr2 r1b r1c 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
+xr3 r1c r1d 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
+xr4 r1d r1e 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
+xr5 r1e r1f 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
+xr6 r1f 0 0 sky130_fd_pr__res_high_po W=0.69 L=86.32 mult=1 m=1
 
 * noise probe: half the differential output current of cell a, 1 V per A
 hnoise probe 0 voap 0.5
