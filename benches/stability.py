@@ -55,8 +55,23 @@ def open_gm_cell(netlist):
 
 
 def open_cmfb_dda(netlist):
-    """cmfb_dda_open: the trim sinks take their gate from the port vtrim instead of the diode vcmfb."""
-    return open_copy(netlist, "cmfb_dda", r"xmn(9|10)$", "vcmfb", "vtrim", "vtrim", 2)
+    """cmfb_dda_open: every copy of the vcm-side current takes its gate from the port vtrim instead of the
+    diode vcmfb, and the slow trim's copy of the dump side is held at its operating point."""
+    text = open_copy(netlist, "cmfb_dda", r"xmn(9|10|13)$", "vcmfb", "vtrim", "vtrim", 3)
+    lines = text.split("\n")
+    held = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == "xmn14" and words[2] == "sum_out":
+            words[2] = "sum_held"
+            lines[index] = " ".join(words)
+            held += 1
+    if held != 1:
+        raise bench.BenchError("no slow-trim copy xmn14 on sum_out in cmfb_dda")
+    # DC follows sum_out, AC is held, so the slow path is broken with the fast one
+    ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines[ends:ends] = ["rhold sum_out sum_held 1e12", "chold sum_held VSS 1"]
+    return "\n".join(lines)
 
 
 def code_sources(code, vdd):
