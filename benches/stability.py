@@ -68,9 +68,11 @@ def open_cmfb_dda(netlist):
             held += 1
     if held != 1:
         raise bench.BenchError("no slow-trim copy xmn14 on sum_out in cmfb_dda")
-    # DC follows sum_out, AC is held, so the slow path is broken with the fast one
+    # Buffered low-pass far below the sweep: DC follows sum_out, AC is held, so the slow path opens with
+    # the fast one. A plain large resistor would meet gmin and halve the held level.
     ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    lines[ends:ends] = ["rhold sum_out sum_held 1e12", "chold sum_held VSS 1"]
+    lines[ends:ends] = ["ehold_in sum_copy VSS sum_out VSS 1", "rhold sum_copy sum_slow 1",
+                        "chold sum_slow VSS 1e9", "ehold sum_held VSS sum_slow VSS 1"]
     return "\n".join(lines)
 
 

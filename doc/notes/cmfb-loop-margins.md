@@ -52,27 +52,65 @@ integrators' output resistance. The trim has one size on every node and in both 
 loop is a single pole set by the amplifier's transconductance (about 1.4 uS) and the node's own
 common-mode capacitance, and its crossover does not depend on the range or the cells on the node.
 The amplifier's internal nodes are diodes at 0.1 uA with short devices, far above the crossover.
-No grounded capacitance was needed. The trim's range is ±0.1 uA a side, which covers the copy
-errors of the cells' loads.
+The trim's own range (±0.1 uA a side) turned out too small at ff, so a slow trim was added in
+parallel (note "CMFB trim: common modes off vcm").
 
 An early cut had the NMOS cascodes at vcm as plain nfet_01v8 W=1 L=1. MN9 then sat at
 Vds = 46 mV in triode, the trim sinks fell short of the fixed sources, and both common modes sat
 48 mV above vcm with the pairs half steered (tt, held deck of the stability bench). The cascodes
 are now lvt and wide, which leaves MN9 about 0.2 V.
 
+## Node 1 in the 100 kHz range at ss
+
+With the load copies in place, the first cut read 21.5 degrees on node 1 at ss in the 100 kHz range
+and, once the load-copy cascodes were removed, -12.3 degrees (scratch copy of the bench's deck, ss,
+code 0). The other loops kept 65 degrees or more. With the loop opened, node 1's plant showed a
+lightly damped pole pair near 0.74 MHz, and the loop phase fell by 130 degrees across it.
+
+The cause is Gq, whose input is node 1. When node 1's common mode moves, both sources of Gq's input
+pair follow it, and the charge of the source nodes (R1's substrate capacitance, the tails' and
+MN8's drains) has to come out of MN8. The loop passes that current on through MN6 to the output
+units, so Gq's outputs, which are node 1 again, carry k times the source nodes' charging current in
+phase with the common mode. The loads follow it only through the diode vbl, whose pole sits near
+1.2 MHz at ss. The result is a negative capacitance on node 1 of about k*C_s. In the 100 kHz range
+k is 1/2 instead of 1/8, which makes it four times larger. A single gm_cell at ss, outputs held,
+showed a common-mode output admittance of 0.36 uS at 0.7 MHz (about 80 fF of negative capacitance)
+against about 160 fF of node 1's own capacitance a side.
+
+Checks that pointed there (same scratch deck, cmfb1, 100 kHz range, code 0, ss):
+
+| change | margin |
+|---|---|
+| as drawn | -12.3 deg at 1.50 MHz |
+| every bias line held by 1 uF | -15.3 deg |
+| outputs held by 100 pF a side | 7.4 deg |
+| vbl held by 1 uF in every cell | worse, the crossing moves to 0.1 MHz |
+| R1 segments W=0.69 L=86.32 (same resistance at tt) | 31.3 deg at 1.26 MHz |
+| and 0.3 pF grounded a side on node 1 | 89.1 deg at 0.36 MHz |
+| and 0.75 pF grounded a side on node 1 | 91.3 deg at 0.15 MHz |
+
+So R1's segments are now W=0.69 L=86.32, which cuts their substrate capacitance by four. R1 moves by
+-0.8% at ss and +0.8% at ff against the wide segments, and its mismatch term grows from 0.05% to
+0.1%. Node 1 also gets a grounded half unit a side (W=L=13.59, about 0.37 pF), and the eight
+floating units shrink to W=L=18.92, so C1d stays 6 pF. Node 1's crossover then sits near 0.25 MHz,
+well below the vbl pole and the pole pair.
+
 ## Results (signoff sim stability, schematic)
+
+Figures of the present design, one corner a run (`stability --corner C --samples 0 -j 1`):
 
 | corner | cmfb1 25k / 100k | cmfb2 25k / 100k | cmfbr 25k / 100k | worst |
 |---|---|---|---|---|
-| tt, copy still cascoded | 80.2 / 83.5 deg at 1.05 / 1.21 MHz | 86.9 / 87.0 at 0.31 MHz | 66.0 / 66.8 at 2.4 / 2.3 MHz | 66.0 |
-| ss | 65.0 / 21.5 at 1.17 / 1.37 MHz | 87.7 / 88.8 at 0.31 MHz | 67.1 / 67.1 at 2.4 / 2.2 MHz | 21.5 |
-| ff | 89.5 / 95.4 at 0.84 MHz | 87.5 / 87.6 at 0.29 MHz | 69.5 / 70.9 at 2.3 MHz | 69.5 |
+| tt | 81.3 / 82.2 deg at 0.22 MHz | 81.8 / 81.9 at 0.27 MHz | 65.3 / 66.6 at 2.0 / 1.9 MHz | 65.3 |
+| ss | 86.2 / 90.2 at 0.19 / 0.21 MHz | 85.3 / 86.6 at 0.26 MHz | 67.8 / 69.6 at 1.9 / 1.7 MHz | 67.8 |
+| ff | 80.4 / 80.4 at 0.23 MHz | 80.1 / 80.1 at 0.27 MHz | 63.4 / 64.1 at 2.0 MHz | 63.4 |
 
-Codes 0 and 63 differ by less than 0.5 degrees. The charge steps settle within 0.45 to 0.72 us on
-node 1 and 1.48 to 1.63 us on the outputs (tt and ff, both ranges). At ss node 1's loop in the 100 kHz range has only 21.5 degrees, which is the ring that the held
-tone shows (note "100 kHz range: common modes under a held tone at ss"). Its cause, a pole near
-1.4 MHz that only the 100 kHz range brings onto node 1 at 0 C and 1.7 V, has not been traced, and
-the row pm_cmfb stays unmet at ss.
+Codes 0 and 63 differ by less than 0.2 degrees. The bench opens the slow trim with the fast one:
+its copy of the vcm side takes the injected gate, and its copy of the dump side is held at the
+operating point. That leaves out half of the slow path's gain, which is small at the crossover
+(its zero sits near 50 kHz), and the charge steps below are run on the closed loops.
 
-The bench also puts 5 fC on each side of node 1 and of the outputs in the held deck and prints
-the time to settle within 5% of the peak (settle_cm1_25k_us and the like).
+A 5 fC charge step a side settles to 5% of its peak within 6.3 to 8.1 us on node 1 and 5.3 to 5.7 us
+on the outputs, both ranges, with no ring. At tt in the 100 kHz range node 1 jumps by 9.4 mV, is
+back to 1.9 mV after 1 us, undershoots by 0.8 mV (the slow trim) and is within 0.05 mV after 19 us.
+In the first cut, without the slow trim, the 5% settling took 0.45 to 1.9 us.
