@@ -45,6 +45,19 @@ sides (scratch deck, outputs' common mode minus vcm):
 | +150 nA | +0.19 mV | +0.43 mV | +0.05 mV |
 | +300 nA | +0.37 mV | +29.6 mV (vint at the rail) | +0.15 mV |
 
-The whole-circuit figures are in the note "100 kHz range: common modes under a held tone".
+In the whole circuit (held deck of signoff sim stability, schematic, code 32, before the charge
+steps) the common modes sit here against vcm:
+
+| corner | node 1, 25k / 100k | outputs, 25k / 100k | replica, parked, 25k / 100k |
+|---|---|---|---|
+| tt | +0.08 / +0.09 mV | +0.08 / +0.08 mV | +0.08 / +0.08 mV |
+| ss | +0.21 / +0.20 mV | +0.21 / +0.21 mV | +0.22 / +0.21 mV |
+| ff | -0.02 / -0.02 mV | -0.03 / -0.03 mV | -0.03 / -0.03 mV |
+
+The parked replica is held near vcm by its switches as well, so its row says little beyond the
+loop having a proper operating point. The held tone gives the same picture (note "100 kHz range:
+common modes under a held tone"). Over mismatch, the load-copy error of a 3-sigma cell (about
+40 nA a side) stays well inside the slow trim's range, and what is left is the sense pairs' own
+offset (W=4 L=4, a few mV at 3 sigma), which no trim removes. No mismatch run was made.
 The slow path lengthens the settling of a common-mode charge step to 5 to 8 us (note "CMFB loops
 of the filter and replica: phase margin far below 45 degrees").
