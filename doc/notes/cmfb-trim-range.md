@@ -57,7 +57,7 @@ steps) the common modes sit here against vcm:
 The parked replica is held near vcm by its switches as well, so its row says little beyond the
 loop having a proper operating point. The held tone gives the same picture (note "100 kHz range:
 common modes under a held tone"). Over mismatch, the load-copy error of a 3-sigma cell (about
-40 nA a side) stays well inside the slow trim's range, and what is left is the sense pairs' own
+40 nA a side, estimated from the units' sigma) stays well inside the slow trim's range, and what is left is the sense pairs' own
 offset (W=4 L=4, a few mV at 3 sigma), which no trim removes. No mismatch run was made.
 The slow path lengthens the settling of a common-mode charge step to 5 to 8 us (note "CMFB loops
 of the filter and replica: phase margin far below 45 degrees").
