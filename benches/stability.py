@@ -25,8 +25,29 @@ CM_TRAN = "tran 5n 41u"
 SETTLE_SHARE = 0.05
 
 
-def open_copy(netlist, cell, moved, gate_net, new_gate, ports, least):
-    """A copy of a cell named CELL_open whose devices in `moved` take their gate on gate_net from new_gate."""
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def transistors(lines, gate_net):
+    """Indices of the transistor lines whose gate, and neither drain nor source, is on gate_net.
+
+    The choice goes by connectivity, not by name, so that it holds for an extracted netlist,
+    whose devices are renumbered but keep the schematic's net names.
+    """
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and MOSFET.fullmatch(words[5]):
+            if words[2] == gate_net and gate_net not in (words[1], words[3]):
+                found.append(index)
+    return found
+
+
+def open_copy(netlist, cell, gate_net, new_gate, ports, least):
+    """A copy of a cell named CELL_open whose transistors gated by gate_net take their gate from new_gate.
+
+    Diodes on gate_net keep theirs, so the net keeps its DC level and the loop opens at the gates.
+    """
     text = netlist.read_text()
     found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
     if not found:
@@ -37,37 +58,32 @@ def open_copy(netlist, cell, moved, gate_net, new_gate, ports, least):
         header_end += 1
     lines[0] = re.sub(rf"(?i)^\.subckt\s+{cell}", f".subckt {cell}_open", lines[0])
     lines.insert(header_end + 1, f"+ {ports}")
-    broken = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 2 and re.match(moved, words[0], re.I) and words[2] == gate_net:
-            words[2] = new_gate
-            lines[index] = " ".join(words)
-            broken += 1
-    if broken < least:
-        raise bench.BenchError(f"only {broken} gates found on {gate_net} in {cell}")
+    moved = transistors(lines, gate_net)
+    if len(moved) < least:
+        raise bench.BenchError(f"only {len(moved)} gates found on {gate_net} in {cell}")
+    for index in moved:
+        words = lines[index].split()
+        words[2] = new_gate
+        lines[index] = " ".join(words)
     return "\n".join(lines) + "\n"
 
 
 def open_gm_cell(netlist):
     """gm_cell_open: the p-side loop broken at every gate on dp (loop, output and copy units)."""
-    return open_copy(netlist, "gm_cell", r"xmn\d", "dp", "dpg", "dp dpg", 13)
+    return open_copy(netlist, "gm_cell", "dp", "dpg", "dp dpg", 3)
 
 
 def open_cmfb_dda(netlist):
     """cmfb_dda_open: every copy of the vcm-side current takes its gate from the port vtrim instead of the
     diode vcmfb, and the slow trim's copy of the dump side is held at its operating point."""
-    text = open_copy(netlist, "cmfb_dda", r"xmn(9|10|13)$", "vcmfb", "vtrim", "vtrim", 3)
+    text = open_copy(netlist, "cmfb_dda", "vcmfb", "vtrim", "vtrim", 3)
     lines = text.split("\n")
-    held = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == "xmn14" and words[2] == "sum_out":
-            words[2] = "sum_held"
-            lines[index] = " ".join(words)
-            held += 1
-    if held != 1:
-        raise bench.BenchError("no slow-trim copy xmn14 on sum_out in cmfb_dda")
+    copies = transistors(lines, "sum_out")
+    if len(copies) != 1:
+        raise bench.BenchError(f"{len(copies)} slow-trim copies on sum_out in cmfb_dda, not one")
+    words = lines[copies[0]].split()
+    words[2] = "sum_held"
+    lines[copies[0]] = " ".join(words)
     # Buffered low-pass far below the sweep: DC follows sum_out, AC is held, so the slow path opens with
     # the fast one. A plain large resistor would meet gmin and halve the held level.
     ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
