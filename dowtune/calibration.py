@@ -5,7 +5,7 @@ from . import bench, measure
 PERIOD = 4e-6
 RELEASE = 10e-6
 FIRST_EDGE = RELEASE + PERIOD / 2
-WARM, GAP, PHASES, BITS = 32, 8, 5, 7
+WARM, GAP, PHASES, BITS = 12, 4, 5, 7
 SETTINGS = 128
 NOMINAL = {"25k": 25e3, "100k": 100e3}
 
@@ -68,7 +68,7 @@ def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
     """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
     trials = {name: strobe_edges(name) for name in NOMINAL}
     lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g} supply_start=0",
-             extra_params, ".control", "set num_threads=1", save_line(), f"tran 100n {END:.9g}",
+             extra_params, ".control", "set num_threads=1", save_line(), f"tran 200n {END:.9g}",
              "let vo = v(xdut.xrep.crp) - v(xdut.xrep.crn)"]
     for name, edges in trials.items():
         for trial, number in enumerate(edges):

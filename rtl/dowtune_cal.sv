@@ -8,8 +8,8 @@
 // on and the setting of the present range pin reaches tune_dac through a mux, so a range change
 // needs no clock.
 module dowtune_cal #(
-    parameter int WARM_PERIODS = 32,
-    parameter int GAP_PERIODS  = 8
+    parameter int WARM_PERIODS = 12,
+    parameter int GAP_PERIODS  = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -90,7 +90,7 @@ bench run was dynamic at ss, 1041 s (read from the times of that run's command f
 | iref | in | 1 uA bias current |
 | refp, refn | in | calibration reference, vcm ± 0.125 V |
 | clk | in | 250 kHz calibration clock, may stop once cal_done is high |
-| rst_n | in | power-up reset; calibration starts 32 periods after its release |
+| rst_n | in | power-up reset; calibration starts 12 periods after its release |
 | range | in | low for 25 kHz, high for 100 kHz, may change with clk stopped |
 | cal_done | out | high once both codes are stored |
 
