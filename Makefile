@@ -6,11 +6,18 @@ CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lint test signoff ci clean replica-run comparator-mismatch crossings
+.PHONY: all netlists schematics rtl lint test signoff ci clean replica-run comparator-mismatch crossings
 
-all: netlists rtl
+all: schematics netlists rtl
 
 netlists: $(NETLISTS)
+
+# The committed schematics and symbols must be what schgen.py types out of the cell lists
+schematics:
+	@rm -rf build/schgen && mkdir -p build/schgen
+	@for cell in $(CELLS); do $(PYTHON) xschem/gen/schgen.py xschem/gen/$$cell.cell build/schgen || exit 1; \
+	  for view in sch sym; do cmp -s build/schgen/$$cell.$$view xschem/$$cell.$$view || \
+	    { echo "xschem/$$cell.$$view differs from what xschem/gen/schgen.py writes from xschem/gen/$$cell.cell"; exit 1; }; done; done
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
