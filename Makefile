@@ -5,8 +5,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := cmfb_dda
 
-.PHONY: all netlists rtl lint test signoff ci clean replica-run comparator-mismatch crossings
+.PHONY: all netlists layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings
 
 all: netlists rtl
 
@@ -17,6 +19,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; rm -f $@; exit 1)
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# Magic writes the generated devices and the GDS beside the top cell
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -f $@ || (tail -20 build/layout/$*.log; echo "$@: not written"; exit 1)
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.mag layout/png.py
+	klayout -zz -rd gds=build/layout/$*.gds -rd png=$@ -r layout/png.py
 
 rtl: build/rtl/dowtune_cal.vvp lint
 
