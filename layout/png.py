@@ -1,0 +1,28 @@
+# Picture of a drawn cell for the documents: klayout -zz -rd gds=IN -rd png=OUT -r layout/png.py
+import os
+import pya
+
+size = int(globals().get("size", "800"))
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+view.zoom_fit()
+
+# The kit's layer table leaves marker and implant layers on, which hide the devices
+hidden = ("areaid", "hvtp", "lvtn", "nsdm", "psdm", "npc", "boundary", "prBndry", "pwell")
+iterator = view.begin_layers()
+while not iterator.at_end():
+    node = iterator.current()
+    if any(word in node.name.lower() for word in hidden):
+        node.visible = False
+        view.set_layer_properties(iterator, node)
+    iterator.next()
+
+view.save_image(png, size, size)
