@@ -146,6 +146,7 @@ proc port_label {net index layer x y} {
 
 # Pitches of devices whose rings coincide, and the gap between ring groups
 proc pitch {l} { expr {$l + 1.43} }
+proc slot {x0 l index} { expr {$x0 + 0.8 + $l / 2.0 + $index * [pitch $l]} }
 proc group_width {count l} { expr {$count * [pitch $l] + 0.17} }
 set group_gap 2.6
 set track_pitch 0.8
@@ -183,27 +184,25 @@ foreach {net k} {tailp 0 tailn 1 VDD 2 pbias 3 fsp 4 fsn 5 icp 6 vint 7 vcm 8 ou
 }
 
 # Integrator capacitors, two rows of three around channel A
-set x [expr {0.8 + $cap_l / 2.0}]
-foreach name {MC1_1 MC1_2 MC1_3} {
-    device $name nfet_01v8 $cap_w $cap_l $x $y_cap1
-    set x [expr {$x + [pitch $cap_l]}]
-}
-set x [expr {0.8 + $cap_l / 2.0}]
-foreach name {MC1_4 MC1_5 MC1_6} {
-    device $name nfet_01v8 $cap_w $cap_l $x $y_cap2
-    set x [expr {$x + [pitch $cap_l]}]
-}
+device MC1_1  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 0] $y_cap1
+device MC1_2  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 1] $y_cap1
+device MC1_3  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 2] $y_cap1
+device MC1_4  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 0] $y_cap2
+device MC1_5  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 1] $y_cap2
+device MC1_6  nfet_01v8     $cap_w $cap_l [slot 0 $cap_l 2] $y_cap2
 foreach name {MC1_1 MC1_2 MC1_3} { strap $name l ; strap $name r ; stub $name g $ta(vint) }
 foreach name {MC1_4 MC1_5 MC1_6} { strap $name l ; strap $name r ; stub $name gb $ta(vint) }
 tap MC1_1 top $ta(VSS)
 tap MC1_4 bottom $ta(VSS)
 
 # ibn mirror, the two MN6 units at symmetric places
-set x [expr {0.8 + $bias_l / 2.0}]
-foreach name {MN1 MN6_1 MN2 MN3 MN4 MN6_2 MN5} {
-    device $name nfet_01v8 $bias_w $bias_l $x $y_bias
-    set x [expr {$x + [pitch $bias_l]}]
-}
+device MN1    nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 0] $y_bias
+device MN6_1  nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 1] $y_bias
+device MN2    nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 2] $y_bias
+device MN3    nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 3] $y_bias
+device MN4    nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 4] $y_bias
+device MN6_2  nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 5] $y_bias
+device MN5    nfet_01v8     $bias_w $bias_l [slot 0 $bias_l 6] $y_bias
 foreach name {MN1 MN2 MN3} { strap $name l ; stub $name g $t1(ibn) ; stub $name r $t1(ibn) }
 foreach name {MN4 MN5}     { strap $name r ; stub $name g $t1(ibn) ; stub $name l $t1(ibn) }
 strap MN6_1 l ; stub MN6_1 g $t1(ibn) ; stub MN6_1 r $t1(pbias)
@@ -215,21 +214,18 @@ set diode_x 0.0
 set ncasc_x [expr {$diode_x + [group_width 6 $diode_l] + $group_gap}]
 set slow_x  [expr {$ncasc_x + [group_width 4 $ncasc_l] + $group_gap}]
 
-set x [expr {$diode_x + 0.8 + $diode_l / 2.0}]
-foreach name {MN13 MN9 MN8 MN7 MN10 MN14} {
-    device $name nfet_01v8 $diode_w $diode_l $x $y_row2
-    set x [expr {$x + [pitch $diode_l]}]
-}
-set x [expr {$ncasc_x + 0.8 + $ncasc_l / 2.0}]
-foreach name {MN11 MN12 MN17 MN18} {
-    device $name nfet_01v8_lvt $ncasc_w $ncasc_l $x $y_row2
-    set x [expr {$x + [pitch $ncasc_l]}]
-}
-set x [expr {$slow_x + 0.8 + $slow_l / 2.0}]
-foreach name {MN15 MN16} {
-    device $name nfet_01v8 $slow_w $slow_l $x $y_row2
-    set x [expr {$x + [pitch $slow_l]}]
-}
+device MN13   nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 0] $y_row2
+device MN9    nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 1] $y_row2
+device MN8    nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 2] $y_row2
+device MN7    nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 3] $y_row2
+device MN10   nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 4] $y_row2
+device MN14   nfet_01v8     $diode_w $diode_l [slot $diode_x $diode_l 5] $y_row2
+device MN11   nfet_01v8_lvt $ncasc_w $ncasc_l [slot $ncasc_x $ncasc_l 0] $y_row2
+device MN12   nfet_01v8_lvt $ncasc_w $ncasc_l [slot $ncasc_x $ncasc_l 1] $y_row2
+device MN17   nfet_01v8_lvt $ncasc_w $ncasc_l [slot $ncasc_x $ncasc_l 2] $y_row2
+device MN18   nfet_01v8_lvt $ncasc_w $ncasc_l [slot $ncasc_x $ncasc_l 3] $y_row2
+device MN15   nfet_01v8     $slow_w $slow_l [slot $slow_x $slow_l 0] $y_row2
+device MN16   nfet_01v8     $slow_w $slow_l [slot $slow_x $slow_l 1] $y_row2
 
 strap MN13 l ; stub MN13 g $t2(vcmfb)   ; stub MN13 r $t2(icc)
 strap MN9 l  ; stub MN9 g $t2(vcmfb)    ; stub MN9 r $t2(tsp)
@@ -250,16 +246,18 @@ tap MN15 top $t2(VSS)
 # Sense pairs, each in its own well: dummy, A B B A, dummy
 set tailp_x 0.0
 set tailn_x [expr {$tailp_x + [group_width 6 $sense_l] + $group_gap}]
-set x [expr {$tailp_x + 0.8 + $sense_l / 2.0}]
-foreach name {DP1 MP4_1 MP5_1 MP5_2 MP4_2 DP2} {
-    device $name pfet_01v8_lvt $half_w $sense_l $x $y_sense
-    set x [expr {$x + [pitch $sense_l]}]
-}
-set x [expr {$tailn_x + 0.8 + $sense_l / 2.0}]
-foreach name {DN1 MP6_1 MP7_1 MP7_2 MP6_2 DN2} {
-    device $name pfet_01v8_lvt $half_w $sense_l $x $y_sense
-    set x [expr {$x + [pitch $sense_l]}]
-}
+device DP1    pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 0] $y_sense
+device MP4_1  pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 1] $y_sense
+device MP5_1  pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 2] $y_sense
+device MP5_2  pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 3] $y_sense
+device MP4_2  pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 4] $y_sense
+device DP2    pfet_01v8_lvt $half_w $sense_l [slot $tailp_x $sense_l 5] $y_sense
+device DN1    pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 0] $y_sense
+device MP6_1  pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 1] $y_sense
+device MP7_1  pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 2] $y_sense
+device MP7_2  pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 3] $y_sense
+device MP6_2  pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 4] $y_sense
+device DN2    pfet_01v8_lvt $half_w $sense_l [slot $tailn_x $sense_l 5] $y_sense
 
 # The drains go down to the top two tracks of channel 2, the gates and rings up
 foreach name {DP1 DP2 DN1 DN2} { strap $name l ; strap $name r ; tie_gate $name }
@@ -275,11 +273,12 @@ tap DP1 top $t3(tailp)
 tap DN1 top $t3(tailn)
 
 # PMOS reference with the tail and trim sources beside it
-set x [expr {0.8 + $ref_l / 2.0}]
-foreach name {MP8 MP2 MP1_1 MP1_2 MP3 MP9} {
-    device $name pfet_01v8 $ref_w $ref_l $x $y_ref
-    set x [expr {$x + [pitch $ref_l]}]
-}
+device MP8    pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 0] $y_ref
+device MP2    pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 1] $y_ref
+device MP1_1  pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 2] $y_ref
+device MP1_2  pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 3] $y_ref
+device MP3    pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 4] $y_ref
+device MP9    pfet_01v8     $ref_w $ref_l [slot 0 $ref_l 5] $y_ref
 strap MP8 l   ; stub MP8 g $t4(pbias)   ; stub MP8 r $t4(fsp)
 strap MP2 l   ; stub MP2 g $t4(pbias)   ; stub MP2 r $t4(tailp)
 strap MP1_1 l ; stub MP1_1 g $t4(pbias) ; stub MP1_1 r $t4(pbias)
@@ -292,16 +291,14 @@ tap MP8 top $t4(VDD)
 # into channel 4. The row is shifted by 2 um so that no stub meets one from the row below.
 set ref2_x  2.0
 set pcasc_x [expr {$ref2_x + [group_width 6 $ref_l] + $group_gap}]
-set x [expr {$ref2_x + 0.8 + $ref_l / 2.0}]
-foreach name {MP14_1 MP15_1 MP12 MP13 MP15_2 MP14_2} {
-    device $name pfet_01v8 $ref_w $ref_l $x $y_row5
-    set x [expr {$x + [pitch $ref_l]}]
-}
-set x [expr {$pcasc_x + 0.8 + $pcasc_l / 2.0}]
-foreach name {MP10 MP11} {
-    device $name pfet_01v8_lvt $pcasc_w $pcasc_l $x $y_row5
-    set x [expr {$x + [pitch $pcasc_l]}]
-}
+device MP14_1 pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 0] $y_row5
+device MP15_1 pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 1] $y_row5
+device MP12   pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 2] $y_row5
+device MP13   pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 3] $y_row5
+device MP15_2 pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 4] $y_row5
+device MP14_2 pfet_01v8     $ref_w $ref_l [slot $ref2_x $ref_l 5] $y_row5
+device MP10   pfet_01v8_lvt $pcasc_w $pcasc_l [slot $pcasc_x $pcasc_l 0] $y_row5
+device MP11   pfet_01v8_lvt $pcasc_w $pcasc_l [slot $pcasc_x $pcasc_l 1] $y_row5
 strap MP14_1 l ; stub MP14_1 gb $t4(pbias) ; stub MP14_1 r $t4(fsp)
 strap MP15_1 l ; stub MP15_1 gb $t4(pbias) ; stub MP15_1 r $t4(fsn)
 strap MP12 l   ; stub MP12 gb $t4(icp)     ; stub MP12 r $t4(icp)
