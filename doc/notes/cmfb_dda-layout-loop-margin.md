@@ -9,7 +9,8 @@ same channel, so both nets stay in one channel with no riser. The wiring of the 
 and 35 to 44 fF on outp and outn.
 
 Runs: cm_loop with the extracted cmfb_dda and every other cell as a schematic, one corner a run
-(`signoff sim signoff/cmfb_dda.toml cm_loop --corner C --samples 0 -j 1`), codes 0 and 63.
+(`signoff sim signoff/cmfb_dda.toml cm_loop --corner C --samples 0 -j 1`). Each entry is the
+lower of codes 0 and 63.
 
 | corner | cmfb1 25k / 100k | cmfb2 25k / 100k | cmfbr 25k / 100k | pm_deg |
 |---|---|---|---|---|
@@ -19,5 +20,6 @@ Runs: cm_loop with the extracted cmfb_dda and every other cell as a schematic, o
 
 The worst loop is the replica's at every corner, as on the schematic, where the stability bench
 read 65.3, 67.8 and 63.4 degrees (note "CMFB loops of the filter and replica: phase margin far
-below 45 degrees", section "Results"). The layout therefore costs less than one degree, and the
+below 45 degrees", section "Results"). The two benches share their decks, so the layout costs
+under one degree, and the
 45 degree row holds with about 18 degrees to spare.
