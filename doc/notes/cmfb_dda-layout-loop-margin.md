@@ -21,5 +21,4 @@ lower of codes 0 and 63.
 The worst loop is the replica's at every corner, as on the schematic, where the stability bench
 read 65.3, 67.8 and 63.4 degrees (note "CMFB loops of the filter and replica: phase margin far
 below 45 degrees", section "Results"). The two benches share their decks, so the layout costs
-under one degree, and the
-45 degree row holds with about 18 degrees to spare.
+under one degree, and the 45 degree row holds with about 18 degrees to spare.
