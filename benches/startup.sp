@@ -18,7 +18,7 @@ rcm cm_error 0 1meg
 .control
 set num_threads=1
 save cm_error
-tran 100n 200u
+tran 20n 200u
 meas tran last_cross when v(cm_error)=0.01 cross=last
 meas tran error_end_mv find v(cm_error) at=199u
 let error_end_mv = error_end_mv * 1e3

@@ -78,7 +78,8 @@ def run(path, minutes=40):
     if done.returncode != 0:
         raise BenchError(f"{path.name}: ngspice exit code {done.returncode}; see {log}")
     if found := ERROR.search(text):
-        raise BenchError(f"{path.name}: {found.group(0).strip()}; see {log}")
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"{path.name}: {line[:200]}; see {log}")
     return text
 
 

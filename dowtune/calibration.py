@@ -64,11 +64,28 @@ def trial_voltages(text):
     return {name: [found[f"vo{name}_{trial}"] for trial in range(BITS)] for name in NOMINAL}
 
 
+# Maximum time steps of the calibration transient. Icarus cannot go back in time, so a step that
+# ngspice rejects after the logic has moved makes the co-simulation report a time reversal and
+# voids the run; the longer step is tried first and the short one where that happens.
+STEPS = ("100n", "20n")
+
+
 def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
     """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
+    for step in STEPS:
+        try:
+            return _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step)
+        except bench.BenchError as error:
+            if "time reversal" not in str(error) or step == STEPS[-1]:
+                raise
+            print(f"note: the calibration at a {step} step reported a time reversal in the co-simulation; "
+                  f"it runs again at {STEPS[-1]}")
+
+
+def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):
     trials = {name: strobe_edges(name) for name in NOMINAL}
     lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g} supply_start=0",
-             extra_params, ".control", "set num_threads=1", save_line(), f"tran 200n {END:.9g}",
+             extra_params, ".control", "set num_threads=1", save_line(), f"tran {step} {END:.9g}",
              "let vo = v(xdut.xrep.crp) - v(xdut.xrep.crn)"]
     for name, edges in trials.items():
         for trial, number in enumerate(edges):
