@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from dowtune import bench, calibration
@@ -44,12 +47,18 @@ def test_split_into_code_and_half():
 
 # trial timing
 
-def test_seven_trials_a_range_and_done_at_448_us():
+def test_seven_trials_a_range_and_done_at_352_us():
     for name in calibration.NOMINAL:
         edges = calibration.strobe_edges(name)
         assert len(edges) == 7
         assert all(later - earlier == 5 for earlier, later in zip(edges, edges[1:]))
-    assert calibration.strobe_edges("25k")[0] == 36
+    assert calibration.strobe_edges("25k")[0] == 16
     assert calibration.strobe_edges("100k")[-1] == calibration.DONE_EDGE - 1
-    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(448e-6)
-    assert calibration.CLOCK_STOP == pytest.approx(452e-6)
+    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(352e-6)
+    assert calibration.CLOCK_STOP == pytest.approx(356e-6)
+
+
+def test_timing_follows_the_logic():
+    source = (Path(__file__).resolve().parents[1] / "rtl/dowtune_cal.sv").read_text()
+    periods = {name: int(value) for name, value in re.findall(r"parameter int (\w+)_PERIODS\s*=\s*(\d+)", source)}
+    assert periods == {"WARM": calibration.WARM, "GAP": calibration.GAP}
