@@ -21,7 +21,7 @@ CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"
 # Charge steps on the common modes of node 1 and the outputs, in the held deck
 CM_CHARGE = 5e-15
 CM_STEPS = {"cm1": 1e-6, "cm2": 21e-6}
-CM_TRAN = "tran 5n 41u"
+CM_TRAN = "tran 20n 41u"
 SETTLE_SHARE = 0.05
 
 
