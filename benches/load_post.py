@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dowtune import bench, measure
 
 RANGES = ("25k", "100k")
-LOADS = {"0": "low", "50": "high"}
+LOADS = {"20": "low", "30": "high"}
 
 
 def figures():
@@ -17,7 +17,7 @@ def figures():
     found = {}
     for range_name in RANGES:
         cutoffs = {}
-        for load in ("0", "25", "50"):
+        for load in ("20", "25", "30"):
             freq, mag = measure.read_columns(folder / f"load_{range_name}_{load}.txt", 1)
             cutoffs[load] = measure.cutoff_hz(freq, mag)
         for load, end in LOADS.items():
