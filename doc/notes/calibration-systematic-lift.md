@@ -25,3 +25,20 @@ half-step puts it at -1.42%. The 25 kHz code 17 lies between -1.66% and +2.75%.
 
 The ladder units were later widened to W=2.85 with the lengths scaled to keep both ratios
 (ref_ladder: tap ratio matching), so the Lm above are now 405.06 and 450.74 um.
+
+## Retrim for the redesigned circuit
+
+The redesigned common-mode loops, the 20% larger R1, the seven-trial search and the comparator
+that joins C_R only to strobe moved the errors at the old taps to -3.4% (ss), -3.9% (tt) and
+-4.5% (ff) in the 25 kHz range and +1.8%, +1.0% and -0.5% in the 100 kHz range (signoff sim
+calib, one corner a run, schematic, cmfb_dda schematic). calib now prints the lift, the cutoff
+over the one that a single cell's Gm predicts at the stored setting: 1.04 to 1.06 in the 25 kHz
+range and 1.17 to 1.21 in the 100 kHz range over the three corners. Each tap was moved by the mean
+error of the three corners, since the calibrated cutoff scales as 1/a:
+
+| string | Lm before (um) | Lm now (um) | change of a |
+|---|---|---|---|
+| 25 kHz | 405.06 | 386.32 | -3.93% |
+| 100 kHz | 450.74 | 455.03 | +0.79% |
+
+The figures at the new taps are those of the sign-off run in the README.
