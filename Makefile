@@ -71,12 +71,14 @@ replica-run: netlists
 	@grep -A9 '^result range' build/blocks/replica.log | grep -E '^result|error_pct|gm_us|cr_pf'
 
 comparator-mismatch: build/xschem/strongarm.spice
-	$(PYTHON) benches/blocks/strongarm_offset.py --seeds 10 --jobs 4 --run build/blocks/strongarm_offset
+	$(PYTHON) benches/blocks/strongarm_offset.py --seeds 10 --jobs 2 --run build/blocks/strongarm_offset
 
 # Each block's shortest benches at the crossings of the specification's ranges, one run each
 CROSSINGS := ss_hot,ff_cold,ff_hot_low_supply,tt_res_high_cap_low,tt_res_low_cap_high
 crossings: all
-	signoff sim benches/crossings.toml span load stability startup calib --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings | tee build/crossings.log
+	@mkdir -p build
+	signoff sim benches/crossings.toml span load stability startup calib --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build spec
