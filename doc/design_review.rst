@@ -24,24 +24,24 @@ First reading
      - At ff the calibrated F is about 1.6 and one code step is 3.4% of the cutoff. Six sign
        decisions return the code below the crossing, so the error runs to -3.4%.
      - high
-     - tune_dac has a half-step unit, off during the trials and on while filtering, so the stored
-       code gives the nearest cutoff. Quantization is budgeted at 1.7%.
-     - calib prints the stored code with the cutoff at the code below and above the crossing
-       (err25k_below_pct, err25k_above_pct and the same for 100k). At tt (signoff sim calib, schematic) the 25 kHz code 17 gives +0.60%, between -1.66% without
-       the half-step and +2.75% at code 18; the 100 kHz code 14 gives -1.42%, between -4.02% and
-       +1.29%.
+     - The search tries the half-step unit as a seventh decision, and a quarter-step unit is on
+       while filtering, so the stored setting lies within a quarter step of the crossing (D1).
+     - calib prints the stored code and half bit with the cutoff one half step below and above.
+       At tt the 25 kHz setting (code 33, half step on) gives -0.10%, between -2.23% and +1.81%,
+       and the 100 kHz setting (code 30, half step on) +0.76%, between -1.97% and +3.21%.
    * - R2
      - The output mirror on the loop's high-impedance PMOS drain puts about 3 pF there, so the
        local loop's unity-gain frequency f_L falls to 0.3 MHz and the cutoff moves up by 11%
        (25 kHz) and 38% (100 kHz).
      - high
-     - The copy is taken at a low-impedance node. The mirrors run at gm/Id of 5 or less, f_L is
-       to be 40 times f0 or more, and the nominal excess phase is compensated for each range by
-       the ladder taps.
-     - stability prints f_L beside each phase margin. At tt (signoff sim stability, schematic) the local loop has 84 to 127 degrees, with f_L of
-       2.05 to 2.19 MHz at code 0 and 0.91 to 0.98 MHz at code 63: 9 to 22 times f0 in the
-       100 kHz range, below the planned 40. The remaining lift is taken up by the ladder taps
-       (note "Calibrated cutoff high by 10 to 22% at the first ladder taps").
+     - Planned: the copy taken at a low-impedance node, mirrors at gm/Id of 5 or less, f_L of 40
+       times f0 or more, and the nominal excess phase compensated for each range by the ladder
+       taps. Not built: the copy units still take their gates from the loop's PMOS drain (see
+       C2 below), and only the compensation by the taps is in place.
+     - stability prints f_L beside each phase margin. On the redesigned cell (signoff sim
+       stability, one corner a run, schematic) f_L is 1.76 to 2.10 MHz at code 0 and 0.85 to
+       0.93 MHz at code 63, so the 100 kHz range sees 9 to 21 times f0. Open and listed
+       (local_loop_40f0).
    * - R3
      - The cutoff error is dG12 + dG21 - dGq - dGreplica, so its sigma is twice one cell's. With
        20 um2 devices the 3 sigma error reaches 4.4 to 5.8%.
@@ -56,7 +56,8 @@ First reading
      - medium
      - Node 2 totals 12 pF with a 0.25 pF a side load, so 0 to 0.5 pF moves the cutoff by 1%.
        C_R is drawn net of the replica's parasitics.
-     - Every bench loads each output with 0.25 pF. The fixture of every bench loads outp and outn with 0.25 pF each (cload).
+     - Every bench loads each output with 0.25 pF (the fixture's cload). The load bench found
+       ±1.1% over 0 to 0.5 pF at tt, so the port is narrowed to 0.2 to 0.3 pF a side (S2).
    * - R5
      - Swapping the choppers in mid-period loses about two loop time constants, so the
        calibration runs fast by 1/(pi f_L T).
@@ -80,11 +81,10 @@ First reading
        so thermal noise alone is about 106 uV.
      - medium
      - The noise factor is budgeted for each range with every term, the tails are degenerated
-       and I4 is kept small.
-     - dynamic prints the noise of each range and its five largest contributors. At tt (signoff sim dynamic, schematic, .noise) the output noise is 16.3 uV (25 kHz) and
-       13.0 uV (100 kHz). The largest contributors are G12's output mirror units MN12_1 and
-       MN13_1 (11.3 uV each) in the 25 kHz range and its units MN12/MN13_2 to _4 (4.5 uV each)
-       in the 100 kHz range.
+       and I4 is kept small. Flicker noise was not budgeted, and it decides the figure (C6).
+     - dynamic prints the noise of each range and its five largest contributors. At the working
+       point the noise is 365 uV (25 kHz) and 402 uV (100 kHz) at tt, led by MN8 and MN9 of every
+       cell at 105 to 121 uV each. Open and listed.
    * - R8
      - The model and the transistors each pick a code, and near a code boundary they pick
        neighbours 3.4% apart at ff, above the 3% model limit.
@@ -119,26 +119,31 @@ Second reading
        trial fixes the top bit while the replica's bias is still rising, Gm reads low and bit 5
        is kept, so the cutoff ends about 30% high with cal_done asserted.
      - high
-     - The replica stays powered in reset (pd_rep is low until both codes are stored) and the
-       logic waits 32 clock periods after release before the first trial.
+     - The replica stays powered in reset (pd_rep is low until both settings are stored) and the
+       logic waits 12 clock periods after release before the first trial.
      - calib and startup release rst_n at the end of a 10 us supply ramp and calib checks both
-       codes. At tt both codes are stored (17 and 14) and cal_done rises at 408 us.
+       settings. With 12 periods of warm-up the replica's voltage before every strobe at tt lies
+       within 0.04 mV of a run with 32 periods, and both runs store the same settings
+       (signoff sim calib, schematic).
    * - S2
      - A load anywhere between 0 and 0.5 pF a side moves the cutoff by 1%, and with the spread
        of excess phase the budget reaches 5.6% before parasitics.
      - medium
-     - Not fixed yet. The load range of the port table stands, and the load term must be
-       budgeted on its own once corners are closed.
-     - Open and listed. A calib run at 0 and 0.5 pF a side is not built yet.
+     - The port is narrowed to 0.2 to 0.3 pF a side, because the budget's other lines already
+       add up to 4.9% (D1 below). The load then has a line of its own, 0.3%.
+     - The load bench holds a mid code and reads the cutoff at 0.2, 0.25 and 0.3 pF a side in
+       both ranges; its row load_tolerance holds the worse shift to 0.3%. Over 0 to 0.5 pF the
+       same bench gave ±1.1% at tt (schematic), which is why the port was narrowed.
    * - S3
      - Comparator offset enters the cutoff directly (2.5 mV is 1%) and the choppers do not
        cancel it, yet the error budget leaves it out.
      - medium
-     - The comparator's offset goes into the random line, with a sigma target of 0.5 mV set by
-       input-pair area.
-     - A mismatch run of the comparator alone. make comparator-mismatch at tt: sigma 1.39 mV (mean -0.25 mV) over 10 seeds against
-       0.5 mV. Unmet: the row comparator_offset of the project's configuration is listed as
-       pending (note "strongarm: input offset sigma 1.39 mV against the 0.5 mV target").
+     - The comparator has a preamplifier whose offset is stored on capacitors while the trial
+       integrates, so the latch's offset is divided by the preamplifier's gain. It joins C_R only
+       to strobe. Its offset sits in the random line at 0.5 mV sigma.
+     - The comparator bench bisects the offset after a full two-trial sequence on a floating
+       C_R. Over 10 mismatch samples at tt the sigma is 0.27 mV (note "strongarm: input offset,
+       auto-zeroed preamplifier"), and the row comparator_offset is met.
    * - S4
      - After cal_done the clock stops and the range pin changes. A clocked code register would
        keep the old range's code, about 2.6% off.
@@ -155,3 +160,130 @@ Second reading
      - The replica's outputs are parked by a switch between them, so their common mode stays
        with the replica's own CMFB and no current flows into vcm or the ladder.
      - Every bench feeds vcm through 100 kohm. function_tt is met at tt with vcm fed through 100 kohm.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists and checked with separate runs of its own decks.
+Findings C1 to C7 concern the filter and its loops, D1 to D4 the calibration's resolution. The
+figures below come from the runs named, one corner a run, with cmfb_dda extracted from its layout
+where the run is marked so and every other cell a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it showed so far
+   * - C1
+     - The common-mode loops had no margin (-29.6 deg for the replica in the 100 kHz range at tt)
+       and failed at ss, because the amplifier drove every load gate of the cells on its node and
+       each node has only 0.1 to 0.5 pF of its own.
+     - high
+     - Each cell's loads copy its own DC current through a copy unit a side (MN16, MN18) and a
+       shared diode, so cmfb_dda drives no load gate. It sinks one trim share a side on every
+       node, a fast proportional one and a slow one that integrates the sense pair's imbalance on
+       about 5 pF, the same on every node and in both ranges. Node 1 gets a grounded half unit a
+       side and narrower R1 segments, so Gq's source charge no longer cancels its capacitance.
+     - stability at tt, ss and ff, codes 0 and 63, both ranges: pm_cmfb STAB_CMFB; a 5 fC step
+       a side on node 1 and on the outputs settles in STAB_SETTLE (notes "CMFB loops of the
+       filter and replica" and "CMFB trim: common modes off vcm").
+   * - C2
+     - The output mirror units take their gates from the loop's high-impedance node, so f_L is 9
+       to 22 times f0 in the 100 kHz range, and that range's response has a Q near 0.8.
+     - high
+     - Not fixed. Three recorded attempts with degenerated mirror units either lost the
+       mismatch budget or the input pair's headroom at ff (note "gm_cell: local loop f_L below 40
+       times f0"). The ladder taps take up the nominal lift. Listed as pending (local_loop_40f0).
+     - stability prints f_L at every corner: 0.85 to 2.10 MHz. calib prints the lift, the peaking,
+       the fall at twice the cutoff and the fitted Q of each range. In the sign-off run at tt, ss
+       and ff the lift is 1.04 to 1.06 (25 kHz) and 1.17 to 1.20 (100 kHz), and Q is 0.72 to 0.73
+       and 0.83 to 0.86: the 25 kHz range is within 5% of 0.707, the 100 kHz range is not.
+   * - C3
+     - The stability bench was told which plant has a right-half-plane pole, and gave no figure
+       at ff, where node 1's plant is stable.
+     - medium
+     - The bench reads the loop gain's phase at the lowest frequency itself: near 0 deg a stable
+       plant, near 180 deg one right-half-plane pole, anything else an error. With the new loads
+       node 1's plant is stable at every corner.
+     - stability gives every margin at tt, ss and ff; dowtune/measure.py has tests for both plants
+       and for a phase that fits neither.
+   * - C4
+     - At ff every mismatch sample of calib and the startup deck stopped 120 to 150 ns into the
+       supply ramp.
+     - medium
+     - The co-simulated logic drove its outputs at fixed levels while the supply was still a few
+       tens of millivolts. Its outputs now follow its own supply, as CMOS outputs do (note
+       "ngspice stops early in the supply ramp at ff"). Every bench keeps the ramp.
+     - startup and calib run through the ramp at ff, with mismatch: STARTUP_FF.
+   * - C5
+     - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
+     - low
+     - C1's loops settle a kick in microseconds, so the filter cells keep following vtune.
+     - startup at tt, ss and ff: STARTUP_ALL.
+   * - C6
+     - .noise solved its own operating point with node 1's cells off, so the noise figures were
+       not the filter's.
+     - high
+     - Node 1 now has one DC solution. .noise still failed its own gmin stepping and fell back to
+       a transient operating point with tune_dac's bias off, so the noise deck sets gmin to 1e-10,
+       where the stepping completes on the working point. The bench proves it in every run: the
+       output transistors' currents after .noise against .op, and the .noise gain against .ac at
+       1, 5 and 10 kHz, each within 1%, or it fails. At the working point the noise is 365 uV
+       (25 kHz) and 402 uV (100 kHz) at tt against 150 uV, nearly all flicker noise of MN8 and MN9
+       (note "Output noise of 365 uV once .noise runs at the working point"). Open and listed.
+     - dynamic at tt, ss and ff prints both checks beside each noise figure: DYN_NOISE.
+   * - C7
+     - The 100 kHz range did not hold in the time domain: a tone or a range change left both
+       common modes swinging between the rails.
+     - high
+     - C1's redesign.
+     - dynamic runs the 5 kHz tone in both ranges with each node's common-mode excursion, and a
+       range change in both directions at the stored settings with the code following the range
+       pin: DYN_TIME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it showed so far
+   * - D1
+     - One DAC step was 4.4% and 5.3% of the cutoff at tt, so the fixed half step left up to
+       ±2.65% against the budget's ±1.7%.
+     - high
+     - The half-step unit is the seventh trial of the search, and a quarter-step unit is on while
+       filtering, so the stored setting lies within a quarter step. The budget is now ±1.5%
+       quantization (a quarter of the largest step, 5.9%), ±1.0% systematic and ±2.36% random at
+       3 sigma (the four cells, DNL and the ladder), 4.86% in all.
+     - calib prints the stored code and half bit, the cutoff at the setting and one half step
+       down and up, and the step. In the sign-off run one step is 3.7 to 4.2% (25 kHz) and 4.4 to
+       5.4% (100 kHz) of the cutoff, and the stored settings end at -0.10%, +0.61% and -1.26%
+       (25 kHz) and +0.76%, +1.57% and -0.75% (100 kHz) at tt, ss and ff (note "Calibration
+       resolution").
+   * - D2
+     - A DAC unit had a current sigma of 3.1%, so the major carries were 1 ± 0.25 LSB.
+     - medium
+     - W=2 L=16 units (1.55%), and the top three bits decoded into seven groups of 8 units: every
+       carry is 0.060 LSB sigma, 0.97% of the cutoff at 3 sigma, in the random line.
+     - The mismatch samples of calib print the stored setting and both neighbours:
+       CALIB_SAMPLES.
+   * - D3
+     - At ss the DAC's top cells left saturation from about code 50.
+     - low
+     - Code 0 lies 119 mV below MN10's threshold at tt (MND W=40), and the top cells keep 25 mV of
+       saturation at ss, 1.7 V and 0 C.
+     - span at tt, ss and ff, 0 and 70 C: SPAN_ALL. tune_dac's block bench with the ten triode
+       gates settles a full-scale step to a tenth of a step in 2.5 to 3.6 us.
+   * - D4
+     - ref_ladder's tap ratio had a sigma of 0.11%, outside the budget.
+     - low
+     - W=2.85 units with the lengths scaled, 0.057% sigma for each ratio, carried in the random line.
+     - The ratios match the narrower ladder's within 0.001% at tt, ss and ff (note "ref_ladder:
+       tap ratio matching").
