@@ -96,11 +96,11 @@ First reading
      - At ff and 0 C the cutoff moves up by 35 to 39%, so code 0 gives 0.638 to 0.650 of nominal
        against the 0.65 limit.
      - low
-     - F is about 2.2 at the typical code and 4.7 or more at code 63, MIM units are 10 um or
-       larger, and the span is quoted at 0 and 70 C.
-     - span runs at 0 and 70 C at every corner. span (schematic) gives code 0 at 0.52 to 0.54 of nominal at tt, 0.41 to 0.43 at ss and
-       0.69 to 0.74 at ff, so the row span_low misses at ff (0.735 at 0 C) and is listed as
-       pending; code 63 gives 2.41 or more at every corner.
+     - R1 is 20% larger (F near 2.6 at the typical code), code 0 lies 119 mV below MN10's
+       threshold, MIM units are 10 um or larger, and the span is quoted at 0 and 70 C.
+     - span runs at 0 and 70 C at every corner. In the sign-off run code 0 gives 0.30 to 0.51 of
+       nominal (0.51 at ff, 0 C) and code 63 gives 1.75 (ss, 70 C) to 3.21; span_low and
+       span_high are met.
 
 Second reading
 --------------
@@ -279,7 +279,8 @@ where the run is marked so and every other cell a schematic.
      - low
      - Code 0 lies 119 mV below MN10's threshold at tt (MND W=40), and the top cells keep 25 mV of
        saturation at ss, 1.7 V and 0 C.
-     - span at tt, ss and ff, 0 and 70 C: SPAN_ALL. tune_dac's block bench with the ten triode
+     - span at tt, ss and ff, 0 and 70 C, in the sign-off run: code 0 gives 0.30 to 0.51 of
+       nominal and code 63 1.75 to 3.21. tune_dac's block bench with the ten triode
        gates settles a full-scale step to a tenth of a step in 2.5 to 3.6 us.
    * - D4
      - ref_ladder's tap ratio had a sigma of 0.11%, outside the budget.

@@ -95,7 +95,8 @@ def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):
     lines += [f"meas tran done_us when v(cal_done)={0.5 * vdd:.6g} rise=1", setting_measures("c25", READ_25K),
               setting_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
     path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
-    text = bench.run(path)
+    # A run takes 3 to 5 minutes; one that crawls in the supply ramp (ff with mismatch) is cut off
+    text = bench.run(path, minutes=15)
     names = trial_names() + [f"c{name}_{node}" for name in ("25", "100") for node in SETTING_NODES] + ["done_us"]
     found = bench.values(text, names)
     if not 0 < found["done_us"] < CLOCK_STOP * 1e6:
