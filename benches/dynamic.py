@@ -11,7 +11,7 @@ from dowtune import bench, calibration, measure, response, transient
 
 BAND = (100.0, 100e3)
 TONE_HZ, TONE_VPP = 5e3, 0.2
-SETTLE_PERIODS, PERIODS = 1, 2
+SETTLE_US, PERIODS = 100, 2
 RANGES = {"25k": 0, "100k": 1}
 
 # The .noise analysis solves its own operating point, which may differ from .op's where the
@@ -68,7 +68,7 @@ def noise(folder, header, netlist, setting, range_name, probes):
     # With the default gmin of 1e-12 the .noise analysis's own operating point fails its gmin
     # stepping and falls back to a transient one, which leaves tune_dac's bias off. At 1e-10 the
     # stepping completes on the working point; the checks below prove it in every run.
-    body = [f".param range0={level} range1={level} {held(setting)}", ".option gmin=1e-10", ".control",
+    body = [f".param range0={level} range1={level} {held(setting)}", ".option gmin=1e-10 sparse", ".control",
             "set num_threads=1", "op"]
     body += [f"let idop{index} = {path}" for index, path in enumerate(probes)]
     body += [f"print idop{index}" for index in range(len(probes))]
@@ -104,14 +104,14 @@ def common_modes():
 
 def tone(folder, header, netlist, setting, range_name):
     level = RANGES[range_name]
-    end = (SETTLE_PERIODS + PERIODS) / TONE_HZ
+    end = SETTLE_US * 1e-6 + PERIODS / TONE_HZ
     body = [f".param range0={level} range1={level} {held(setting)} vsin={TONE_VPP / 2} fsin={TONE_HZ:g}",
             ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n",
             f"tran 0.2u {end:.9g} 0 0.5u", *common_modes(), f"wrdata tone_{range_name}.txt vout cm1 cm2", ".endc"]
     path = bench.deck(folder, f"tone{range_name}", header, netlist, "hold", "\n".join(body))
     bench.run(path)
     time, wave, cm1, cm2 = measure.read_columns(folder / f"tone_{range_name}.txt", 3)
-    window = SETTLE_PERIODS / TONE_HZ
+    window = SETTLE_US * 1e-6
     return (measure.thd_db(time, wave, TONE_HZ, PERIODS), transient.excursion(time, cm1, window),
             transient.excursion(time, cm2, window))
 

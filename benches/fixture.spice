@@ -8,6 +8,10 @@
 * whole circuit needs a shunt to converge. 1e12 ohm loads no node of the filter measurably.
 .option rshunt=1e12
 
+* KLU takes about a quarter off the whole circuit's runs and gave the same trial voltages as Sparse.
+* .noise refuses KLU, so the noise deck selects Sparse again.
+.option klu
+
 * Supply ramp, 1 ohm source, from supply_start: 0 in the decks with the co-simulated logic, so a
 * transient starts from an unpowered circuit, and vdd in the held-code logic (hold_logic.spice),
 * where .op, .ac and .noise need the powered circuit. The dc value equals the ramp's start: ngspice

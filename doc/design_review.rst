@@ -47,9 +47,10 @@ First reading
        20 um2 devices the 3 sigma error reaches 4.4 to 5.8%.
      - medium
      - One cell's Gm sigma is budgeted at 0.35% or less from k, I8, MN10 and R1.
-     - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. At tt, 10 mismatch samples (signoff sim calib --samples 10, schematic) give -2.44% to
-       +4.59% at 25 kHz and -3.79% to +4.61% at 100 kHz, all within ±5% but with little room.
-       The slow and fast corners are listed as pending.
+     - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. In the sign-off run
+       tt's samples lie within ±5% (-4.8% to +1.5%), ss's reach -6.6% and +5.2%, and 7 of ff's 10
+       give no figure (C4). The cell's sigma is about 0.8%, not 0.35%, because the mirror units
+       were not enlarged (C2). Open and listed.
    * - R4
      - 0.5 pF a side of output load adds 0.25 pF to C2d and lowers the cutoff by 2%, which the
        replica cannot see.
@@ -188,9 +189,10 @@ where the run is marked so and every other cell a schematic.
        node, a fast proportional one and a slow one that integrates the sense pair's imbalance on
        about 5 pF, the same on every node and in both ranges. Node 1 gets a grounded half unit a
        side and narrower R1 segments, so Gq's source charge no longer cancels its capacitance.
-     - stability at tt, ss and ff, codes 0 and 63, both ranges: pm_cmfb STAB_CMFB; a 5 fC step
-       a side on node 1 and on the outputs settles in STAB_SETTLE (notes "CMFB loops of the
-       filter and replica" and "CMFB trim: common modes off vcm").
+     - stability at tt, ss and ff, codes 0 and 63, both ranges: in the sign-off run, with cmfb_dda extracted,
+       pm_cmfb is 64.6, 67.4 and 62.6 deg; a 5 fC step a side settles within 5% in 6.8 to 8.5 us
+       on node 1 and 5.9 to 6.1 us on the outputs (notes "CMFB loops of the filter and replica"
+       and "CMFB trim: common modes off vcm").
    * - C2
      - The output mirror units take their gates from the loop's high-impedance node, so f_L is 9
        to 22 times f0 in the 100 kHz range, and that range's response has a Q near 0.8.
@@ -218,12 +220,17 @@ where the run is marked so and every other cell a schematic.
      - The co-simulated logic drove its outputs at fixed levels while the supply was still a few
        tens of millivolts. Its outputs now follow its own supply, as CMOS outputs do (note
        "ngspice stops early in the supply ramp at ff"). Every bench keeps the ramp.
-     - startup and calib run through the ramp at ff, with mismatch: STARTUP_FF.
+     - The nominal ff runs of calib, startup and dynamic pass the ramp in the sign-off run, but 7
+       of the 10 ff mismatch samples of calib stop or crawl in it, at other nodes; that stop is
+       still open (cutoff_25k, cutoff_100k).
    * - C5
      - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
      - low
-     - C1's loops settle a kick in microseconds, so the filter cells keep following vtune.
-     - startup at tt, ss and ff: STARTUP_ALL.
+     - Not fixed. C1's loops settle each kick within microseconds, but a trial's vtune step still
+       moves node 1 by more than 10 mV. The fix left is the architecture's: the filter cells keep
+       one vtune while the replica follows the trial code.
+     - startup at tt, ss and ff: 186 us at every corner, the last trial's kick at 196 us, with
+       the common modes within 0.2 mV of vcm at the end. Open and listed.
    * - C6
      - .noise solved its own operating point with node 1's cells off, so the noise figures were
        not the filter's.
@@ -235,7 +242,9 @@ where the run is marked so and every other cell a schematic.
        1, 5 and 10 kHz, each within 1%, or it fails. At the working point the noise is 365 uV
        (25 kHz) and 402 uV (100 kHz) at tt against 150 uV, nearly all flicker noise of MN8 and MN9
        (note "Output noise of 365 uV once .noise runs at the working point"). Open and listed.
-     - dynamic at tt, ss and ff prints both checks beside each noise figure: DYN_NOISE.
+     - dynamic at tt, ss and ff prints both checks beside each noise figure: in the sign-off
+       run the currents agree within 0.004% and the gains within 0.001%, and the noise is 402,
+       434 and 340 uV (worse range).
    * - C7
      - The 100 kHz range did not hold in the time domain: a tone or a range change left both
        common modes swinging between the rails.
@@ -243,7 +252,11 @@ where the run is marked so and every other cell a schematic.
      - C1's redesign.
      - dynamic runs the 5 kHz tone in both ranges with each node's common-mode excursion, and a
        range change in both directions at the stored settings with the code following the range
-       pin: DYN_TIME.
+       pin. In the sign-off run the tones move no common mode by more than 0.31 mV at any corner,
+       and THD is -70.5, -49.6 and -47.8 dB (25 kHz) and -79.0, -60.2 and -59.2 dB (100 kHz) at
+       tt, ss and ff. From 25 to 100 kHz node 1's common mode swings by up to 0.84 V and settles
+       within 1 mV in 11 to 18 us, the outputs in 8 to 12 us; from 100 to 25 kHz the swing is 62
+       to 91 mV and the settling 7 to 12 us.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +285,10 @@ where the run is marked so and every other cell a schematic.
      - medium
      - W=2 L=16 units (1.55%), and the top three bits decoded into seven groups of 8 units: every
        carry is 0.060 LSB sigma, 0.97% of the cutoff at 3 sigma, in the random line.
-     - The mismatch samples of calib print the stored setting and both neighbours:
-       CALIB_SAMPLES.
+     - The mismatch samples of calib print the stored setting and both neighbours. In the
+       sign-off run the ten samples end between -4.8% and +0.4% (25 kHz) and -2.9% and +1.5%
+       (100 kHz) at tt, and between -6.6% and +5.2% at ss, where two miss; the random line
+       is exceeded because one cell's Gm sigma is about 0.8% (C2).
    * - D3
      - At ss the DAC's top cells left saturation from about code 50.
      - low

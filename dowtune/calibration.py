@@ -96,7 +96,7 @@ def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):
               setting_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
     path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
     # A run takes 3 to 5 minutes; one that crawls in the supply ramp (ff with mismatch) is cut off
-    text = bench.run(path, minutes=15)
+    text = bench.run(path, minutes=8)
     names = trial_names() + [f"c{name}_{node}" for name in ("25", "100") for node in SETTING_NODES] + ["done_us"]
     found = bench.values(text, names)
     if not 0 < found["done_us"] < CLOCK_STOP * 1e6:
@@ -130,7 +130,7 @@ def cutoffs(folder, header, netlist, vdd, range_name, settings):
     lines = [f".param range0={level} range1={level}", ".control", "set num_threads=1"]
     for index, (code, half) in enumerate(settings):
         lines += hold_control(code, half, vdd)
-        lines += ["ac dec 40 100 2meg", f"wrdata ac{range_name}_{index}.txt mag(v(outp)-v(outn))", "destroy all"]
+        lines += ["ac dec 20 1k 1meg", f"wrdata ac{range_name}_{index}.txt mag(v(outp)-v(outn))", "destroy all"]
     lines.append(".endc")
     path = bench.deck(folder, f"ac{range_name}", header, netlist, "hold", "\n".join(lines))
     bench.run(path)
