@@ -29,7 +29,40 @@ half step.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one sign-off run on 2026-12-25 (`signoff run` on signoff/dowtune.toml,
+signoff/gm_cell.toml and signoff/cmfb_dda.toml), with cmfb_dda extracted from its layout and every
+other cell simulated from its schematic (xschem netlists of the leaf cells, hand-written SPICE
+above them, the calibration logic in Icarus through d_cosim). No figure comes from the model,
+which is not built yet. That run used the Sparse solver and calib's denser .ac sweeps; the CI run
+below repeated every row after the change to KLU. Only SIGNOFF PASS is signed off, and this design
+is not: the rows marked unmet stand in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
+|---|---|---|---|---|---|
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.76% | | | met |
+| function: the same at every corner | at most 5% | 0.76% | 1.57% | 1.26% | met |
+| cutoff_25k, 10 mismatch samples | within ±5% | -4.78 to +0.42% | -6.59 to +1.32% | 3 of 10 give a figure: -7.04 to -1.82% | unmet |
+| cutoff_100k, 10 mismatch samples | within ±5% | -2.94 to +1.53% | -6.23 to +5.21% | 3 of 10: -5.90 to -1.00% | unmet |
+| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.51 | met |
+| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.03 | 1.75 | 2.26 | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -70.5 dB | -49.6 dB | -47.8 dB | met with gm_cell as a schematic; the row asks for extracted transconductor cells |
+| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 403 uV | 434 uV | 340 uV | unmet |
+| supply current while filtering, worse range | at most 60 uA | 54.0 uA | | | met |
+| pm_local: local loop, codes 0 and 63, both ranges | at least 45 deg | 81.1 deg | 77.4 deg | 84.0 deg | met |
+| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges | at least 45 deg | 64.6 deg | 67.4 deg | 62.6 deg | met, cmfb_dda extracted |
+| startup: common modes within 10 mV of vcm | at most 100 us | 186 us | 186 us | 186 us | unmet |
+| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.27 mV | | | met |
+| load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
+| gm_cell configuration: local_loop.pm_deg | at least 45 deg | 81 deg | 77 deg | 84 deg | met on the schematic; gm_cell is not drawn |
+| cmfb_dda configuration: cm_loop.pm_deg | at least 45 deg | 64.6 deg | 67.4 deg | 62.6 deg | met on the extracted cell, but its bench still holds the other cells as schematics |
+| model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
+
+The stretch rows give THD within -55 dB at tt only and noise within 100 uV at no corner. Besides the
+rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
+shape of each range: the 25 kHz range has a Q of 0.72 to 0.73, the 100 kHz range 0.83 to 0.86,
+because the local loop crosses at only 0.85 to 2.1 MHz (doc/notes, "gm_cell: local loop f_L below
+40 times f0"). The drawn cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) passes DRC in Magic's rules and
+the kit's KLayout deck and matches its schematic in LVS.
 
 ## Set-up and test
 
