@@ -303,3 +303,12 @@ where the run is marked so and every other cell a schematic.
      - W=2.85 units with the lengths scaled, 0.057% sigma for each ratio, carried in the random line.
      - The ratios match the narrower ladder's within 0.001% at tt, ss and ff (note "ref_ladder:
        tap ratio matching").
+
+Crossings
+---------
+
+The corners that the specification's ranges allow beside the three of the sign-off were run
+once with `make crossings` (note "Crossings: the 100 kHz cutoff misses at ss and 70 C"). Every row
+that is met at tt, ss and ff also holds there, except the calibrated 100 kHz cutoff at ss, 1.7 V
+and 70 C (+5.97%), which stays listed with the local loop (C2), and start-up, which misses at
+every corner (C5).
