@@ -29,20 +29,20 @@ half step.
 
 ## Results
 
-The figures below come from one sign-off run on 2026-12-25 (`signoff run` on signoff/dowtune.toml,
-signoff/gm_cell.toml and signoff/cmfb_dda.toml), with cmfb_dda extracted from its layout and every
-other cell simulated from its schematic (xschem netlists of the leaf cells, hand-written SPICE
-above them, the calibration logic in Icarus through d_cosim). No figure comes from the model,
-which is not built yet. That run used the Sparse solver and calib's denser .ac sweeps; the CI run
-below repeated every row after the change to KLU. Only SIGNOFF PASS is signed off, and this design
-is not: the rows marked unmet stand in signoff/pending with their reasons.
+The figures below come from the CI run of 2026-12-25 on a clean clone (`bash .ci/run`, whose
+`make signoff` runs `signoff run` on signoff/dowtune.toml, signoff/gm_cell.toml and
+signoff/cmfb_dda.toml), with cmfb_dda extracted from its layout and every other cell simulated
+from its schematic (xschem netlists of the leaf cells, hand-written SPICE above them, the
+calibration logic in Icarus through d_cosim). No figure comes from the model, which is not built
+yet. Only SIGNOFF PASS is signed off, and this design is not: each configuration ended SIGNOFF
+OPEN, and the rows marked unmet stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
 |---|---|---|---|---|---|
-| function_tt: cutoff error after calibration, worse range | at most 5% | 0.76% | | | met |
-| function: the same at every corner | at most 5% | 0.76% | 1.57% | 1.26% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -4.78 to +0.42% | -6.59 to +1.32% | 3 of 10 give a figure: -7.04 to -1.82% | unmet |
-| cutoff_100k, 10 mismatch samples | within ±5% | -2.94 to +1.53% | -6.23 to +5.21% | 3 of 10: -5.90 to -1.00% | unmet |
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.71% | | | met |
+| function: the same at every corner | at most 5% | 0.71% | 1.49% | 1.37% | met |
+| cutoff_25k, 10 mismatch samples | within ±5% | -5.09 to +0.41% | -6.81 to +1.26% | 4 of 10 give a figure: -7.40 to -1.41% | unmet |
+| cutoff_100k, 10 mismatch samples | within ±5% | -3.13 to +1.45% | -6.50 to +4.93% | 4 of 10: -7.52 to +1.20% | unmet |
 | span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.51 | met |
 | span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.03 | 1.75 | 2.26 | met |
 | thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -70.5 dB | -49.6 dB | -47.8 dB | met with gm_cell as a schematic; the row asks for extracted transconductor cells |
@@ -79,7 +79,12 @@ ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator and Yosys. `m
 with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending with its reason, which CI prints first.
 
-CI_PLACEHOLDER
+The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
+(8 cores, 2026-12-25, the commit "README: results of the sign-off run") passed in 1513 s of wall
+time, about 25 minutes, with 10,587 s of user and 151 s of system time, 10,738 core-seconds in
+all (bash's `time` around the whole run). A machine with 2 cores would need about 90 minutes of
+the 120 that CI allows. Most of it is calib's 33 calibration transients (three corners and ten
+mismatch samples at each), about 3 to 4 minutes each on one core.
 
 ## Blocks
 
