@@ -224,9 +224,9 @@ between them.
      - The co-simulated logic drove its outputs at fixed levels while the supply was still a few
        tens of millivolts. Its outputs now follow its own supply, as CMOS outputs do (note
        "ngspice stops early in the supply ramp at ff"). Every bench keeps the ramp.
-     - The nominal ff runs of calib, startup and dynamic pass the ramp in the sign-off run, but 7
-       of the 10 ff mismatch samples of calib stop or crawl in it, at other nodes; that stop is
-       still open (cutoff_25k, cutoff_100k).
+     - The nominal ff runs of calib, startup and dynamic pass the ramp in both runs, but 6 (CI
+       run) to 7 (sign-off run) of the 10 ff mismatch samples of calib stop or crawl in it, at
+       other nodes; that stop is still open (cutoff_25k, cutoff_100k).
    * - C5
      - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
      - low
