@@ -49,7 +49,7 @@ on it alone is shown by the table above only for the first circuit.
 
 In the sign-off run of the redesigned circuit, with the logic's outputs on its supply, the
 nominal ff runs of calib, startup and dynamic pass the ramp, but 6 of the 10 ff mismatch samples
-of calib stop between 3.8 and 5.0 us into it (supply 0.7 to 0.95 V) and one more crawled there
-until it was cut off, "Timestep too small" at a different node each time: the sources of the switched output cascodes of Gq, G21 and G12 (cp2,
+of calib stop between 3.8 and 5.0 us into it (supply 0.7 to 0.95 V), and one more crawled there
+and was stopped after 17 minutes. The stops report "Timestep too small" at a different node each time: the sources of the switched output cascodes of Gq, G21 and G12 (cp2,
 cp3, cn2), ibn_dac, and the branch of one of the logic's output stages. The failure is no longer
 the one above, and its cause has not been traced; the rows cutoff_25k and cutoff_100k list it.
