@@ -41,17 +41,11 @@ def contributors(text, count=5):
 
 def output_devices(netlist):
     """Probe paths of the input cell's transistors whose drain is its outp, for the operating-point check."""
-    text = netlist.read_text()
-    found = re.search(r"^\.subckt\s+gm_cell\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not found:
-        raise bench.BenchError(f"no gm_cell in {netlist}")
     paths = []
-    for line in found.group(0).split("\n"):
+    for line in bench.subcircuit_lines(netlist, "gm_cell"):
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xX" and words[1] == "outp":
-            model = words[5].lower()
-            if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
-                paths.append(f"@m.xdut.xfilter.xgin.{words[0].lower()}.m{model}[id]")
+        if bench.transistor(words) and words[0][0] in "xX" and words[1] == "outp":
+            paths.append(f"@m.xdut.xfilter.xgin.{words[0].lower()}.m{words[5].lower()}[id]")
     if not paths:
         raise bench.BenchError("no transistor drains into gm_cell's outp")
     return paths

@@ -25,9 +25,6 @@ CM_TRAN = "tran 20n 41u"
 SETTLE_SHARE = 0.05
 
 
-MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
-
-
 def transistors(lines, gate_net):
     """Indices of the transistor lines whose gate, and neither drain nor source, is on gate_net.
 
@@ -37,9 +34,8 @@ def transistors(lines, gate_net):
     found = []
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and MOSFET.fullmatch(words[5]):
-            if words[2] == gate_net and gate_net not in (words[1], words[3]):
-                found.append(index)
+        if bench.transistor(words) and words[2] == gate_net and gate_net not in (words[1], words[3]):
+            found.append(index)
     return found
 
 
@@ -48,11 +44,7 @@ def open_copy(netlist, cell, gate_net, new_gate, ports, least):
 
     Diodes on gate_net keep theirs, so the net keeps its DC level and the loop opens at the gates.
     """
-    text = netlist.read_text()
-    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not found:
-        raise bench.BenchError(f"no {cell} in {netlist}")
-    lines = found.group(0).split("\n")
+    lines = bench.subcircuit_lines(netlist, cell)
     header_end = 0
     while lines[header_end + 1].startswith("+"):
         header_end += 1

@@ -98,6 +98,22 @@ def values(text, names):
     return {name: found[name.lower()] for name in names}
 
 
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def subcircuit_lines(netlist, cell):
+    """The lines of a cell's .subckt ... .ends in a netlist, or BenchError if it has none."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist.read_text(), re.S | re.M | re.I)
+    if not found:
+        raise BenchError(f"no {cell} in {netlist}")
+    return found.group(0).split("\n")
+
+
+def transistor(words):
+    """True for the words of a kit transistor's instance line: name, drain, gate, source, body, model."""
+    return len(words) > 5 and words[0][0] in "xXmM" and bool(MOSFET.fullmatch(words[5]))
+
+
 def main(function):
     """Run a bench's function; print its figures, or say why it failed and exit non-zero."""
     try:
