@@ -23,27 +23,27 @@ C {devices/opin.sym} -400 -40 0 0 {name=p14 lab=vbp_r}
 C {devices/opin.sym} -400 -20 0 0 {name=p15 lab=vbn_r}
 C {devices/opin.sym} -400 0 0 0 {name=p16 lab=vb8_r}
 C {devices/opin.sym} -400 20 0 0 {name=p17 lab=vbcp_r}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1_1 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1_1 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn_f}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {iref diode, two MN4 units for 1 uA} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1_2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {iref diode, two units of gm_cell's I4 sink for 1 uA} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1_2 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn_f}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
-T {iref diode, two MN4 units for 1 uA} 460 -60 0 0 0.2 0.2 {}
+T {iref diode, two units of gm_cell's I4 sink for 1 uA} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vbn_f}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 lab=VSS}
 T {gate-only RC filter on vbn_f} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l12 lab=vbp_f}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbn_f}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 lab=VSS}
@@ -133,13 +133,13 @@ C {devices/lab_pin.sym} 1240 480 0 0 {name=l63 lab=vbp_f}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l64 lab=p3_s}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l65 lab=VDD}
 T {0.5 uA into the vb8 stack} 1300 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MN3 L=1 W=1.6667 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.4833 as=0.4833 pd=3.9134 ps=3.9134 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MN3 L=4 W=6.6667 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.9333 as=1.9333 pd=13.9134 ps=13.9134 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l66 lab=vb8_f}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l67 lab=vb8_f}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l68 lab=vxref}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l69 lab=VSS}
-T {MN8 copy at the same current density} 1720 420 0 0 0.2 0.2 {}
+T {copy of gm_cell's MN8 at the same W/L, L and current density} 1720 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 480 0 0 {name=MN4 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l70 lab=vxref}
@@ -147,8 +147,8 @@ C {devices/lab_pin.sym} 2080 480 0 0 {name=l71 lab=vxref}
 C {devices/lab_pin.sym} 2120 510 0 1 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l73 lab=VSS}
 T {sets the X level near 0.4 V} 2140 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 480 0 0 {name=MN5 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 480 0 0 {name=MN5 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 450 0 1 {name=l74 lab=vbcp_f}
 C {devices/lab_pin.sym} 2500 480 0 0 {name=l75 lab=vbn_f}
 C {devices/lab_pin.sym} 2540 510 0 1 {name=l76 lab=VSS}

@@ -80,20 +80,20 @@ C {devices/lab_pin.sym} -20 240 0 0 {name=l33 lab=inp}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l34 lab=sp}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l35 lab=sp}
 T {lvt input at 0.6 V CM, weak inversion keeps Vsg low} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 240 0 0 {name=MN4 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 420 240 0 0 {name=MN4 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 210 0 1 {name=l36 lab=dp}
 C {devices/lab_pin.sym} 400 240 0 0 {name=l37 lab=vbn}
 C {devices/lab_pin.sym} 440 270 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 440 240 0 1 {name=l39 lab=VSS}
-T {I4 sink 0.5 uA, copy of the iref diode unit} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MN8 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {I4 sink 0.5 uA, copy of the iref diode unit; L=20, the models' longest, for low flicker noise into dp} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MN8 L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 210 0 1 {name=l40 lab=sp}
 C {devices/lab_pin.sym} 820 240 0 0 {name=l41 lab=vb8}
 C {devices/lab_pin.sym} 860 270 0 1 {name=l42 lab=xp}
 C {devices/lab_pin.sym} 860 240 0 1 {name=l43 lab=VSS}
-T {common gate at 3 uA, weak inversion for high gm8} 880 180 0 0 0.2 0.2 {}
+T {common gate at 3 uA, weak inversion for high gm8; 160 um2 so its flicker noise, which X passes to the output through the triode divider, is a quarter of W=10 L=1's} 880 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 240 0 0 {name=MN6_1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 210 0 1 {name=l44 lab=xp}
@@ -323,20 +323,20 @@ C {devices/lab_pin.sym} 1240 1200 0 0 {name=l172 lab=inn}
 C {devices/lab_pin.sym} 1280 1170 0 1 {name=l173 lab=sn}
 C {devices/lab_pin.sym} 1280 1200 0 1 {name=l174 lab=sn}
 T {lvt input at 0.6 V CM, weak inversion keeps Vsg low} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=MN5 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1200 0 0 {name=MN5 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 1170 0 1 {name=l175 lab=dn}
 C {devices/lab_pin.sym} 1660 1200 0 0 {name=l176 lab=vbn}
 C {devices/lab_pin.sym} 1700 1230 0 1 {name=l177 lab=VSS}
 C {devices/lab_pin.sym} 1700 1200 0 1 {name=l178 lab=VSS}
-T {I4 sink 0.5 uA, copy of the iref diode unit} 1720 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MN9 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {I4 sink 0.5 uA, copy of the iref diode unit, as MN4} 1720 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MN9 L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l179 lab=sn}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l180 lab=vb8}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l181 lab=xn}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l182 lab=VSS}
-T {common gate at 3 uA, weak inversion for high gm8} 2140 1140 0 0 0.2 0.2 {}
+T {common gate at 3 uA, as MN8} 2140 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1200 0 0 {name=MN7_1 L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 1170 0 1 {name=l183 lab=xn}
