@@ -245,7 +245,7 @@ between them.
        output transistors' currents after .noise against .op, and the .noise gain against .ac at
        1, 5 and 10 kHz, each within 1%, or it fails. At the working point the noise is 365 uV
        (25 kHz) and 402 uV (100 kHz) at tt against 150 uV, nearly all flicker noise of MN8 and MN9
-       (note "Output noise of 365 uV once .noise runs at the working point"). Open and listed.
+       (note "Output noise once .noise runs at the working point"). Open and listed.
      - dynamic at tt, ss and ff prints both checks beside each noise figure: in the sign-off
        run the currents agree within 0.004% and the gains within 0.001%, and the noise is 402,
        434 and 340 uV (worse range).

@@ -1,4 +1,4 @@
-# Output noise of 365 uV once .noise runs at the working point
+# Output noise once .noise runs at the working point
 
 The first circuit's noise figures (16.3, 14.6 and 48.3 uV) came from .noise analyses whose own
 operating point had node 1's cells off (first-circuit review, finding C6). The dynamic bench now
@@ -19,7 +19,7 @@ of the dynamic bench's noise deck run with ngspice outside signoff).
 
 ## The noise itself
 
-At that working point the output noise is 365 uV rms over 100 Hz to 100 kHz in the 25 kHz range
+Before the changes below, the output noise at that working point was 365 uV rms over 100 Hz to 100 kHz in the 25 kHz range
 at tt (code 33, half step off, quarter on, as the calibration stored it), against the specification's 150 uV. Nearly all of it
 is flicker noise:
 
@@ -35,17 +35,46 @@ it to the output mirror. The trim sinks inject uncorrelated noise into the two s
 
 ## Attempts
 
-| attempt | change (copy of the noise deck, tt, 25 kHz range, same held setting) | noise | cutoff at the held setting |
-|---|---|---|---|
-| 0 | as drawn | 365 uV | 24.5 kHz |
-| 1 | MN8 and MN9 at W=40 L=4 (16 times the area, same W/L) | 231 uV | 20.1 kHz |
+Each attempt is a copy of the dynamic bench's tt noise deck from the CI run, 25 kHz range, code 33
+with the half step off and the quarter step on, run with ngspice outside signoff. Attempts 2 and 3
+scale bias_gen's copy of MN8 (MN3) with it, so vb8 and the X level stay put and the cutoff at the
+held setting does not move (25.1 kHz on the deck's 40-point grid in both).
 
-Attempt 1 left bias_gen's copy of MN8 (which sets vb8) at its old size, so the X level and F moved
-and the cutoff fell; a real change scales that copy too and lets the calibration find the code.
+| attempt | change | noise |
+|---|---|---|
+| 0 | as in the CI run | 365 uV |
+| 1 | MN8 and MN9 at W=40 L=4 (16 times the area, same W/L), bias_gen's copy left as it was | 231 uV (cutoff fell to 20.1 kHz) |
+| 2 | MN8 and MN9 at W=40 L=4 with MN3 at W=6.67 L=4; the I4 sinks MN4 and MN5 and every unit on vbn (bias_gen's MN1, MN2, MN5) at W=2.5 L=20 | 197 uV |
+| 3 | attempt 2 with MN8 and MN9 at W=80 L=8 and MN3 at W=13.3 L=8 | 184 uV |
 
-## Fix, not made yet
+L=20 is the longest length that the kit's models bin (an nfet_01v8 at L=32 finds no model).
+Attempt 2 is in the design. With it, the local loop at tt reads 71.4 deg at worst and crosses
+at 2.14 / 1.03 MHz (25 kHz range, codes 0 / 63) and 2.27 / 1.12 MHz (100 kHz range), against
+81.1 deg and 1.98 / 0.87, 2.10 / 0.93 MHz before (stability bench at tt, schematic), and calib at
+tt stores codes 34 and 31 at +0.50% and -0.87%.
 
-In weak inversion gm8 depends on the current alone, so MN8 and MN9 can take about 16 times the
-gate area at the same W/L for a quarter of the flicker amplitude, if the extra capacitance on sp
-and X leaves the local loop and the cell's excess phase in place. The trim sinks and the I4 sinks
-need area in the same way. The row noise stays unmet and listed as pending with 365 uV.
+## What is left at 197 uV
+
+At attempt 2 the noise splits into 124 uV of channel thermal noise and 150 uV of flicker noise.
+The largest terms, each the sum over the four filter cells or the two amplifiers:
+
+| devices | total | of it flicker |
+|---|---|---|
+| output units MN12 and MN13 | 93 uV | 70 uV |
+| common gates MN8 and MN9 | 92 uV | 79 uV |
+| trim sinks of the two cmfb_dda (MN9, MN10, W=1 L=2 at 0.1 uA) | 84 uV | 78 uV |
+| I4 sinks MN4 and MN5 | 72 uV | 45 uV |
+| load units MP16 and MP17 | 50 uV | 34 uV |
+
+More gate area in MN8 buys little more (attempt 3) and puts a larger capacitance on X, inside
+the local loop. Without any flicker noise in MN8, MN4 and the loads, the thermal noise and the
+flicker noise of the output units and the trim sinks alone still give about 160 uV. The output
+units are the mirror units on dp, which cannot grow without slowing the local loop further (note
+"gm_cell: local loop f_L below 40 times f0"), and the trim sinks are copies of the vcm-side diode
+of cmfb_dda, whose gate capacitance sets the pole above the common-mode crossover. The thermal
+part scales with 1/sqrt(C) at a fixed noise factor, so halving it takes four times the capacitors
+and four times the cells' current, where the supply row leaves 6 uA of 60 uA.
+
+So 150 uV is out of reach for this circuit by device area: three recorded attempts, best 184 uV
+(attempt 3, not taken for its load on X) and 197 uV in the design. The row stays unmet and listed
+with the figure of the last sign-off run.
