@@ -1,4 +1,4 @@
-"""The transconductor's local loop alone, codes 0 and 63, both ranges, from the stability bench's deck."""
+"""The transconductor's local loop, the cell alone on the bench's own bias, both ranges, both ends of vtune."""
 
 import sys
 from pathlib import Path
@@ -9,16 +9,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stability
 from dowtune import bench, measure
 
+# vtune at the X level leaves the triode off, below code 0; at the supply it is above code 63.
+# The DAC's whole range lies between, at every corner.
+ENDS = {"off": 0, "top": 1}
+
+
+def deck(folder, header, netlist, vdd):
+    (folder / "gm_cell_open.spice").write_text(stability.open_gm_cell(netlist))
+    bias = bench.ROOT / "benches" / "block_bias.spice"
+    body = f"""
+.include "gm_cell_open.spice"
+.include "{bias}"
+vsup VDD 0 {vdd}
+xbias VDD 0 vbp vbn vb8 vbcp vxref ib1 ib2 ibr block_bias
+vib1 ib1 0 0.7
+vib2 ib2 0 0.7
+vibr ibr 0 0.7
+vsel sel 0 0
+btune vtune 0 v = v(vxref) + v(sel)*(v(VDD) - v(vxref))
+cwtune vtune 0 40f
+vrng rng 0 0
+vcm cm 0 0.6
+rinp cm inp 10k
+rinn cm inn 10k
+vop op 0 0.6
+von on 0 0.6
+xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dpg gm_cell_open
+vinj dpg dp dc 0 ac 0
+iinj 0 dpg dc 0 ac 0
+"""
+    control = ["set num_threads=1"]
+    for range_name, level in stability.RANGES.items():
+        for end, select in ENDS.items():
+            control += [f"alter @vrng[dc]={level * vdd}", f"alter @vsel[dc]={select}"]
+            control += stability.injection_runs(f"block_{range_name}_{end}", "vinj", "iinj", "v(dp)", "v(dpg)",
+                                                "i(vinj)")
+    return stability.write(folder, "block_local", header, netlist, body, control)
+
 
 def figures():
     folder, header, netlist, vdd = bench.context()
-    bench.run(stability.local_deck(folder, header, netlist, vdd))
-    local = stability.margins(folder, "local")
+    bench.run(deck(folder, header, netlist, vdd))
     found = {}
-    for (range_name, code), (margin, unity) in local.items():
-        found[f"pm_{range_name}_{code}_deg"] = margin
-        found[f"f_l_{range_name}_{code}_mhz"] = unity / 1e6
-    found["pm_deg"] = measure.lowest([margin for margin, _ in local.values()])
+    for (range_name, end), (margin, unity) in stability.margins(folder, "block", ENDS).items():
+        found[f"pm_{range_name}_{end}_deg"] = margin
+        found[f"f_l_{range_name}_{end}_mhz"] = unity / 1e6
+    found["pm_deg"] = measure.lowest([value for key, value in found.items() if key.startswith("pm_")])
     return found
 
 

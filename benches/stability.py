@@ -140,10 +140,10 @@ def write(folder, name, header, netlist, body, control):
     return path
 
 
-def probed_levels(folder):
+def probed_levels(folder, loops=CMFB_LOOPS):
     """Copies of the hand-written levels with a probe between each CMFB amplifier and its loads."""
-    texts = {level: (bench.ROOT / level).read_text() for level in {loop[1] for loop in CMFB_LOOPS}}
-    for name, level, _, amplifier, net in CMFB_LOOPS:
+    texts = {level: (bench.ROOT / level).read_text() for level in {loop[1] for loop in loops}}
+    for name, level, _, amplifier, net in loops:
         pattern = re.compile(rf"^({amplifier}\s.*\s){net}\s+cmfb_dda\s*$", re.M)
         text, count = pattern.subn(rf"\g<1>{net}_drive {net} cmfb_dda_open", texts[level])
         if count != 1:
@@ -216,10 +216,11 @@ def settling(folder):
     return result
 
 
-def margins(folder, prefix):
+def margins(folder, prefix, points=CODES):
+    """Margin and crossover of each loop written as PREFIX_RANGE_POINT, POINT a code or a named setting."""
     result = {}
     for range_name in RANGES:
-        for code in CODES:
+        for code in points:
             name = f"{prefix}_{range_name}_{code}"
             freq, real_v, imag_v = measure.read_columns(folder / f"{name}_v.txt", 2)
             _, real_i, imag_i = measure.read_columns(folder / f"{name}_i.txt", 2)
