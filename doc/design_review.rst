@@ -51,7 +51,9 @@ First reading
      - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. In the CI run tt's
        samples end between -5.1% and +1.5%, ss's reach -6.8% and +4.9%, and 6 of ff's 10 give no
        figure (C4). The cell's sigma is about 0.8%, not 0.35%, because the mirror units
-       were not enlarged (C2). Open and listed.
+       were not enlarged (C2). Two tt samples taken apart show the search landing on target and
+       the replica against the filter's cells making the rest (note "Calibrated cutoff with
+       mismatch: the replica against the filter"). Open and listed.
    * - R4
      - 0.5 pF a side of output load adds 0.25 pF to C2d and lowers the cutoff by 2%, which the
        replica cannot see.
