@@ -6,7 +6,7 @@ CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := cmfb_dda
+LAYOUTS := cmfb_dda gm_cell
 
 .PHONY: all netlists schematics layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings
 

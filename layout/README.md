@@ -32,13 +32,75 @@ Two rows that are wired into one channel must not have stubs at the same place. 
 drains use the top two tracks of channel 2 and the rows below the top one use the lower ones.
 The top row is shifted by 2 um against the reference row for the same reason.
 
+## gm_cell
+
+The cell is drawn about a vertical centre line at x = 0, with the p side (MP1, MN8, outp) on the
+left and the n side on the right. Rows of equal devices share their rings as in cmfb_dda, and
+every wire runs in one of eight channels of metal3 tracks between the rows. MN8, MN9 and the
+resistors are turned by 90 degrees, so that their long side lies along the rows.
+
+| row, from the bottom | devices | wired to |
+|---|---|---|
+| loads | MP16_k MP18_k (k = 1 to 4) and MP22 MP23 on the left, MP30 MP32 MP31 MP33 in the middle, their mirror images MP25 MP24 MP19_k MP17_k on the right | gates down to channel 7, cascode drains up to channel 6 |
+| output cascodes, range NMOS | MN14_1 to MN14_4, MN31 MN33, MN30 MN32, MN15_4 to MN15_1 | sources up to the unit channel, drains down to channel 6, gates up to channel 5 |
+| units, lower | D nL pL nO4 pL nL pO3 nO1 pC nL pL nO2 pL nL D | drains and gates up to the unit channel |
+| units, upper | D pL nL pO2 nL pL nC pO1 nO3 pL nL pO4 nL pL D | drains and gates down to the unit channel |
+| middle | MN4, MN8 (turned), MN10 MN11, MN9, MN5 | drains, vbn and vb8 up to channel 3, X and vtune down to channel 4 |
+| input pair | DP1 MP1_1, MP2_1 MP2_2, MP1_2 DP2 in three wells (sp, sn, sp) | gates and well taps up to channel 2, drains down to channel 3 |
+| tail | DT1 MP20_1 to MP20_7, MP21_7 to MP21_1 DT2 | drains down to channel 2, sources and gates up to channel 1 |
+| resistors | RT1, the R1 stack, RT2, all lying horizontally | ends down to channel 1 |
+
+In the unit rows, L is a loop unit (MN6 on the p side, MN7 on the n side), Ok the output unit
+MN12_k or MN13_k, C the load copy unit MN16 or MN18, and D a dummy. p and n units alternate, and
+the upper row turned by 180 degrees about the array's centre is the lower row with p and n
+exchanged. Both sides therefore have one centroid. Each side's eight loop units are centred on
+the array, four in each row, and MN12_1, the output unit that the 25 kHz range uses alone, sits
+in the middle. The four output units of a side centre 4.4 um off the middle. Every unit sees a
+unit on each side. The upper row has its drains on the right and its gate vias 3 um left of
+centre, the lower row the reverse, so no two stubs in the unit channel share a column.
+
+MP1 and MP2 are each drawn as two halves of W=2 in the order MP1 MP2 MP2 MP1 with a dummy at each
+end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
+The R1 stack holds, from the top, a dummy, R1_1 R1_6 R1_2 R1_5 R1_3 R1_4 and a dummy. The p half
+(R1_1 to R1_3) and the n half alternate, and the n half is the mirror image of the p half one
+place lower. The dummies have both ends on the ring (VSS). RT1 and RT2 lie on the stack's bottom
+line, one on each side, with their rings on the stack's ring. The tail fingers, MN4 and MN5,
+and MN8 and MN9 are mirror images about the centre line, and so are the loads.
+
+| channel, from the bottom | tracks |
+|---|---|
+| 7 | VDD vbl vbcp vbcp_sw rng rng_b |
+| 6 | outp outn rng rng_b |
+| 5 | VSS vb8 vb8_sw rng rng_b |
+| unit | dp xp cp1 cp2 cp3 cp4 vbl cn4 cn3 cn2 cn1 xn dn |
+| 4 | VSS xp xn vtune |
+| 3 | dp dn vbn vb8 |
+| 2 | sp sn inp inn |
+| 1 | VSS VDD tp tn vbp |
+
+dp and dn sit at the two edges of the unit channel, each next to its own X track only. sp and sn
+leave the R1 stack on one metal2 lane each, which also takes the second tail finger's drain and
+ends on MN8's or MN9's drain. The output cascodes sit under columns of the lower unit row that
+hold no stub, so their sources rise straight to the unit channel. The other risers between
+channels (dp, dn, xp, xn, vb8, vbl, rng, rng_b) are also placed in such columns, and VDD and VSS
+rise at the left edge. These columns are written for the present unit pitch of 17.43 um.
+
+The cell is 287 by 89 um, 25,666 um2 (signoff's gm_cell.area_um2), and its width is set by the
+resistor row and the two rows of fifteen L=16 units. The wiring of the extracted cell (signoff
+pex, parasitics "c") is 154 fF on dp and 152 fF on dn. About 89 fF of each are the thirteen
+units' own gate contacts, which give 6.8 fF in an extraction of one generated unit. dp and dn,
+xp and xn, tp and tn, and outp and outn differ by 2.4 fF or less. sp has 4.8 fF more than sn,
+because it carries both wells of MP1.
+
 ## Changing a size
 
-Every W and L is a variable at the top of the script, in um, as in xschem/gen/cmfb_dda.cell. The
-rows and channels are placed from these sizes. After a change, run `make netlists layout` and
-check the cell again:
+Every W and L is a variable at the top of each script, in um, as in xschem/gen/CELL.cell. The
+rows and channels are placed from these sizes. In gm_cell, the cascodes, the range switches and
+the risers sit in free columns whose places are written for the present units, so a change of
+the unit pitch needs them moved. After a change, run `make netlists layout` and check the cell
+again:
 
-    signoff extract signoff/cmfb_dda.toml cmfb_dda
-    signoff run signoff/cmfb_dda.toml --only drc,lvs,pex
+    signoff extract signoff/CELL.toml CELL
+    signoff run signoff/CELL.toml --only drc,lvs,pex
 
 A device added to the cell list needs its own placement and wires in the script.
