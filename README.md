@@ -91,7 +91,7 @@ mismatch samples at each), about 3 to 4 minutes each on one core.
 | block | form | file |
 |---|---|---|
 | gm_cell, cmfb_dda, tune_dac, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it (`make schematics` checks that they match) | xschem/ |
-| cmfb_dda layout | Magic script of the kit's device generators and explicit wires | layout/ |
+| gm_cell and cmfb_dda layouts | Magic scripts of the kit's device generators and explicit wires | layout/ |
 | biquad, replica, dowtune | hand-written SPICE | spice/ |
 | dowtune_cal (search, stored settings, trial sequence) | SystemVerilog, run in ngspice through d_cosim and sky130_fd_sc_hd buffers | rtl/ |
 | benches of the rows | ngspice decks and Python commands | benches/, signoff/*.toml |
