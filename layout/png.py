@@ -25,4 +25,8 @@ while not iterator.at_end():
         view.set_layer_properties(iterator, node)
     iterator.next()
 
-view.save_image(png, size, size)
+# The longer side gets `size` pixels, so a wide cell is not drawn as a thin strip
+box = view.active_cellview().cell.dbbox()
+width, height = (size, max(1, round(size * box.height() / box.width()))) if box.width() >= box.height() else \
+    (max(1, round(size * box.width() / box.height())), size)
+view.save_image(png, width, height)
