@@ -35,3 +35,8 @@ So the layout costs 8 to 12% of f_L and under one degree of margin. The 45 degre
 the 25 kHz range at code 63, against 1 MHz). That figure stays unmet (note "gm_cell: local loop
 f_L below 40 times f0"). Dropping the unused gate contact of each unit would take only 1.1 fF a
 unit off dp (15 fF in all) and give the unit another outline than its dummies, so it was left.
+
+The local_loop bench was then changed to hold the cell alone, biased by bench currents into diodes
+of bias_gen's sizes, with vtune at the X level and at the supply (beyond codes 0 and 63), so that
+its figure counts for the drawn cell. On the extracted cell `signoff run signoff/gm_cell.toml`
+gives pm_deg 74.4 (tt), 69.3 (ss) and 71.5 deg (ff).
