@@ -2,7 +2,7 @@
 
 # Device sizes in um, as in xschem/gen/gm_cell.cell
 set tail_w   1    ; set tail_l   6     ;# MP20, MP21 tail fingers
-set in_w     4    ; set in_l     2     ;# MP1, MP2, each drawn as two halves
+set in_w     8    ; set in_l     4     ;# MP1, MP2, each two halves of W=4 (MP1_1, MP1_2)
 set sink_w   2.5  ; set sink_l   20    ;# MN4, MN5 I4 sinks
 set cg_w     40   ; set cg_l     4     ;# MN8, MN9 common gates
 set unit_w   1    ; set unit_l   16    ;# MN6, MN7, MN12, MN13, MN16, MN18 mirror units
