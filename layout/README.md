@@ -59,8 +59,8 @@ in the middle. The four output units of a side centre 4.4 um off the middle. Eve
 unit on each side. The upper row has its drains on the right and its gate vias 3 um left of
 centre, the lower row the reverse, so no two stubs in the unit channel share a column.
 
-MP1 and MP2 are each drawn as two halves of W=2 in the order MP1 MP2 MP2 MP1 with a dummy at each
-end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
+MP1 and MP2 are each drawn as two halves of W=4 L=4 (MP1_1 and MP1_2, MP2_1 and MP2_2 in the cell
+list) in the order MP1 MP2 MP2 MP1 with a dummy at each end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
 The R1 stack holds, from the top, a dummy, R1_1 R1_6 R1_2 R1_5 R1_3 R1_4 and a dummy. The p half
 (R1_1 to R1_3) and the n half alternate, and the n half is the mirror image of the p half one
 place lower. The dummies have both ends on the ring (VSS). RT1 and RT2 lie on the stack's bottom
@@ -85,7 +85,7 @@ hold no stub, so their sources rise straight to the unit channel. The other rise
 channels (dp, dn, xp, xn, vb8, vbl, rng, rng_b) are also placed in such columns, and VDD and VSS
 rise at the left edge. These columns are written for the present unit pitch of 17.43 um.
 
-The cell is 287 by 89 um, 25,666 um2 (signoff's gm_cell.area_um2), and its width is set by the
+The cell is about 287 by 91 um, 26,240 um2 (signoff's gm_cell.area_um2), and its width is set by the
 resistor row and the two rows of fifteen L=16 units. The wiring of the extracted cell (signoff
 pex, parasitics "c") is 154 fF on dp and 152 fF on dn. About 89 fF of each are the thirteen
 units' own gate contacts, which give 6.8 fF in an extraction of one generated unit. dp and dn,
