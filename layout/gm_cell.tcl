@@ -469,6 +469,20 @@ foreach k {1 2 3 4} {
 tap MN14_1 tl c5 VSS
 tap MN15_1 tr c5 VSS
 
+# Parking switches of the switched units' cascode sources, in free columns of the lower unit row
+set specs {}
+foreach k {2 3 4} { lappend specs MN34_$k nfet_01v8 $park_w $sw_l }
+chain -48.37 $y_ncas $specs
+set specs {}
+foreach k {2 3 4} { lappend specs MN35_$k nfet_01v8 $park_w $sw_l }
+chain 31.86 $y_ncas $specs
+foreach k {2 3 4} {
+    strap MN34_$k l ; stub MN34_$k r cu cp$k ; stub MN34_$k gb c6 rng_b
+    strap MN35_$k r ; stub MN35_$k l cu cn$k ; stub MN35_$k gb c6 rng_b
+}
+tap MN34_2 tl c5 VSS
+tap MN35_4 tr c5 VSS
+
 # Range switches, NMOS, in a free stretch of channel 6 between the load cascodes' drains.
 # Min-length devices take their gate from the other channel than their strips, two strips of
 # one device that both have vias get them 0.25 um off centre, and the widths are not mixed in
@@ -522,7 +536,7 @@ set well_h [half_height pfet_01v8 $sw_w]
 rect nwell [expr {-$logic_half - 0.265}] [expr {$y_load - $well_h}] [expr {$logic_half + 0.265}] [expr {$y_load + $well_h}]
 
 # The unused gate contact of a min-length device is below metal1's minimum area
-foreach name {MN30 MN31 MN32 MN33 MP30 MP31 MP32 MP33} {
+foreach name {MN30 MN31 MN32 MN33 MP30 MP31 MP32 MP33 MN34_2 MN34_3 MN34_4 MN35_2 MN35_3 MN35_4} {
     foreach which {g gb} { lassign [pin $name $which] x y ; pad metal1 $x $y 0.16 }
 }
 
