@@ -42,7 +42,7 @@ resistors are turned by 90 degrees, so that their long side lies along the rows.
 | row, from the bottom | devices | wired to |
 |---|---|---|
 | loads | MP16_k MP18_k (k = 1 to 4) and MP22 MP23 on the left, MP30 MP32 MP31 MP33 in the middle, their mirror images MP25 MP24 MP19_k MP17_k on the right | gates down to channel 7, cascode drains up to channel 6 |
-| output cascodes, range NMOS | MN14_1 to MN14_4, MN31 MN33, MN30 MN32, MN15_4 to MN15_1 | sources up to the unit channel, drains down to channel 6, gates up to channel 5 |
+| output cascodes, range NMOS | MN14_1 to MN14_4, MN34_2 to MN34_4, MN31 MN33, MN30 MN32, MN35_2 to MN35_4, MN15_4 to MN15_1 | sources (MN34, MN35: drains) up to the unit channel, drains down to channel 6, gates up to channel 5 (MN34, MN35: down to channel 6) |
 | units, lower | D nL pL nO4 pL nL pO3 nO1 pC nL pL nO2 pL nL D | drains and gates up to the unit channel |
 | units, upper | D pL nL pO2 nL pL nC pO1 nO3 pL nL pO4 nL pL D | drains and gates down to the unit channel |
 | middle | MN4, MN8 (turned), MN10 MN11, MN9, MN5 | drains, vbn and vb8 up to channel 3, X and vtune down to channel 4 |
