@@ -647,3 +647,45 @@ C {devices/lab_pin.sym} 1240 2640 0 0 {name=l358 lab=rng}
 C {devices/lab_pin.sym} 1280 2610 0 1 {name=l359 lab=VDD}
 C {devices/lab_pin.sym} 1280 2640 0 1 {name=l360 lab=VDD}
 T {parks the switched PMOS cascodes off} 1300 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2640 0 0 {name=MN34_2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 2610 0 1 {name=l361 lab=cp2}
+C {devices/lab_pin.sym} 1660 2640 0 0 {name=l362 lab=rng_b}
+C {devices/lab_pin.sym} 1700 2670 0 1 {name=l363 lab=VSS}
+C {devices/lab_pin.sym} 1700 2640 0 1 {name=l364 lab=VSS}
+T {ties the parked unit's cascode source to VSS, which only off devices hold during the supply ramp} 1720 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2640 0 0 {name=MN34_3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 2610 0 1 {name=l365 lab=cp3}
+C {devices/lab_pin.sym} 2080 2640 0 0 {name=l366 lab=rng_b}
+C {devices/lab_pin.sym} 2120 2670 0 1 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 2120 2640 0 1 {name=l368 lab=VSS}
+T {ties the parked unit's cascode source to VSS, which only off devices hold during the supply ramp} 2140 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 2640 0 0 {name=MN34_4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 2610 0 1 {name=l369 lab=cp4}
+C {devices/lab_pin.sym} 2500 2640 0 0 {name=l370 lab=rng_b}
+C {devices/lab_pin.sym} 2540 2670 0 1 {name=l371 lab=VSS}
+C {devices/lab_pin.sym} 2540 2640 0 1 {name=l372 lab=VSS}
+T {ties the parked unit's cascode source to VSS, which only off devices hold during the supply ramp} 2560 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 2640 0 0 {name=MN35_2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2960 2610 0 1 {name=l373 lab=cn2}
+C {devices/lab_pin.sym} 2920 2640 0 0 {name=l374 lab=rng_b}
+C {devices/lab_pin.sym} 2960 2670 0 1 {name=l375 lab=VSS}
+C {devices/lab_pin.sym} 2960 2640 0 1 {name=l376 lab=VSS}
+T {ties the parked unit's cascode source to VSS, n side, as MN34} 2980 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MN35_3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2850 0 1 {name=l377 lab=cn3}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l378 lab=rng_b}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l379 lab=VSS}
+C {devices/lab_pin.sym} 20 2880 0 1 {name=l380 lab=VSS}
+T {ties the parked unit's cascode source to VSS, n side, as MN34} 40 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2880 0 0 {name=MN35_4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 2850 0 1 {name=l381 lab=cn4}
+C {devices/lab_pin.sym} 400 2880 0 0 {name=l382 lab=rng_b}
+C {devices/lab_pin.sym} 440 2910 0 1 {name=l383 lab=VSS}
+C {devices/lab_pin.sym} 440 2880 0 1 {name=l384 lab=VSS}
+T {ties the parked unit's cascode source to VSS, n side, as MN34} 460 2820 0 0 0.2 0.2 {}
