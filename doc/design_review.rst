@@ -223,10 +223,16 @@ between them.
      - medium
      - The co-simulated logic drove its outputs at fixed levels while the supply was still a few
        tens of millivolts. Its outputs now follow its own supply, as CMOS outputs do (note
-       "ngspice stops early in the supply ramp at ff"). Every bench keeps the ramp.
-     - The nominal ff runs of calib, startup and dynamic pass the ramp in both runs, but 6 (CI
-       run) to 7 (sign-off run) of the 10 ff mismatch samples of calib stop or crawl in it, at
-       other nodes; that stop is still open (cutoff_25k, cutoff_100k).
+       "ngspice stops early in the supply ramp at ff"). Every bench keeps the ramp. The later
+       stops of the mismatch samples came from gm_cell's parked output cascodes, whose sources
+       (cp2 to cp4, cn2 to cn4) were held by nothing but off devices in the ramp and sat at VSS,
+       where the kit model leaves such a node almost no capacitance. MN34/MN35 now tie them to VSS
+       in the 25 kHz range (same note, "Stops with mismatch: parked cascode sources at VSS").
+     - In the CI run 6 of the 10 ff mismatch samples of calib stopped in the ramp. With MN34/MN35,
+       `signoff sim calib --corner ff --samples 10` (schematic, cmfb_dda extracted) gives a
+       figure for every sample: the cutoff error is -4.00 to +0.74% in the 25 kHz range and -4.51
+       to +0.23% in the 100 kHz range. The nominal runs of calib at tt and ss and of startup at ff
+       pass the ramp with the change.
    * - C5
      - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
      - low
