@@ -230,9 +230,9 @@ between them.
        in the 25 kHz range (same note, "Stops with mismatch: parked cascode sources at VSS").
      - In the CI run 6 of the 10 ff mismatch samples of calib stopped in the ramp. With MN34/MN35,
        `signoff sim calib --corner ff --samples 10` (gm_cell a schematic with its single-device
-       input pair, cmfb_dda extracted) gives a figure for every sample: the cutoff error is -4.00 to +0.74% in the 25 kHz range and -4.51
-       to +0.23% in the 100 kHz range. The nominal runs of calib at tt and ss and of startup at ff
-       pass the ramp with the change.
+       input pair, cmfb_dda extracted) gives a figure for every sample: the cutoff error is
+       -4.00 to +0.74% in the 25 kHz range and -4.51 to +0.23% in the 100 kHz range. The nominal
+       runs of calib at tt and ss and of startup at ff pass the ramp with the change.
    * - C5
      - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
      - low

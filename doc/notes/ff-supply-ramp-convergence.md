@@ -123,8 +123,8 @@ those nodes to VSS. In the 100 kHz range they are off and leak about 1.4 pA each
 With the fix, samples 1 to 30 of the present circuit passed the ramp in the same copies. Then
 `signoff sim signoff/dowtune.toml calib --corner ff --samples 10 -j 2` gave a figure for every
 sample, and cal_done rose at 352.0 us in each. That run had gm_cell as a schematic, with its input
-pair still one W=4 L=2 device a side, and cmfb_dda extracted. The stored
-setting is the code and the half step; the errors are those of the cutoff at that setting.
+pair still one W=4 L=2 device a side, and cmfb_dda extracted. The stored setting is the code and
+the half step, and the errors are those of the cutoff at that setting.
 
 | ff | 25 kHz setting | 25 kHz error | 100 kHz setting | 100 kHz error |
 |---|---|---|---|---|
