@@ -105,7 +105,7 @@ on cp2 to cp4 and cn2 to cn4 of every gm_cell.
 | the kit's NMOS (the fix, which shifts the later mismatch draws) | all pass |
 
 The stop needs no logic. Capacitance or a firm hold on these nodes removes it, and a weak
-conductance does not. In the present circuit (MN8/MN9 at W=40 L=4, the I4 sinks and their bias
+conductance does not. In the circuit that followed (MN8/MN9 at W=40 L=4, the I4 sinks and their bias
 diode at W=2.5 L=20) vbn_f is 0.28 to 0.42 V between 3 and 6 us of the ramp, against 0.59 to
 0.61 V before, so dp and dn sit at 7 to 45 mV and the parked sources at 1.7 to 15 mV. None of
 samples 1 to 30 stopped (1 to 10 over 12 us, 11 to 30 over 6 us), but the nodes were still held
@@ -120,7 +120,7 @@ low, as it is in the calib, startup and supply benches. At a 0.7 V supply one co
 those nodes to VSS. In the 100 kHz range they are off and leak about 1.4 pA each at 0.4 V, ff and
 70 C, against a unit's 0.375 uA.
 
-With the fix, samples 1 to 30 of the present circuit passed the ramp in the same copies. Then
+With the fix, samples 1 to 30 of that circuit passed the ramp in the same copies. Then
 `signoff sim signoff/dowtune.toml calib --corner ff --samples 10 -j 2` gave a figure for every
 sample, and cal_done rose at 352.0 us in each. That run had gm_cell as a schematic, with its input
 pair still one W=4 L=2 device a side, and cmfb_dda extracted. The stored setting is the code and
