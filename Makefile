@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen
+CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen tune_hold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

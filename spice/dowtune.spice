@@ -36,10 +36,11 @@ xinrng range VSS VSS VDD VDD rng sky130_fd_sc_hd__buf_2
 * Bias, tuning and references
 xbias VDD VSS iref pd_rep ibn_cmfb1 ibn_cmfb2 ibn_cmfbr ibn_dac vxref vbp_f vbn_f vb8_f vbcp_f vbp_r vbn_r vb8_r vbcp_r bias_gen
 xdac VDD VSS dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter ibn_dac vxref vtune tune_dac
+xhold VDD VSS cal_done vtune vtune_filter tune_hold
 xladder VSS refp refn tap25p tap25n tap100p tap100n ref_ladder
 
 * Filter and replica
-xfilter VDD VSS inp inn outp outn vcm vtune rng ibn_cmfb1 ibn_cmfb2 vbp_f vbn_f vb8_f vbcp_f biquad
+xfilter VDD VSS inp inn outp outn vcm vtune_filter rng ibn_cmfb1 ibn_cmfb2 vbp_f vbn_f vb8_f vbcp_f biquad
 xrep VDD VSS vtune rep_rng refp refn tap25p tap25n tap100p tap100n chop preset park strobe cmp
 + vcm ibn_cmfbr vbp_r vbn_r vb8_r vbcp_r replica
 
