@@ -70,16 +70,22 @@ def trial_voltages(text):
 STEPS = ("100n", "20n")
 
 
-def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
-    """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
+def at_steps(run, name):
+    """Call run(step) at the first step of STEPS, and again at the next only after a time reversal."""
     for step in STEPS:
         try:
-            return _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step)
+            return run(step)
         except bench.BenchError as error:
             if "time reversal" not in str(error) or step == STEPS[-1]:
                 raise
-            print(f"note: the calibration at a {step} step reported a time reversal in the co-simulation; "
+            print(f"note: the {name} at a {step} step reported a time reversal in the co-simulation; "
                   f"it runs again at {STEPS[-1]}")
+
+
+def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
+    """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
+    return at_steps(lambda step: _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step),
+                    "calibration")
 
 
 def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):

@@ -62,3 +62,39 @@ def test_timing_follows_the_logic():
     source = (Path(__file__).resolve().parents[1] / "rtl/dowtune_cal.sv").read_text()
     periods = {name: int(value) for name, value in re.findall(r"parameter int (\w+)_PERIODS\s*=\s*(\d+)", source)}
     assert periods == {"WARM": calibration.WARM, "GAP": calibration.GAP}
+
+
+# step retry
+
+def test_time_reversal_reruns_at_the_short_step(capsys):
+    steps = []
+
+    def run(step):
+        steps.append(step)
+        if step == calibration.STEPS[0]:
+            raise bench.BenchError("deck.sp: Error: time reversal in the co-simulation")
+        return step
+
+    assert calibration.at_steps(run, "start-up") == calibration.STEPS[-1]
+    assert steps == list(calibration.STEPS)
+    assert "time reversal" in capsys.readouterr().out
+
+
+def test_other_errors_are_not_rerun():
+    steps = []
+
+    def run(step):
+        steps.append(step)
+        raise bench.BenchError("deck.sp: Timestep too small")
+
+    with pytest.raises(bench.BenchError, match="Timestep"):
+        calibration.at_steps(run, "start-up")
+    assert steps == [calibration.STEPS[0]]
+
+
+def test_time_reversal_at_the_short_step_fails():
+    def run(step):
+        raise bench.BenchError("deck.sp: Error: time reversal in the co-simulation")
+
+    with pytest.raises(bench.BenchError, match="time reversal"):
+        calibration.at_steps(run, "start-up")
