@@ -23,6 +23,10 @@ AGREEMENT = 0.01
 STEP_AT, STEP_RUN, STEP_DIFF = 10e-6, 100e-6, 0.1
 CM_BAND, OUT_BAND = 1e-3, 1e-3
 
+# The filter's vtune follows the new code through tune_hold's slow path; 1 mV is about a seventh
+# of a code step at tt
+TUNE_BAND = 1e-3
+
 TOTAL = re.compile(r"^onoise_total[._](?P<device>\S+?) = (?P<value>\S+)$", re.M)
 PART = re.compile(r"(\.(1overf|id|ig[bds]|rb\w\w|r[dgs])|_1overf|_thermal)$")
 HOLD_SOURCE = re.compile(r"^(v\w+)\s+(\w+)\s+VSS\s+\{(.*)\}\s*$", re.M | re.I)
@@ -142,14 +146,16 @@ def range_change(folder, header, netlist, settings, vdd, first, second):
     logic = switched_logic(folder, name, settings[first], settings[second], vdd)
     end = STEP_AT + STEP_RUN
     body = [f".param range0={RANGES[first]} range1={RANGES[second]} trange={STEP_AT:.9g} vdiff={STEP_DIFF}",
-            ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n",
-            f"tran 0.1u {end:.9g} 0 0.2u", *common_modes(), f"wrdata {name}.txt vout cm1 cm2", ".endc"]
+            ".control", "set num_threads=1", "save outp outn vcm xdut.xfilter.n1p xdut.xfilter.n1n xdut.vtune_filter",
+            f"tran 0.1u {end:.9g} 0 0.2u", *common_modes(), f"wrdata {name}.txt vout cm1 cm2 v(xdut.vtune_filter)",
+            ".endc"]
     path = bench.deck(folder, name, header, netlist, logic, "\n".join(body))
     bench.run(path)
-    time, vout, cm1, cm2 = measure.read_columns(folder / f"{name}.txt", 3)
+    time, vout, cm1, cm2, tune = measure.read_columns(folder / f"{name}.txt", 4)
     found = {}
-    for signal, wave, band in (("cm1", cm1, CM_BAND), ("cm2", cm2, CM_BAND), ("out", vout, OUT_BAND)):
-        if signal != "out":
+    for signal, wave, band in (("cm1", cm1, CM_BAND), ("cm2", cm2, CM_BAND), ("out", vout, OUT_BAND),
+                               ("tune", tune, TUNE_BAND)):
+        if signal in ("cm1", "cm2"):
             found[f"{name}_{signal}_peak_mv"] = 1e3 * transient.excursion(time, wave, STEP_AT)
         try:
             found[f"{name}_{signal}_settle_us"] = 1e6 * transient.settle_time(time, wave, STEP_AT, band)
