@@ -238,11 +238,16 @@ between them.
    * - C5
      - Node 1 took 170 us to settle at tt, each trial's vtune step kicking it through a weak loop.
      - low
-     - Not fixed. C1's loops settle each kick within microseconds, but a trial's vtune step still
-       moves node 1 by more than 10 mV. The fix left is the architecture's: the filter cells keep
-       one vtune while the replica follows the trial code.
-     - startup at tt, ss and ff: 186 us at every corner, the last trial's kick at 196 us, with
-       the common modes within 0.2 mV of vcm at the end. Open and listed.
+     - The filter cells keep one vtune while the replica follows the trial code: tune_hold holds
+       their triode gates at VSS until cal_done and then joins them to tune_dac's output through a
+       long PMOS against 1.8 pF, a time constant of 2 to 5 us. Once the bench ran past cal_done,
+       the replica's range switch and power-down were seen to kick the vcm pin by up to 26 mV
+       through its CMFB amplifier and comparator, so these now take vcm through a 1 us low-pass
+       (note "Start-up: the calibration kicked the filter's common modes").
+     - startup runs to 390 us, past cal_done at 352 us and the filter's move to the stored code.
+       signoff sim, one corner a run, gm_cell and cmfb_dda extracted: 33.1, 37.4 and 29.6 us
+       at tt, ss and ff, the largest error after 110 us being the kick at cal_done (5.3, 4.6 and
+       6.1 mV), the shared bias lines' share, which is left.
    * - C6
      - .noise solved its own operating point with node 1's cells off, so the noise figures were
        not the filter's.
@@ -322,5 +327,5 @@ Crossings
 The corners that the specification's ranges allow beside the three of the sign-off were run
 once with `make crossings` (note "Crossings: the 100 kHz cutoff misses at ss and 70 C"). Every row
 that is met at tt, ss and ff also holds there, except the calibrated 100 kHz cutoff at ss, 1.7 V
-and 70 C (+5.97%), which stays listed with the local loop (C2), and start-up, which misses at
-every corner (C5).
+and 70 C (+5.97%), which stays listed with the local loop (C2), and start-up, which missed at
+every corner before C5 was fixed. The crossings have not been run since.

@@ -43,4 +43,4 @@ T {slow switch, 0.7 to 1.5 Mohm at vtune 1.2 to 1.3 V over the corners; lvt keep
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CH model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -30 0 0 {name=l17 lab=vfilter}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l18 lab=VSS}
-T {1.9 pF, so the time constant does not hang on the triode gates' state} 1720 -60 0 0 0.2 0.2 {}
+T {1.8 pF, so the time constant does not hang on the triode gates' state} 1720 -60 0 0 0.2 0.2 {}

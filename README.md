@@ -11,7 +11,11 @@ size on every node. A replica of the transconductor integrates a reference onto 
 filter's unit for two clock periods, an auto-zeroed comparator reads the sign, and a
 successive-approximation search of seven trials (six DAC bits, then a half step) stores one setting
 for each range. While filtering, a quarter-step unit puts the cutoff in the middle of the stored
-half step.
+half step. During the search only the replica follows the trial codes: the filter's triode gates
+are held at VSS and join tune_dac's output at cal_done through a path of a few microseconds, so
+no code step reaches the filter's common modes quickly. The replica's CMFB amplifier and
+comparator take vcm through their own low-pass, so their switching does not move the filter's
+common-mode reference.
 
 ```
       inp,inn                                                                   outp,outn
@@ -23,7 +27,8 @@ half step.
              [CMFB1]                                [CMFB2]
 
    refp,refn -> [ref_ladder] -> [rep_switch] -> [gm_cell + CMFB + C_R] -> [strongarm] -> cmp
-   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter -> [tune_dac] -> vtune (all five cells)
+   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter -> [tune_dac] -> vtune (replica cell)
+   vtune -> [tune_hold] -> filter's vtune (four cells): VSS until cal_done, then vtune through about 1 Mohm and 3 pF
    iref -> [bias_gen] -> filter biases; replica and comparator biases gated by pd_rep
 ```
 
@@ -90,7 +95,7 @@ mismatch samples at each), about 3 to 4 minutes each on one core.
 
 | block | form | file |
 |---|---|---|
-| gm_cell, cmfb_dda, tune_dac, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it (`make schematics` checks that they match) | xschem/ |
+| gm_cell, cmfb_dda, tune_dac, tune_hold, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it (`make schematics` checks that they match) | xschem/ |
 | gm_cell and cmfb_dda layouts | Magic scripts of the kit's device generators and explicit wires | layout/ |
 | biquad, replica, dowtune | hand-written SPICE | spice/ |
 | dowtune_cal (search, stored settings, trial sequence) | SystemVerilog, run in ngspice through d_cosim and sky130_fd_sc_hd buffers | rtl/ |

@@ -30,6 +30,7 @@ node of Gq.
 Cause: the CMFB loops (note "CMFB loops of the filter and replica: phase margin far below 45
 degrees"): node 1's loop has the least margin, and at ss the loops do not hold.
 
-Fix, not made yet: the CMFB loops first; then hold the filter cells at a fixed code while the
-replica alone follows the trial code, so that the filter sees one vtune step, at cal_done. The
-row startup stays unmet and listed as pending with 170 us at tt.
+Fix: the CMFB loops first; then hold the filter cells at a fixed code while the replica alone
+follows the trial code, so that the filter sees one vtune step, at cal_done. Both are made now
+(notes "CMFB loops of the filter and replica: phase margin far below 45 degrees" and "Start-up:
+the calibration kicked the filter's common modes").
