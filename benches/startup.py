@@ -10,7 +10,7 @@ from dowtune import bench, calibration
 
 LIMIT_MV = 10
 
-# The row counts from the ramp's end; reset is released there, as the port table allows
+# The row counts from the ramp's end, where reset is released as the port table allows
 RAMP_END = calibration.RELEASE
 
 # cal_done rises at 352 us, and the filter's vtune is within 0.1 mV of the stored code by 390 us
@@ -20,7 +20,7 @@ BODY = f"""
 .param tramp={RAMP_END} trelease={RAMP_END} supply_start=0
 
 * Worst common-mode error of filter nodes 1 and 2. The replica is no output of the IP, and its
-* common mode steps at every trial switch, so it is left out; calib checks its codes.
+* common mode steps at every trial switch, so it is left out. calib checks its codes.
 bcm1 error1 0 v = abs((v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2 - v(vcm))
 bcm2 error2 0 v = abs((v(outp) + v(outn))/2 - v(vcm))
 bcm cm_error 0 v = max(v(error1), v(error2))

@@ -22,9 +22,9 @@ xcxb1 cr100n cr100p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 xcxb2 cr100n cr100p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 xcxb3 cr100n cr100p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 
-* The replica's own vcm, behind a low-pass of about 1 us. Its CMFB amplifier and the comparator's
-* auto-zero switches kick their vcm gates at every trial, at the range switch and at power-down;
-* on the shared pin those kicks reached the filter's common-mode reference directly.
+* The replica's own vcm, behind a low-pass of about 1 us. Its CMFB amplifier and the comparator
+* kick their vcm gates at the range switch and at power-down, and on the shared pin those kicks
+* moved the filter's common-mode reference by up to 26 mV.
 xrvcm1 vcm rv1 VSS sky130_fd_pr__res_high_po W=0.35 L=64
 xrvcm2 rv1 rv2 VSS sky130_fd_pr__res_high_po W=0.35 L=64
 xrvcm3 rv2 rv3 VSS sky130_fd_pr__res_high_po W=0.35 L=64
