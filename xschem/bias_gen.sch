@@ -336,101 +336,108 @@ C {devices/lab_pin.sym} -20 1680 0 0 {name=l183 lab=pd_rep}
 C {devices/lab_pin.sym} 20 1650 0 1 {name=l184 lab=ibn_sw}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l185 lab=VDD}
 T {series switch, opens with pd_rep} 40 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1680 0 0 {name=MP11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 1680 0 0 {name=MP12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 1710 0 1 {name=l186 lab=pd_rep_b}
-C {devices/lab_pin.sym} 400 1680 0 0 {name=l187 lab=pd_rep}
-C {devices/lab_pin.sym} 440 1650 0 1 {name=l188 lab=VDD}
+C {devices/lab_pin.sym} 440 1710 0 1 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 400 1680 0 0 {name=l187 lab=pd_rep_b}
+C {devices/lab_pin.sym} 440 1650 0 1 {name=l188 lab=ibn_sw}
 C {devices/lab_pin.sym} 440 1680 0 1 {name=l189 lab=VDD}
-T {pd_rep inverter} 460 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1680 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 1650 0 1 {name=l190 lab=pd_rep_b}
+T {takes MP9's current once pd_rep is high, so MP9 stays saturated and its gate charge does not kick vbp_f} 460 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1680 0 0 {name=MP11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 1710 0 1 {name=l190 lab=pd_rep_b}
 C {devices/lab_pin.sym} 820 1680 0 0 {name=l191 lab=pd_rep}
-C {devices/lab_pin.sym} 860 1710 0 1 {name=l192 lab=VSS}
-C {devices/lab_pin.sym} 860 1680 0 1 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 860 1650 0 1 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} 860 1680 0 1 {name=l193 lab=VDD}
 T {pd_rep inverter} 880 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1680 0 0 {name=MN_vbp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 1650 0 1 {name=l194 lab=vbp_f}
-C {devices/lab_pin.sym} 1240 1680 0 0 {name=l195 lab=pd_rep_b}
-C {devices/lab_pin.sym} 1280 1710 0 1 {name=l196 lab=vbp_r}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1680 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 1650 0 1 {name=l194 lab=pd_rep_b}
+C {devices/lab_pin.sym} 1240 1680 0 0 {name=l195 lab=pd_rep}
+C {devices/lab_pin.sym} 1280 1710 0 1 {name=l196 lab=VSS}
 C {devices/lab_pin.sym} 1280 1680 0 1 {name=l197 lab=VSS}
-T {pass gate, min L} 1300 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1680 0 0 {name=MP_vbp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {pd_rep inverter} 1300 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1680 0 0 {name=MN_vbp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 1710 0 1 {name=l198 lab=vbp_r}
-C {devices/lab_pin.sym} 1660 1680 0 0 {name=l199 lab=pd_rep}
-C {devices/lab_pin.sym} 1700 1650 0 1 {name=l200 lab=vbp_f}
-C {devices/lab_pin.sym} 1700 1680 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1700 1650 0 1 {name=l198 lab=vbp_f}
+C {devices/lab_pin.sym} 1660 1680 0 0 {name=l199 lab=pd_rep_b}
+C {devices/lab_pin.sym} 1700 1710 0 1 {name=l200 lab=vbp_r}
+C {devices/lab_pin.sym} 1700 1680 0 1 {name=l201 lab=VSS}
 T {pass gate, min L} 1720 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1680 0 0 {name=MP_vbp_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1680 0 0 {name=MP_vbp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 1710 0 1 {name=l202 lab=vbp_r}
-C {devices/lab_pin.sym} 2080 1680 0 0 {name=l203 lab=pd_rep_b}
-C {devices/lab_pin.sym} 2120 1650 0 1 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 2080 1680 0 0 {name=l203 lab=pd_rep}
+C {devices/lab_pin.sym} 2120 1650 0 1 {name=l204 lab=vbp_f}
 C {devices/lab_pin.sym} 2120 1680 0 1 {name=l205 lab=VDD}
-T {parks the line at VDD} 2140 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 1680 0 0 {name=MN_vbn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 1650 0 1 {name=l206 lab=vbn_f}
+T {pass gate, min L} 2140 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1680 0 0 {name=MP_vbp_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 1710 0 1 {name=l206 lab=vbp_r}
 C {devices/lab_pin.sym} 2500 1680 0 0 {name=l207 lab=pd_rep_b}
-C {devices/lab_pin.sym} 2540 1710 0 1 {name=l208 lab=vbn_r}
-C {devices/lab_pin.sym} 2540 1680 0 1 {name=l209 lab=VSS}
-T {pass gate, min L} 2560 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 1680 0 0 {name=MP_vbn L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2540 1650 0 1 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 2540 1680 0 1 {name=l209 lab=VDD}
+T {parks the line at VDD} 2560 1620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1680 0 0 {name=MN_vbn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2960 1710 0 1 {name=l210 lab=vbn_r}
-C {devices/lab_pin.sym} 2920 1680 0 0 {name=l211 lab=pd_rep}
-C {devices/lab_pin.sym} 2960 1650 0 1 {name=l212 lab=vbn_f}
-C {devices/lab_pin.sym} 2960 1680 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 2960 1650 0 1 {name=l210 lab=vbn_f}
+C {devices/lab_pin.sym} 2920 1680 0 0 {name=l211 lab=pd_rep_b}
+C {devices/lab_pin.sym} 2960 1710 0 1 {name=l212 lab=vbn_r}
+C {devices/lab_pin.sym} 2960 1680 0 1 {name=l213 lab=VSS}
 T {pass gate, min L} 2980 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MN_vbn_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1890 0 1 {name=l214 lab=vbn_r}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MP_vbn L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l214 lab=vbn_r}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l215 lab=pd_rep}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l216 lab=VSS}
-C {devices/lab_pin.sym} 20 1920 0 1 {name=l217 lab=VSS}
-T {parks the line at VSS} 40 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1920 0 0 {name=MN_vb8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 1890 0 1 {name=l218 lab=vb8_f}
-C {devices/lab_pin.sym} 400 1920 0 0 {name=l219 lab=pd_rep_b}
-C {devices/lab_pin.sym} 440 1950 0 1 {name=l220 lab=vb8_r}
+C {devices/lab_pin.sym} 20 1890 0 1 {name=l216 lab=vbn_f}
+C {devices/lab_pin.sym} 20 1920 0 1 {name=l217 lab=VDD}
+T {pass gate, min L} 40 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1920 0 0 {name=MN_vbn_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 1890 0 1 {name=l218 lab=vbn_r}
+C {devices/lab_pin.sym} 400 1920 0 0 {name=l219 lab=pd_rep}
+C {devices/lab_pin.sym} 440 1950 0 1 {name=l220 lab=VSS}
 C {devices/lab_pin.sym} 440 1920 0 1 {name=l221 lab=VSS}
-T {pass gate, min L} 460 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1920 0 0 {name=MP_vb8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {parks the line at VSS} 460 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1920 0 0 {name=MN_vb8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 1950 0 1 {name=l222 lab=vb8_r}
-C {devices/lab_pin.sym} 820 1920 0 0 {name=l223 lab=pd_rep}
-C {devices/lab_pin.sym} 860 1890 0 1 {name=l224 lab=vb8_f}
-C {devices/lab_pin.sym} 860 1920 0 1 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} 860 1890 0 1 {name=l222 lab=vb8_f}
+C {devices/lab_pin.sym} 820 1920 0 0 {name=l223 lab=pd_rep_b}
+C {devices/lab_pin.sym} 860 1950 0 1 {name=l224 lab=vb8_r}
+C {devices/lab_pin.sym} 860 1920 0 1 {name=l225 lab=VSS}
 T {pass gate, min L} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1920 0 0 {name=MN_vb8_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 1890 0 1 {name=l226 lab=vb8_r}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1920 0 0 {name=MP_vb8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 1950 0 1 {name=l226 lab=vb8_r}
 C {devices/lab_pin.sym} 1240 1920 0 0 {name=l227 lab=pd_rep}
-C {devices/lab_pin.sym} 1280 1950 0 1 {name=l228 lab=VSS}
-C {devices/lab_pin.sym} 1280 1920 0 1 {name=l229 lab=VSS}
-T {parks the line at VSS} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1920 0 0 {name=MN_vbcp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 1890 0 1 {name=l230 lab=vbcp_f}
-C {devices/lab_pin.sym} 1660 1920 0 0 {name=l231 lab=pd_rep_b}
-C {devices/lab_pin.sym} 1700 1950 0 1 {name=l232 lab=vbcp_r}
-C {devices/lab_pin.sym} 1700 1920 0 1 {name=l233 lab=VSS}
-T {pass gate, min L} 1720 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1920 0 0 {name=MP_vbcp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 1950 0 1 {name=l234 lab=vbcp_r}
-C {devices/lab_pin.sym} 2080 1920 0 0 {name=l235 lab=pd_rep}
-C {devices/lab_pin.sym} 2120 1890 0 1 {name=l236 lab=vbcp_f}
-C {devices/lab_pin.sym} 2120 1920 0 1 {name=l237 lab=VDD}
-T {pass gate, min L} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 1920 0 0 {name=MP_vbcp_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1280 1890 0 1 {name=l228 lab=vb8_f}
+C {devices/lab_pin.sym} 1280 1920 0 1 {name=l229 lab=VDD}
+T {pass gate, min L} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1920 0 0 {name=MN_vb8_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 1890 0 1 {name=l230 lab=vb8_r}
+C {devices/lab_pin.sym} 1660 1920 0 0 {name=l231 lab=pd_rep}
+C {devices/lab_pin.sym} 1700 1950 0 1 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 1700 1920 0 1 {name=l233 lab=VSS}
+T {parks the line at VSS} 1720 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1920 0 0 {name=MN_vbcp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1890 0 1 {name=l234 lab=vbcp_f}
+C {devices/lab_pin.sym} 2080 1920 0 0 {name=l235 lab=pd_rep_b}
+C {devices/lab_pin.sym} 2120 1950 0 1 {name=l236 lab=vbcp_r}
+C {devices/lab_pin.sym} 2120 1920 0 1 {name=l237 lab=VSS}
+T {pass gate, min L} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 1920 0 0 {name=MP_vbcp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 1950 0 1 {name=l238 lab=vbcp_r}
-C {devices/lab_pin.sym} 2500 1920 0 0 {name=l239 lab=pd_rep_b}
-C {devices/lab_pin.sym} 2540 1890 0 1 {name=l240 lab=VDD}
+C {devices/lab_pin.sym} 2500 1920 0 0 {name=l239 lab=pd_rep}
+C {devices/lab_pin.sym} 2540 1890 0 1 {name=l240 lab=vbcp_f}
 C {devices/lab_pin.sym} 2540 1920 0 1 {name=l241 lab=VDD}
-T {parks the line at VDD} 2560 1860 0 0 0.2 0.2 {}
+T {pass gate, min L} 2560 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1920 0 0 {name=MP_vbcp_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2960 1950 0 1 {name=l242 lab=vbcp_r}
+C {devices/lab_pin.sym} 2920 1920 0 0 {name=l243 lab=pd_rep_b}
+C {devices/lab_pin.sym} 2960 1890 0 1 {name=l244 lab=VDD}
+C {devices/lab_pin.sym} 2960 1920 0 1 {name=l245 lab=VDD}
+T {parks the line at VDD} 2980 1860 0 0 0.2 0.2 {}
