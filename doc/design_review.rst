@@ -242,12 +242,12 @@ between them.
        their triode gates at VSS until cal_done and then joins them to tune_dac's output through a
        long PMOS against 1.8 pF, a time constant of 2 to 5 us. Once the bench ran past cal_done,
        the replica's range switch and power-down were seen to kick the vcm pin by up to 26 mV
-       through its CMFB amplifier and comparator, so these now take vcm through a 1 us low-pass
-       (note "Start-up: the calibration kicked the filter's common modes").
+       through its CMFB amplifier and comparator, and the power-down to kick vbp_f through
+       bias_gen's MP9. The replica now takes vcm through a 1 us low-pass, and MP12 keeps MP9
+       saturated (note "Start-up: the calibration kicked the filter's common modes").
      - startup runs to 390 us, past cal_done at 352 us and the filter's move to the stored code.
-       signoff sim, one corner a run, gm_cell and cmfb_dda extracted: 33.1, 37.4 and 29.6 us
-       at tt, ss and ff, the largest error after 110 us being the kick at cal_done (5.3, 4.6 and
-       6.1 mV), the shared bias lines' share, which is left.
+       signoff sim, one corner a run, gm_cell and cmfb_dda extracted: 33.6, 37.9 and 30.0 us at
+       tt, ss and ff. The largest error after 110 us is the kick at cal_done, 4.0, 4.8 and 4.5 mV.
    * - C6
      - .noise solved its own operating point with node 1's cells off, so the noise figures were
        not the filter's.

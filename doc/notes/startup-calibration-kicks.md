@@ -23,9 +23,11 @@ time, 20 us apart:
 The vcm pin is fed through 100 kohm, and the replica's CMFB amplifier (its cascodes and sense pair
 have their gates on vcm) and the comparator's auto-zero switches were on the same net. Every
 replica event therefore moved the reference that the filter's common modes are read against, by
-more than the filter's loops could follow. The range switch and pd_rep also move the bias lines
-that the replica shares with the filter through bias_gen's pass gates, and that alone moves the
-common modes by 4 to 5 mV.
+more than the filter's loops could follow. The power-down also kicked vbp_f, the gate line of the
+filter's PMOS tails. bias_gen's MP10 opened the drain of MP9, which mirrors vbp_f for the
+replica's CMFB bias, so MP9 left saturation and the change of its gate charge landed on vbp_f.
+Keeping MP9 saturated took vbp_f's kick from +6.0 mV to -0.8 mV in the same deck (gm_cell
+extracted), while longer parking devices on the replica's bias lines had changed nothing.
 
 ## Fix
 
@@ -36,11 +38,19 @@ common modes by 4 to 5 mV.
   constant of 2 to 5 us. The replica keeps tune_dac's output directly.
 - The replica's CMFB amplifier and comparator take vcm through 517 kohm of res_high_po and 1.8 pF
   of MIM, about 1 us at tt. The gates draw no DC current, so the replica's vcm equals the pin's.
+- bias_gen's MP12 takes MP9's 0.5 uA to VSS while pd_rep is high, so MP9 stays in saturation.
+  The filtering supply current grows by that 0.5 uA.
 
-With tune_hold alone, the deck run to 400 us gave 342.6 us at tt (signoff sim, gm_cell as a
-schematic). The trial starts gave 4 mV, the replica's range switch 30 mV at 196 us and cal_done
-16 mV at 352 us. The held-event deck with the replica's vcm low-pass gave 2.9 mV at the range
-switch and 5.5 mV at pd_rep, the shared bias lines' share.
+Step by step, at tt on the startup bench (signoff sim):
+
+| circuit | settle_us | largest error after 110 us |
+|---|---|---|
+| before, deck to 200 us (gm_cell schematic) | 186 us | above 10 mV until 196 us (range switch and vtune step) |
+| tune_hold, deck to 400 us (gm_cell schematic) | 342.6 us | 30 mV at 196 us (range switch), 16 mV at 352 us (cal_done) |
+| and the replica's vcm low-pass (gm_cell extracted) | 33.6 us | 6.77 mV at 352.30 us (cal_done) |
+| and MP12 (gm_cell extracted) | 33.6 us | 4.02 mV at 352.78 us (cal_done) |
+
+With tune_hold alone, the trial starts also gave 4 mV every 20 us.
 
 ## Results
 
@@ -51,17 +61,18 @@ if the co-simulation reports a time reversal. Runs of `signoff sim signoff/dowtu
 --corner CORNER --samples 0 -j 1`, gm_cell and cmfb_dda extracted from their layouts, every other
 cell a schematic:
 
-| corner | before | settle_us | largest error after 110 us | error at 389 us | run time |
-|---|---|---|---|---|---|
-| tt | 186 us | 33.1 us | 5.26 mV at 352.27 us | 0.08 mV | 5.6 min |
-| ss | 186 us | 37.4 us | 4.63 mV at 352.36 us | 0.22 mV | 6.1 min |
-| ff | 186 us | 29.6 us | 6.12 mV at 352.32 us | 0.03 mV | 7.0 min |
+| corner | settle_us | largest error after 110 us | error at 389 us | run time |
+|---|---|---|---|---|
+| tt | 33.6 us | 4.02 mV at 352.78 us | 0.08 mV | 5.2 min |
+| ss | 37.9 us | 4.79 mV at 352.91 us | 0.22 mV | 5.2 min |
+| ff | 30.0 us | 4.49 mV at 352.75 us | 0.03 mV | 5.1 min |
 
-The "before" figures are the sign-off run's, with the deck stopping at 200 us and gm_cell as a
-schematic. The same deck at a 20 ns step gave 33.1, 37.4 and 29.6 us and took 10.9, 11.9 and
-9.4 minutes. Every run time here is wall time on a shared machine, with about seven other
-simulations running. In every corner the largest error after the row's limit is the kick at
-cal_done, the bias lines' share. Its path inside bias_gen was not traced. MP9 leaving saturation
-when MP10 opens the replica's CMFB bias is the likely one (longer parking devices changed
-nothing), so a power-down that steers MP9's current to a dump instead would be the next step if
-a corner comes near 10 mV.
+In every corner the largest error after the row's limit is the kick at cal_done. Before these
+changes the bench stopped at 200 us and gave 186 us at each corner. The same deck at a 20 ns step
+(before MP12) gave the same settling times within 0.1 us and took about twice as long. Every run
+time here is wall time on a shared machine with several other simulations running.
+
+After a range change the filter's vtune follows the new code through the same path. dynamic
+prints the time until it stays within 1 mV of its final value, about a seventh of a code at tt.
+At tt (signoff sim dynamic, gm_cell and cmfb_dda extracted) that is 11.6 us from the 25 kHz to
+the 100 kHz range and 11.7 us back, against 12.4 and 8.9 us for node 1's common mode.
