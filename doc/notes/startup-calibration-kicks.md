@@ -39,7 +39,8 @@ extracted), while longer parking devices on the replica's bias lines had changed
 - The replica's CMFB amplifier and comparator take vcm through 517 kohm of res_high_po and 1.8 pF
   of MIM, about 1 us at tt. The gates draw no DC current, so the replica's vcm equals the pin's.
 - bias_gen's MP12 takes MP9's 0.5 uA to VSS while pd_rep is high, so MP9 stays in saturation.
-  The filtering supply current grows by that 0.5 uA.
+  The filtering supply current grows by that 0.5 uA: signoff sim supply at tt gives 54.69 uA
+  (worse range) against 54.19 uA without MP12.
 
 Step by step, at tt on the startup bench (signoff sim):
 
