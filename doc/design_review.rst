@@ -87,8 +87,9 @@ First reading
      - The noise factor is budgeted for each range with every term, the tails are degenerated
        and I4 is kept small. Flicker noise was not budgeted, and it decides the figure (C6).
      - dynamic prints the noise of each range and its five largest contributors. At the working
-       point the noise is 365 uV (25 kHz) and 402 uV (100 kHz) at tt, led by MN8 and MN9 of every
-       cell at 105 to 121 uV each. Open and listed.
+       point the noise was 365 uV (25 kHz) and 402 uV (100 kHz) at tt, led by MN8 and MN9 of every
+       cell at 105 to 121 uV each, and is 195 and 220 uV with the larger MN8 and I4 sinks (C6).
+       Open and listed.
    * - R8
      - The model and the transistors each pick a code, and near a code boundary they pick
        neighbours 3.4% apart at ff, above the 3% model limit.
@@ -204,8 +205,12 @@ between them.
        to 22 times f0 in the 100 kHz range, and that range's response has a Q near 0.8.
      - high
      - Not fixed. Three recorded attempts with degenerated mirror units either lost the
-       mismatch budget or the input pair's headroom at ff (note "gm_cell: local loop f_L below 40
-       times f0"). The ladder taps take up the nominal lift. Listed as pending (local_loop_40f0).
+       mismatch budget or the input pair's headroom at ff, and a fourth, lead resistors in series
+       with the floating capacitors, restored Q but spread the 100 kHz cutoff over the corners by
+       5% and was taken out (note "gm_cell: local loop f_L below 40 times f0"). The ladder taps
+       take up the nominal lift. Listed as pending (local_loop_40f0). The drawn cell adds about
+       10% to dp's capacitance, and the input pair's W=4 L=4 halves (note "THD at ff fell to
+       -45.0 dB once the input pair was drawn in halves") take a little more.
      - stability prints f_L at every corner: 0.85 to 2.10 MHz. calib prints the lift, the peaking,
        the fall at twice the cutoff and the fitted Q of each range. In the CI run at tt, ss and ff
        the lift is 1.04 to 1.06 (25 kHz) and 1.17 to 1.20 (100 kHz), and Q is 0.72 to 0.73 and
@@ -256,9 +261,12 @@ between them.
        a transient operating point with tune_dac's bias off, so the noise deck sets gmin to 1e-10,
        where the stepping completes on the working point. The bench proves it in every run: the
        output transistors' currents after .noise against .op, and the .noise gain against .ac at
-       1, 5 and 10 kHz, each within 1%, or it fails. At the working point the noise is 365 uV
-       (25 kHz) and 402 uV (100 kHz) at tt against 150 uV, nearly all flicker noise of MN8 and MN9
-       (note "Output noise once .noise runs at the working point"). Open and listed.
+       1, 5 and 10 kHz, each within 1%, or it fails. At the working point the noise was 365 uV
+       (25 kHz) and 402 uV (100 kHz) at tt against 150 uV, nearly all flicker noise of MN8 and MN9.
+       MN8 and MN9 now have 16 times the gate area and the I4 sinks L=20, which gives 195 and
+       220 uV at tt; three recorded attempts and the split of what is left show 150 uV out of reach
+       for this circuit (note "Output noise once .noise runs at the working point"). Open and
+       listed.
      - dynamic at tt, ss and ff prints both checks beside each noise figure: in the sign-off
        run the currents agree within 0.004% and the gains within 0.001%, and the noise is 402,
        434 and 340 uV (worse range).
