@@ -134,7 +134,7 @@ These make targets run outside CI, and their last results are recorded in the de
 | make crossings | span, load, stability, startup and calib at ss and 70 C, ff and 0 C, ff at 1.7 V and 70 C, and tt with poly resistance and MIM capacitance at opposite extremes (benches/crossings.toml) |
 | make replica-run | one calibration trial of the replica at tt against Gm*a*V_REF*2T/C_R, codes 16 and 40, both ranges |
 | make comparator-mismatch | the comparator's offset over 10 mismatch seeds at tt |
-| make layout-png | doc/cmfb_dda_layout.png from the built layout |
+| make layout-png | doc/gm_cell_layout.png and doc/cmfb_dda_layout.png from the built layouts |
 
 ## Documents
 
