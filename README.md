@@ -36,38 +36,42 @@ common-mode reference.
 
 The figures below come from the CI run of 2026-12-25 on a clean clone (`bash .ci/run`, whose
 `make signoff` runs `signoff run` on signoff/dowtune.toml, signoff/gm_cell.toml and
-signoff/cmfb_dda.toml), with cmfb_dda extracted from its layout and every other cell simulated
-from its schematic (xschem netlists of the leaf cells, hand-written SPICE above them, the
-calibration logic in Icarus through d_cosim). No figure comes from the model, which is not built
-yet. Only SIGNOFF PASS is signed off, and this design is not: each configuration ended SIGNOFF
-OPEN, and the rows marked unmet stand in signoff/pending with their reasons.
+signoff/cmfb_dda.toml). gm_cell and cmfb_dda are simulated as Magic extracts them from their
+layouts in every bench; the other cells are simulated from their schematics (xschem netlists of
+the leaf cells, hand-written SPICE above them, the calibration logic in Icarus through d_cosim).
+No figure comes from the model, which is not built yet. Only SIGNOFF PASS is signed off. gm_cell
+ended SIGNOFF PASS; dowtune and cmfb_dda ended as given at the end of this section, and the rows
+marked unmet stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
 |---|---|---|---|---|---|
-| function_tt: cutoff error after calibration, worse range | at most 5% | 0.71% | | | met |
-| function: the same at every corner | at most 5% | 0.71% | 1.49% | 1.37% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -5.09 to +0.41% | -6.81 to +1.26% | 4 of 10 give a figure: -7.40 to -1.41% | unmet |
-| cutoff_100k, 10 mismatch samples | within ±5% | -3.13 to +1.45% | -6.50 to +4.93% | 4 of 10: -7.52 to +1.20% | unmet |
-| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.51 | met |
-| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.03 | 1.75 | 2.26 | met |
-| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -70.5 dB | -49.6 dB | -47.8 dB | met with gm_cell as a schematic; the row asks for extracted transconductor cells |
-| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 403 uV | 434 uV | 340 uV | unmet |
-| supply current while filtering, worse range | at most 60 uA | 54.0 uA | | | met |
-| pm_local: local loop, codes 0 and 63, both ranges | at least 45 deg | 81.1 deg | 77.4 deg | 84.0 deg | met |
-| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges | at least 45 deg | 64.6 deg | 67.4 deg | 62.6 deg | met, cmfb_dda extracted |
-| startup: common modes within 10 mV of vcm | at most 100 us | 186 us | 186 us | 186 us | unmet |
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.45% | | | met |
+| function: the same at every corner | at most 5% | 0.45% | 1.44% | 2.59% | met |
+| cutoff_25k, 10 mismatch samples | within ±5% | -1.78 to +1.07% | -2.99 to +3.33% | -3.38 to +0.59% | met |
+| cutoff_100k, 10 mismatch samples | within ±5% | -0.76 to +2.28% | -1.49 to +5.05% | -2.15 to +1.34% | unmet (one ss sample) |
+| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.52 | met |
+| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.77 | 2.35 | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -66.5 dB | -48.4 dB | -49.5 dB | met |
+| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 220 uV | 213 uV | 217 uV | unmet |
+| supply current while filtering, worse range | at most 60 uA | 54.7 uA | | | met |
+| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 63.1 deg | 63.1 deg | 65.6 deg | met |
+| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.7 deg | 69.3 deg | met |
+| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 33.6 us | 37.9 us | 30.0 us | met |
 | comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.27 mV | | | met |
 | load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
-| gm_cell configuration: local_loop.pm_deg | at least 45 deg | 81 deg | 77 deg | 84 deg | met on the schematic; gm_cell is not drawn |
-| cmfb_dda configuration: cm_loop.pm_deg | at least 45 deg | 64.6 deg | 67.4 deg | 62.6 deg | met on the extracted cell, but its bench still holds the other cells as schematics |
+| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.9 deg | 64.3 deg | 66.3 deg | met, extracted |
+| cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | met, extracted |
 | model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
 
 The stretch rows give THD within -55 dB at tt only and noise within 100 uV at no corner. Besides the
 rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
-shape of each range: the 25 kHz range has a Q of 0.72 to 0.73, the 100 kHz range 0.83 to 0.86,
-because the local loop crosses at only 0.85 to 2.1 MHz (doc/notes, "gm_cell: local loop f_L below
-40 times f0"). The drawn cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) passes DRC in Magic's rules and
-the kit's KLayout deck and matches its schematic in LVS.
+shape of each range. The 100 kHz range still has a Q near 0.8, because the local loop crosses
+below 40 times f0 (note "gm_cell: local loop f_L below 40 times f0"). The block benches of the
+two drawn cells hold only those cells, biased by bench currents into diodes of bias_gen's sizes,
+with vtune at the X level and at the supply, beyond codes 0 and 63 (benches/local_loop.py,
+benches/cm_loop.py, benches/block_bias.spice). gm_cell (26,240 um2, doc/gm_cell_layout.png) and
+cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout
+deck and match their schematics in LVS. The verdicts were: SIGNOFF OPEN for dowtune (every failing row pending), SIGNOFF PASS for gm_cell and for cmfb_dda.
 
 ## Set-up and test
 
@@ -85,11 +89,16 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 stands in signoff/pending with its reason, which CI prints first.
 
 The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
-(8 cores, 2026-12-25, the commit "README: results of the sign-off run") passed in 1513 s of wall
-time, about 25 minutes, with 10,587 s of user and 151 s of system time, 10,738 core-seconds in
-all (bash's `time` around the whole run). A machine with 2 cores would need about 90 minutes of
-the 120 that CI allows. Most of it is calib's 33 calibration transients (three corners and ten
-mismatch samples at each), about 3 to 4 minutes each on one core.
+(8 cores, 2026-12-25, the commit "pending: the 25 kHz cutoff row met with mismatch at tt, ss and
+ff; the 100 kHz row misses at ss") passed in 2302 s of wall time, about 38 minutes, with
+16,303 s of user and 188 s of system time, 16,491 core-seconds in all (bash's `time` around the
+whole run). That is over both the 30-minute aim and the 12,000 core-seconds that a 2-core machine
+can give within CI's 120 minutes, so this cost is an open item. The run before, with gm_cell as a
+schematic, took 1513 s and 10,738 core-seconds. Each calibration transient now takes 380 to 400 s
+on one core under a full machine against about 200 s before; calib runs 33 of them and dynamic,
+supply and startup one a corner each. A copy of one calibration run took 340 s with the extracted
+gm_cell against 276 s with its schematic on the same loaded machine, so extraction explains about
+a quarter of the growth; the rest was not traced.
 
 ## Blocks
 
