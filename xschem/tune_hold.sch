@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by xschem/gen/schgen.py from xschem/gen/tune_hold.cell; edit that file, not this one.} -400 -420 0 0 0.25 0.25 {}
 T {Before cal_done MNH holds the filter's triode gates at VSS (F = 1), so the trial codes reach the replica alone.} -400 -390 0 0 0.25 0.25 {}
-T {At cal_done MPS joins vfilter to vtune. Its on-resistance against CH and the ten triode gates (about 3 pF) gives a time constant of 2 to 5 us, so no step of vtune reaches the filter's common modes fast.} -400 -360 0 0 0.25 0.25 {}
+T {At cal_done MPS joins vfilter to vtune. Its on-resistance against CH and the eight triode gates of the four filter cells (about 3 pF) gives a time constant of 2 to 5 us, so no step of vtune reaches the filter's common modes fast.} -400 -360 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=done}
