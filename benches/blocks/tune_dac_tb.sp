@@ -51,7 +51,7 @@ cwire vtune 0 50f
 
 .control
 set num_threads=1
-save v(xdut.c_g1) v(xdut.c_g7) v(xdut.c_d0) @m.xdut.xmpc_g1_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_g7_0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat] v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
+save v(xdut.c_g1) v(xdut.c_g7) v(xdut.c_d0) @m.xdut.xmpc_g1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_g7.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat] v(vtune) v(xdut.xcopy) v(xdut.vbase) v(xdut.vfoot) v(xdut.shift) i(vdut) @m.xl0.msky130_fd_pr__nfet_01v8[vth]
 let vs = @vdd[dc]
 let vx = @vxref[dc]
 
@@ -90,8 +90,8 @@ while k < 192
   let isup[k] = i(vdut) + 0.5u
   let vxc[k] = v(xdut.xcopy) - vx
   if k = 63
-    let sat_g1[0] = vs - v(xdut.c_g1) - @m.xdut.xmpc_g1_0.msky130_fd_pr__pfet_01v8[vdsat]
-    let sat_g7[0] = vs - v(xdut.c_g7) - @m.xdut.xmpc_g7_0.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_g1[0] = vs - v(xdut.c_g1) - @m.xdut.xmpc_g1.msky130_fd_pr__pfet_01v8[vdsat]
+    let sat_g7[0] = vs - v(xdut.c_g7) - @m.xdut.xmpc_g7.msky130_fd_pr__pfet_01v8[vdsat]
     let sat_d0[0] = vs - v(xdut.c_d0) - @m.xdut.xmpc_d0_0.msky130_fd_pr__pfet_01v8[vdsat]
     let vtune63[0] = v(vtune)
   end

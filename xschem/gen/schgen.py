@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Type out an xschem schematic and symbol from a cell list (xschem/gen/CELL.cell).
 
-A line gives name, nets, model and W, L as in SPICE, then "|" and the reason.
+A line gives name, nets, model and W, L as in SPICE, then "|" and the reason. A MOSFET may add
+mult=N: N units of that W and L in parallel as one kit device, whose mismatch the kit's models
+divide by sqrt(N), for units that play one mismatch role (LVS merges drawn parallel units alike).
 The line "option diffusion_squares" sets nrd and nrs of every MOSFET to 0.29/W instead of 0.
 The schematics are connected by net labels only, one device a column, with each device's
 reason as a text beside it. Usage: schgen.py CELL.cell OUTDIR
@@ -25,7 +27,10 @@ def mos_line(name, model, fields, options):
     area = round(width * DIFFUSION, 4)
     perimeter = round(2 * (width + DIFFUSION), 4)
     squares = round(DIFFUSION / width, 4) if "diffusion_squares" in options else 0
-    return (f"name={name} L={length} W={fields['W']} nf=1 mult=1 model={model} spiceprefix=X\n"
+    mult = int(fields.get("mult", "1"))
+    if mult < 1:
+        raise SystemExit(f"{name}: mult must be a whole number of units")
+    return (f"name={name} L={length} W={fields['W']} nf=1 mult={mult} model={model} spiceprefix=X\n"
             f"ad={area} as={area} pd={perimeter} ps={perimeter} nrd={squares} nrs={squares} sa=0 sb=0 sd=0")
 
 

@@ -14,3 +14,11 @@ copy sits at 0.456 V and code 0 gives F = 1.0. Writing the groups as one device 
 comes closer (vtune within 3 mV, Gm within 2.1% at code 32) but is still not the same circuit.
 
 Fix: the units stay separate devices, as they are drawn. The merge was reverted.
+
+Later the groups were written as one device each once more, this time with the kit's multiplier
+(mult=N in the cell list, which the kit's xschem symbol writes as mult=N m=N). That is N copies of
+the unit's own W and L, so the models see the same device, and the kit divides its mismatch by
+sqrt(N) as for N separate units. tune_dac alone at tt (one .op a code) gave the same vtune at codes
+0 to 63 to six digits, and the calibration transient at tt stored the same codes with every trial
+voltage within 10 uV. The transient took 153 s instead of 224 s (one run on an idle machine), as
+tune_dac went from 334 devices to 121.
