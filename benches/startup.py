@@ -1,4 +1,7 @@
-"""Start-up: supply ramp with the logic acting, every output common mode into 10 mV of vcm and staying there."""
+"""Start-up: supply ramp with the logic acting, every output common mode into 10 mV of vcm and staying there.
+
+The whole circuit's calibration trials are also held against those of the calibration without the
+filter core, which the calibration benches run."""
 
 import re
 import sys
@@ -16,6 +19,10 @@ RAMP_END = calibration.RELEASE
 # cal_done rises at 352 us, and the filter's vtune is within 0.1 mV of the stored code by 390 us
 END = 390e-6
 
+# The calibration benches run without the filter core; its trials here, in the whole circuit, must
+# agree with theirs. 100 uV is well under the comparator's offset sigma (0.27 mV).
+PATH_LIMIT_V = 100e-6
+
 BODY = f"""
 .param tramp={RAMP_END} trelease={RAMP_END} supply_start=0
 
@@ -28,8 +35,9 @@ rcm cm_error 0 1meg
 
 .control
 set num_threads=1
-save cm_error cal_done
+save cm_error cal_done xdut.xrep.crp xdut.xrep.crn
 tran STEP {END:.9g}
+TRIALS
 meas tran done_s when v(cal_done)=VHALF rise=1
 meas tran last_cross when v(cm_error)={LIMIT_MV * 1e-3} cross=last
 meas tran error_end find v(cm_error) at={END - 1e-6:.9g}
@@ -44,17 +52,23 @@ PEAK = re.compile(r"^\s*(peak_done|peak_late)\s*=\s*(\S+)\s+at=\s*(\S+)", re.M)
 def run(folder, header, netlist, vdd, step):
     # A numeric threshold: inside .control, ngspice reads {0.5*vdd} as an expression of the node vdd
     body = BODY.replace("STEP", step).replace("VHALF", f"{0.5 * vdd:.6g}")
+    body = body.replace("TRIALS", "\n".join(calibration.trial_measures()))
     text = bench.run(bench.deck(folder, "startup", header, netlist, "cosim", body), minutes=25)
     found = bench.values(text, ["done_s", "last_cross", "error_end"])
     peaks = {match[1]: (float(match[2]), float(match[3])) for match in PEAK.finditer(text)}
     if set(peaks) != {"peak_done", "peak_late"}:
         raise bench.BenchError("the peak measures printed no value and time")
-    return found, peaks
+    return found, peaks, calibration.trial_voltages(text)
 
 
 def figures():
     folder, header, netlist, vdd = bench.context()
-    found, peaks = calibration.at_steps(lambda step: run(folder, header, netlist, vdd, step), "start-up")
+    found, peaks, trials = calibration.at_steps(lambda step: run(folder, header, netlist, vdd, step), "start-up")
+    _, _, _, path_text = calibration.calibrate(folder, header, netlist, vdd)
+    difference, where = calibration.trial_difference(trials, calibration.trial_voltages(path_text))
+    if difference > PATH_LIMIT_V:
+        raise bench.BenchError(f"without the filter core the calibration's {where} moves by "
+                               f"{1e6 * difference:.1f} uV, over {1e6 * PATH_LIMIT_V:g} uV")
     if not RAMP_END < found["done_s"] < END:
         raise bench.BenchError(f"cal_done rose at {1e6 * found['done_s']:.1f} us, outside the run")
     settle_us = 1e6 * (found["last_cross"] - RAMP_END)
@@ -64,6 +78,7 @@ def figures():
     for name, (value, when) in peaks.items():
         result[f"{name}_mv"] = 1e3 * value
         result[f"{name}_at_us"] = 1e6 * when
+    result["path_trial_difference_uv"] = 1e6 * difference
     result["settle_us"] = settle_us
     return result
 

@@ -21,12 +21,14 @@ def strobe_edges(range_name):
     return [first + PHASES * trial for trial in range(BITS)]
 
 
+# The clock stops in the low half of the period after cal_done's edge; the range pin reaches the
+# DAC's inputs through the logic's mux within nanoseconds, so each setting is read a microsecond on
 DONE_EDGE = WARM + 2 * BITS * PHASES + GAP
-CLOCK_STOP = edge(DONE_EDGE) + 4e-6
-READ_25K = CLOCK_STOP + 2e-6
-RANGE_STEP = READ_25K + 2e-6
-READ_100K = RANGE_STEP + 4e-6
-END = READ_100K + 2e-6
+CLOCK_STOP = edge(DONE_EDGE) + 3e-6
+READ_25K = CLOCK_STOP + 1e-6
+RANGE_STEP = READ_25K + 1e-6
+READ_100K = RANGE_STEP + 2e-6
+END = READ_100K + 1e-6
 
 
 # DAC inputs of a stored setting: the six code bits, the half step and the quarter step
@@ -52,6 +54,61 @@ def save_line():
     """Keep only the vectors that the measures read, to save memory and run time."""
     nodes = ["xdut.xrep.crp", "xdut.xrep.crn", "cal_done"] + [f"xdut.{node}" for node in SETTING_NODES]
     return "save " + " ".join(nodes)
+
+
+def trial_measures():
+    """The replica's V_o before each strobe, as control lines of a deck with the logic acting."""
+    lines = ["let vo = v(xdut.xrep.crp) - v(xdut.xrep.crn)"]
+    for name in NOMINAL:
+        for trial, number in enumerate(strobe_edges(name)):
+            lines.append(f"meas tran vo{name}_{trial} find vo at={edge(number) + 0.45 * PERIOD:.9g}")
+    return lines
+
+
+# The filter core takes no part in the calibration: tune_hold keeps its triode gates at VSS until
+# cal_done, and it shares only biases, vcm and the supply with the replica. The calibration
+# transient runs without it, in about a third of the time. It is the top level's last instance,
+# so every other cell draws the same mismatch as in the whole circuit. startup runs the whole
+# circuit's calibration at every corner and checks that its trials agree.
+FILTER_INSTANCE = "xfilter"
+
+
+def without_filter(text):
+    """The top level's text with the filter core's instance (and its continuation lines) left out."""
+    kept, dropped, skipping, after = [], 0, False, []
+    for line in text.split("\n"):
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        words = line.split()
+        if words[:1] == [FILTER_INSTANCE]:
+            dropped += 1
+            skipping = True
+            continue
+        if dropped and words and words[0][0] in "xX":
+            after.append(words[0])
+        kept.append(line)
+    if dropped != 1:
+        raise bench.BenchError(f"the top level has {dropped} instances named {FILTER_INSTANCE}, not one")
+    if after:
+        raise bench.BenchError(f"{', '.join(after)} follow the filter core in the top level, so their "
+                               "mismatch draws would differ without it")
+    return "\n".join(kept)
+
+
+def trial_difference(first, second):
+    """Largest difference between two runs' trial voltages by range, and the trial where it is."""
+    if not first or set(first) != set(second) or any(len(first[name]) != len(second[name]) for name in first):
+        raise bench.BenchError("the two calibrations ran different trials")
+    return max((abs(one - other), f"{name} trial {trial}") for name in first
+               for trial, (one, other) in enumerate(zip(first[name], second[name])))
+
+
+def calibration_path(folder):
+    """A copy of the top level without the filter core, written into the run folder."""
+    path = folder / "calibration_path.spice"
+    path.write_text(without_filter((bench.ROOT / "spice/dowtune.spice").read_text()))
+    return path
 
 
 def trial_names():
@@ -83,24 +140,20 @@ def at_steps(run, name):
 
 
 def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
-    """Run the calibration transient. Return the stored codes and half bits by range, cal_done's time and the log."""
+    """Run the calibration transient without the filter core. Return the stored codes and half bits
+    by range, cal_done's time and the log."""
     return at_steps(lambda step: _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step),
                     "calibration")
 
 
 def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):
-    trials = {name: strobe_edges(name) for name in NOMINAL}
     lines = [f".param tramp={RELEASE} trelease={RELEASE} tclk_stop={CLOCK_STOP:.9g} range0=0 range1=1 trange={RANGE_STEP:.9g} supply_start=0",
-             extra_params, ".control", "set num_threads=1", save_line(), f"tran {step} {END:.9g}",
-             "let vo = v(xdut.xrep.crp) - v(xdut.xrep.crn)"]
-    for name, edges in trials.items():
-        for trial, number in enumerate(edges):
-            when = edge(number) + 0.45 * PERIOD
-            lines.append(f"meas tran vo{name}_{trial} find vo at={when:.9g}")
+             extra_params, ".control", "set num_threads=1", save_line(), f"tran {step} {END:.9g}", *trial_measures()]
     # A numeric threshold: inside .control, ngspice reads {0.5*vdd} as an expression of the node vdd
     lines += [f"meas tran done_us when v(cal_done)={0.5 * vdd:.6g} rise=1", setting_measures("c25", READ_25K),
               setting_measures("c100", READ_100K), "let done_us = done_us * 1e6", "print done_us", extra_control, ".endc"]
-    path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines))
+    top = {"spice/dowtune.spice": calibration_path(folder)}
+    path = bench.deck(folder, "calibration", header, netlist, "cosim", "\n".join(lines), levels=top)
     # A run takes 3 to 5 minutes; one that crawls in the supply ramp (ff with mismatch) is cut off
     text = bench.run(path, minutes=8)
     names = trial_names() + [f"c{name}_{node}" for name in ("25", "100") for node in SETTING_NODES] + ["done_us"]

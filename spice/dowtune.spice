@@ -39,10 +39,13 @@ xdac VDD VSS dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter ibn_dac vxref vt
 xhold VDD VSS cal_done vtune vtune_filter tune_hold
 xladder VSS refp refn tap25p tap25n tap100p tap100n ref_ladder
 
-* Filter and replica
-xfilter VDD VSS inp inn outp outn vcm vtune_filter rng ibn_cmfb1 ibn_cmfb2 vbp_f vbn_f vb8_f vbcp_f biquad
+* Replica
 xrep VDD VSS vtune rep_rng refp refn tap25p tap25n tap100p tap100n chop preset park strobe cmp
 + vcm ibn_cmfbr vbp_r vbn_r vb8_r vbcp_r replica
+
+* Filter, the last instance: the calibration benches leave it out, and every cell before it then
+* draws the same mismatch as in the whole circuit
+xfilter VDD VSS inp inn outp outn vcm vtune_filter rng ibn_cmfb1 ibn_cmfb2 vbp_f vbn_f vb8_f vbcp_f biquad
 
 * Estimated wiring of the control lines
 cwpreset preset VSS 10f

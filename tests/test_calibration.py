@@ -55,7 +55,15 @@ def test_seven_trials_a_range_and_done_at_352_us():
     assert calibration.strobe_edges("25k")[0] == 16
     assert calibration.strobe_edges("100k")[-1] == calibration.DONE_EDGE - 1
     assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(352e-6)
-    assert calibration.CLOCK_STOP == pytest.approx(356e-6)
+    assert calibration.CLOCK_STOP == pytest.approx(355e-6)
+
+
+def test_clock_stops_low_and_settings_are_read_after_it():
+    # The clock is high for the first half of each period
+    into_period = calibration.CLOCK_STOP - calibration.edge(calibration.DONE_EDGE)
+    assert calibration.PERIOD / 2 < into_period < calibration.PERIOD
+    assert calibration.CLOCK_STOP < calibration.READ_25K < calibration.RANGE_STEP < calibration.READ_100K
+    assert calibration.READ_100K < calibration.END
 
 
 def test_timing_follows_the_logic():
@@ -98,3 +106,61 @@ def test_time_reversal_at_the_short_step_fails():
 
     with pytest.raises(bench.BenchError, match="time reversal"):
         calibration.at_steps(run, "start-up")
+
+
+# calibration without the filter core
+
+TOP = """.subckt dowtune VDD VSS inp
+xdac VDD VSS vtune tune_dac
+xrep VDD VSS vtune rep_rng
++ vcm replica
+xfilter VDD VSS inp inn outp
++ outn biquad
+cwrng rng VSS 30f
+.ends"""
+
+
+def test_without_filter_drops_the_instance_and_its_continuation():
+    text = calibration.without_filter(TOP)
+    assert "xfilter" not in text and "outn biquad" not in text
+    assert "+ vcm replica" in text and "cwrng rng VSS 30f" in text
+    assert len(text.split("\n")) == len(TOP.split("\n")) - 2
+
+
+def test_without_filter_fails_without_exactly_one_filter():
+    with pytest.raises(bench.BenchError):
+        calibration.without_filter(TOP.replace("xfilter", "xcore"))
+    doubled = TOP.replace("cwrng", "xfilter VDD VSS inp inn outp biquad\ncwrng")
+    with pytest.raises(bench.BenchError):
+        calibration.without_filter(doubled)
+
+
+def test_without_filter_fails_where_an_instance_follows_it():
+    with pytest.raises(bench.BenchError, match="xlate"):
+        calibration.without_filter(TOP.replace("cwrng", "xlate VDD VSS late_cell\ncwrng"))
+
+
+def test_the_top_level_has_the_filter_last():
+    top = (Path(__file__).resolve().parents[1] / "spice/dowtune.spice").read_text()
+    assert "xrep" in calibration.without_filter(top)
+
+
+def test_trial_difference_finds_the_worst_trial_in_either_order():
+    first = {"25k": [0.010, -0.020], "100k": [0.005, 0.001]}
+    second = {"25k": [0.010, -0.020], "100k": [0.005, 0.0013]}
+    assert calibration.trial_difference(first, second) == (pytest.approx(3e-4), "100k trial 1")
+    assert calibration.trial_difference(second, first) == (pytest.approx(3e-4), "100k trial 1")
+    # A swapped sign is a difference of twice the level
+    flipped = {"25k": [0.010, 0.020], "100k": [0.005, 0.001]}
+    assert calibration.trial_difference(first, flipped) == (pytest.approx(0.040), "25k trial 1")
+    doubled = {name: [2 * level for level in levels] for name, levels in first.items()}
+    assert calibration.trial_difference(first, doubled) == (pytest.approx(0.020), "25k trial 1")
+
+
+def test_trial_difference_fails_on_missing_trials():
+    with pytest.raises(bench.BenchError):
+        calibration.trial_difference({"25k": [0.01]}, {"25k": [0.01], "100k": [0.0]})
+    with pytest.raises(bench.BenchError):
+        calibration.trial_difference({"25k": [0.01, 0.02]}, {"25k": [0.01]})
+    with pytest.raises(bench.BenchError):
+        calibration.trial_difference({}, {})
