@@ -36,3 +36,32 @@ So the mismatch spread of the calibrated cutoff comes from one cell's Gm sigma, 
 the budget's 0.35%. The cell's k ratio (one output unit against eight loop units in the 25 kHz
 range) carries most of it, and the units cannot grow without slowing the local loop. The rows
 cutoff_25k and cutoff_100k stay listed until that trade is solved.
+
+## A sample 8% out at ss
+
+After the netlist changes that cut the calibration's cost (tune_dac's units as kit multipliers, the
+filter drawn last), the mismatch draws are new. In them ss sample 9 calibrates to +8.21% in the
+25 kHz range and +8.91% in the 100 kHz range, while the other 29 samples stay within -3.9% and
++3.7% (calib at tt, ss and ff with 10 samples, `signoff sim`, extracted cells). The same draw is
+the worst at tt (+3.49%) and ff (+3.08%) too, so its terms grow by more than two from tt to ss.
+
+The whole circuit's calibration of that sample gives the same trial voltages within 25 uV as the
+calibration without the filter core, so the search sees the replica as it is. Copies of the
+sample's decks with the kit's mismatch switched off in one part at a time (a cell's own
+MC_MM_SWITCH=0, or mult=1e12 on a group of transistors, which keeps each draw in its place) gave:
+
+| mismatch left out | stored setting, 25 kHz | calibrated 25 kHz cutoff |
+|---|---|---|
+| none | code 36, half off | +8.21% |
+| the replica's gm_cell | code 35, half on | not run; one half step lower, about 2% |
+| the filter's four gm_cells, every transistor | code 36, half off | +5.49% |
+| the filter's gm_cells, the input pairs only | code 36, half off | +7.00% |
+| the filter's gm_cells, the mirror units only | code 36, half off | +7.65% |
+| the filter's gm_cells, MN10 and MN11 only | code 36, half off | +7.61% |
+| one filter cell at a time | code 36, half off | +6.93% (Gq) to +8.19% (Gin) |
+
+No single device or cell makes the error. Several terms of the replica against the filter add in
+one direction, on top of the nominal ss error of +1.4%, and at ss the input pairs weigh as much as
+the mirror units. The row cutoff_25k, met in the earlier draws, is missed in this one. Meeting
+both rows at ss needs one cell's Gm sigma well under its present value there, which is the same
+trade as in note "gm_cell: local loop f_L below 40 times f0".
