@@ -47,8 +47,8 @@ marked unmet stand in signoff/pending with their reasons.
 |---|---|---|---|---|---|
 | function_tt: cutoff error after calibration, worse range | at most 5% | 0.45% | | | met |
 | function: the same at every corner | at most 5% | 0.45% | 1.44% | 2.59% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -1.78 to +1.07% | -2.99 to +3.33% | -3.38 to +0.59% | met |
-| cutoff_100k, 10 mismatch samples | within ±5% | -0.76 to +2.28% | -1.49 to +5.05% | -2.15 to +1.34% | unmet (one ss sample) |
+| cutoff_25k, 10 mismatch samples | within ±5% | -1.94 to +3.49% | -2.17 to +8.21% | -3.95 to +3.08% | missed (ss sample 9) |
+| cutoff_100k, 10 mismatch samples | within ±5% | +0.08 to +3.73% | +0.17 to +8.91% | -2.49 to +2.08% | unmet (ss sample 9) |
 | span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.52 | met |
 | span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.77 | 2.35 | met |
 | thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -66.5 dB | -48.4 dB | -49.5 dB | met |
@@ -57,6 +57,7 @@ marked unmet stand in signoff/pending with their reasons.
 | pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 63.1 deg | 63.1 deg | 65.6 deg | met |
 | pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.7 deg | 69.3 deg | met |
 | startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 33.6 us | 37.9 us | 30.0 us | met |
+| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 3.9 uV | 21.1 uV | 8.9 uV | met |
 | comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.27 mV | | | met |
 | load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
 | gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.9 deg | 64.3 deg | 66.3 deg | met, extracted |
@@ -71,7 +72,12 @@ two drawn cells hold only those cells, biased by bench currents into diodes of b
 with vtune at the X level and at the supply, beyond codes 0 and 63 (benches/local_loop.py,
 benches/cm_loop.py, benches/block_bias.spice). gm_cell (26,240 um2, doc/gm_cell_layout.png) and
 cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout
-deck and match their schematics in LVS. The verdicts were: SIGNOFF OPEN for dowtune (every failing row pending), SIGNOFF PASS for gm_cell and for cmfb_dda.
+deck and match their schematics in LVS. The verdicts were: SIGNOFF FAIL for dowtune, SIGNOFF PASS for gm_cell and for cmfb_dda. dowtune
+fails on cutoff_25k, a row met in the earlier mismatch draws: the netlist changes that made the
+calibration cheaper (below) drew new samples, and in ss sample 9 several mismatch terms of the
+replica against the filter add up to +8.21% in the 25 kHz range and +8.91% in the 100 kHz range
+(note "Calibrated cutoff with mismatch: the replica against the filter"). Every other failing row
+is pending.
 
 ## Set-up and test
 
@@ -89,16 +95,16 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 stands in signoff/pending with its reason, which CI prints first.
 
 The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
-(8 cores, 2026-12-25, the commit "pending: the 25 kHz cutoff row met with mismatch at tt, ss and
-ff; the 100 kHz row misses at ss") passed in 2302 s of wall time, about 38 minutes, with
-16,303 s of user and 188 s of system time, 16,491 core-seconds in all (bash's `time` around the
-whole run). That is over both the 30-minute aim and the 12,000 core-seconds that a 2-core machine
-can give within CI's 120 minutes, so this cost is an open item. The run before, with gm_cell as a
-schematic, took 1513 s and 10,738 core-seconds. Each calibration transient now takes 380 to 400 s
-on one core under a full machine against about 200 s before; calib runs 33 of them and dynamic,
-supply and startup one a corner each. A copy of one calibration run took 340 s with the extracted
-gm_cell against 276 s with its schematic on the same loaded machine, so extraction explains about
-a quarter of the growth; the rest was not traced.
+(8 cores, 2026-12-25, the commit "Crossings rerun on the present design; the calibrated cutoff's ss
+mismatch sample taken apart") took 1155 s of wall time, about 19 minutes, with 8122 s of user and
+152 s of system time, 8274 core-seconds in all (bash's `time` around the whole run), within the
+30-minute aim and the 12,000 core-seconds that a 2-core machine can give within CI's 120 minutes.
+It ended with exit status 2, because `make signoff` failed on the cutoff_25k row as said above.
+The run before took 2302 s and 16,491 core-seconds. Its calibration transients took 380 to 445 s
+each, and calib alone runs 33 of them. tune_dac's parallel units are now one kit device each with
+the kit's multiplier, and the calibration transient runs without the filter core, which is idle
+until cal_done; the .ac runs at the stored codes, dynamic's later decks, supply and startup keep the
+whole circuit (note "The calibration transients took CI over its core-second limit").
 
 ## Blocks
 

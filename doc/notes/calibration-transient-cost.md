@@ -29,8 +29,15 @@ We made three changes.
 3. The stored settings are read 1 us and 4 us after the clock stops, so the run ends at 360 us
    instead of 366 us.
 
-calib at tt with its 10 mismatch samples then took 2,604 core-seconds in all on 8 parallel jobs,
-with changes 1 and 3 only.
+calib at tt with its 10 mismatch samples then took 2,604 core-seconds in all on 8 parallel jobs
+with changes 1 and 3 only, and the 33 runs of calib at tt, ss and ff took 4,080 with all three (6
+parallel jobs). The CI run on a fresh clone took 8,274 core-seconds and 1155 s of wall time, where
+it had taken 16,491 and 2302 s.
+
+Moving the filter to the end of the top level drew new mismatch samples for every bench. In them
+ss sample 9 misses both calibrated-cutoff rows (note "Calibrated cutoff with mismatch: the replica
+against the filter"); the whole circuit's calibration of that sample gives the same trial voltages
+within 25 uV, so the miss is the design's and not the shorter deck's.
 
 Levers that were tried and not taken:
 
