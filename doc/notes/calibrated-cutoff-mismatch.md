@@ -65,3 +65,10 @@ one direction, on top of the nominal ss error of +1.4%, and at ss the input pair
 the mirror units. The row cutoff_25k, met in the earlier draws, is missed in this one. Meeting
 both rows at ss needs one cell's Gm sigma well under its present value there, which is the same
 trade as in note "gm_cell: local loop f_L below 40 times f0".
+
+To see how often this happens, calib ran at ss with 30 mismatch samples (`signoff sim
+signoff/dowtune.toml calib --corner ss --samples 30`, outside CI; samples 1 to 10 are CI's). The
+25 kHz range ended at +0.33% mean with a sigma of 2.28% (-3.57% to +8.21%, one sample out), the
+100 kHz range at +2.31% mean with a sigma of 2.22% (-1.23% to +8.91%, four samples out: 9, 11, 19
+and 29). Both rows need the sigma at ss brought to about 1.5%, and the 100 kHz range also needs
+its mean, which the local loop's excess phase lifts, brought back to the 25 kHz range's.
