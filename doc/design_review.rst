@@ -49,10 +49,12 @@ First reading
      - medium
      - One cell's Gm sigma is budgeted at 0.35% or less from k, I8, MN10 and R1.
      - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. In the last CI run
-       (both drawn cells extracted) every sample gives a figure; the 25 kHz range ends within
-       -3.4% and +3.3% at every corner, and the 100 kHz range within -2.2% and +2.3% at tt and ff
-       but at +5.05% in one ss sample (before: tt -5.1% to +1.5%, ss -6.8% to +4.9%). The cell's sigma is about 0.8%, not 0.35%, because the mirror units
-       were not enlarged (C2). Two tt samples taken apart show the search landing on target and
+       (both drawn cells extracted, new draws after the filter became the last instance) every
+       sample gives a figure; both ranges end within -4.0% and +3.8% at tt and ff, but ss sample
+       9 ends at +8.21% (25 kHz) and +8.91% (100 kHz), so cutoff_25k, met in the draws before, is
+       missed. Over 30 ss samples the sigma is 2.28% (25 kHz) and 2.22% (100 kHz). The cell's
+       sigma is about 0.8% at tt, not 0.35%, because the mirror units were not enlarged (C2), and
+       at ss the input pairs weigh as much as the mirror units. Two tt samples taken apart show the search landing on target and
        the replica against the filter's cells making the rest (note "Calibrated cutoff with
        mismatch: the replica against the filter"). Open and listed.
    * - R4
@@ -311,9 +313,9 @@ between them.
      - medium
      - W=2 L=16 units (1.55%), and the top three bits decoded into seven groups of 8 units: every
        carry is 0.060 LSB sigma, 0.97% of the cutoff at 3 sigma, in the random line.
-     - The mismatch samples of calib print the stored setting and both neighbours. In the CI
-       run the ten samples end between -1.8% and +1.1% (25 kHz) and -0.8% and +2.3% (100 kHz)
-       at tt, and between -3.0% and +5.1% at ss; the random line is still exceeded because one
+     - The mismatch samples of calib print the stored setting and both neighbours. In the last CI
+       run the ten samples end between -1.9% and +3.5% (25 kHz) and +0.1% and +3.7% (100 kHz)
+       at tt, and between -2.2% and +8.9% at ss; the random line is still exceeded because one
        cell's Gm sigma is about 0.8% (C2).
    * - D3
      - At ss the DAC's top cells left saturation from about code 50.
