@@ -72,3 +72,10 @@ signoff/dowtune.toml calib --corner ss --samples 30`, outside CI; samples 1 to 1
 100 kHz range at +2.31% mean with a sigma of 2.22% (-1.23% to +8.91%, four samples out: 9, 11, 19
 and 29). Both rows need the sigma at ss brought to about 1.5%, and the 100 kHz range also needs
 its mean, which the local loop's excess phase lifts, brought back to the 25 kHz range's.
+
+The supply, not the temperature, makes sample 9 grow at ss. calib at ss with 10 samples, once at
+1.8 V and 0 C and once at 1.7 V and 27 C (`signoff sim ... --corner ss --samples 10 --at vdd=1.8`,
+then `--at temp=27`), puts the sample at +3.49% / +4.84% and +6.90% / +8.04% (25 kHz / 100 kHz)
+against +8.21% / +8.91% at 1.7 V and 0 C. So at the low supply some device of the cells is close
+to the edge of saturation, and the draw pushes it over; the device was not identified yet. More
+headroom at 1.7 V, rather than larger devices alone, is the first thing to try.
