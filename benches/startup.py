@@ -64,13 +64,13 @@ def run(folder, header, netlist, vdd, step):
 def figures():
     folder, header, netlist, vdd = bench.context()
     found, peaks, trials = calibration.at_steps(lambda step: run(folder, header, netlist, vdd, step), "start-up")
+    if not RAMP_END < found["done_s"] < END:
+        raise bench.BenchError(f"cal_done rose at {1e6 * found['done_s']:.1f} us, outside the run")
     _, _, _, path_text = calibration.calibrate(folder, header, netlist, vdd)
     difference, where = calibration.trial_difference(trials, calibration.trial_voltages(path_text))
     if difference > PATH_LIMIT_V:
         raise bench.BenchError(f"without the filter core the calibration's {where} moves by "
                                f"{1e6 * difference:.1f} uV, over {1e6 * PATH_LIMIT_V:g} uV")
-    if not RAMP_END < found["done_s"] < END:
-        raise bench.BenchError(f"cal_done rose at {1e6 * found['done_s']:.1f} us, outside the run")
     settle_us = 1e6 * (found["last_cross"] - RAMP_END)
     if 1e3 * found["error_end"] > LIMIT_MV:
         settle_us = 1e6
