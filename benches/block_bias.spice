@@ -11,7 +11,7 @@ xmn1_2 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5
 
 * vbp: one tail finger over its seven degeneration segments
 ivbp vbp VSS 0.5u
-xmp2 vbp vbp p2_s VDD sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 vbp vbp p2_s VDD sky130_fd_pr__pfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp2_1 VDD p2_1 VSS sky130_fd_pr__res_high_po W=0.69 L=89.68
 xrp2_2 p2_1 p2_2 VSS sky130_fd_pr__res_high_po W=0.69 L=89.68
 xrp2_3 p2_2 p2_3 VSS sky130_fd_pr__res_high_po W=0.69 L=89.68

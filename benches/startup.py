@@ -16,8 +16,8 @@ LIMIT_MV = 10
 # The row counts from the ramp's end, where reset is released as the port table allows
 RAMP_END = calibration.RELEASE
 
-# cal_done rises at 352 us, and the filter's vtune is within 0.1 mV of the stored code by 390 us
-END = 390e-6
+# cal_done rises at 384 us, and the filter's vtune is within 0.1 mV of the stored code by 422 us
+END = 422e-6
 
 # The calibration benches run without the filter core; its trials here, in the whole circuit, must
 # agree with theirs. 100 uV is well under the comparator's offset sigma (0.27 mV).

@@ -5,18 +5,18 @@ Dowtune supply current: calibration with the logic acting, then filtering in bot
 .include ../spice/dowtune_logic.spice
 .include fixture.spice
 
-* Calibration ends at 352 us; the clock stops, then the range pin steps
-.param tclk_stop=356u range0=0 range1=1 trange=385u supply_start=0
+* Calibration ends at 384 us; the clock stops, then the range pin steps
+.param tclk_stop=388u range0=0 range1=1 trange=417u supply_start=0
 
 .control
 set num_threads=1
 save vdd cal_done vsupply#branch
-tran 20n 420u
+tran 20n 452u
 * Half the final supply as a number: inside .control, {0.5*vdd} reads the node vdd, not the parameter
 let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
 meas tran done_us when v(cal_done)=$&vhalf rise=1
-meas tran i25 avg i(vsupply) from=370u to=385u
-meas tran i100 avg i(vsupply) from=405u to=420u
+meas tran i25 avg i(vsupply) from=402u to=417u
+meas tran i100 avg i(vsupply) from=437u to=452u
 let idd25_ua = -i25 * 1e6
 let idd100_ua = -i100 * 1e6
 let idd_ua = idd25_ua

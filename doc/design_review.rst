@@ -48,15 +48,19 @@ First reading
        20 um2 devices the 3 sigma error reaches 4.4 to 5.8%.
      - medium
      - One cell's Gm sigma is budgeted at 0.35% or less from k, I8, MN10 and R1.
-     - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. In the last CI run
-       (both drawn cells extracted, new draws after the filter became the last instance) every
-       sample gives a figure; both ranges end within -4.0% and +3.8% at tt and ff, but ss sample
-       9 ends at +8.21% (25 kHz) and +8.91% (100 kHz), so cutoff_25k, met in the draws before, is
-       missed. Over 30 ss samples the sigma is 2.28% (25 kHz) and 2.22% (100 kHz). The cell's
-       sigma is about 0.8% at tt, not 0.35%, because the mirror units were not enlarged (C2), and
-       at ss the input pairs weigh as much as the mirror units. Two tt samples taken apart show the search landing on target and
-       the replica against the filter's cells making the rest (note "Calibrated cutoff with
-       mismatch: the replica against the filter"). Open and listed.
+     - cutoff_25k and cutoff_100k run 10 mismatch samples at each corner. In the draws after
+       the filter became the last instance, ss sample 9 ended at +8.21% (25 kHz) and +8.91%
+       (100 kHz): the gm_cell tail fingers sat at the edge of saturation at ss, 1.7 V and 0 C,
+       and their output conductance, which adds to 1/R1, differed between the replica and the
+       filter (note "gm_cell: tail fingers at the edge of saturation at 1.7 V"). With W=4
+       fingers, calib with 10 samples (signoff sim, both drawn cells extracted) ends within
+       -2.42% and +1.45% (25 kHz) and -0.87% and +2.47% (100 kHz) at tt, -1.74% and +1.67% and
+       +0.75% and +4.00% at ss, -3.98% and +0.68% and -3.84% and +1.24% at ff. Over 30 ss
+       samples the sigma is 1.21% (25 kHz) and 1.11% (100 kHz); the 100 kHz range's mean of
+       +2.53% (the local loop's lift, C2) puts one of the 30 at +5.02%. One cell's sigma is
+       still above 0.35% because the mirror units were not enlarged (C2). Two tt samples taken
+       apart show the search landing on target and the replica against the filter's cells
+       making the rest (note "Calibrated cutoff with mismatch: the replica against the filter").
    * - R4
      - 0.5 pF a side of output load adds 0.25 pF to C2d and lowers the cutoff by 2%, which the
        replica cannot see.
@@ -132,7 +136,11 @@ Second reading
      - calib and startup release rst_n at the end of a 10 us supply ramp and calib checks both
        settings. With 12 periods of warm-up the replica's voltage before every strobe at tt lies
        within 0.04 mV of a run with 32 periods, and both runs store the same settings
-       (signoff sim calib, schematic).
+       (signoff sim calib, schematic). With the W=4 tail fingers (four times the gate on vbp_f)
+       the filter's start-up moved the shared bias lines for longer: at ss, 1.7 V and 70 C vbp_f
+       was still 0.62 mV off at 62 us, and the first trial read 0.67 mV lower than in the run
+       without the filter core (`make crossings`, startup). The warm-up is now 20 periods
+       (note "gm_cell: tail fingers at the edge of saturation at 1.7 V").
    * - S2
      - A load anywhere between 0 and 0.5 pF a side moves the cutoff by 1%, and with the spread
        of excess phase the budget reaches 5.6% before parasitics.
@@ -253,7 +261,7 @@ between them.
        through its CMFB amplifier and comparator, and the power-down to kick vbp_f through
        bias_gen's MP9. The replica now takes vcm through a 1 us low-pass, and MP12 keeps MP9
        saturated (note "Start-up: the calibration kicked the filter's common modes").
-     - startup runs to 390 us, past cal_done at 352 us and the filter's move to the stored code.
+     - startup runs to 422 us, past cal_done at 384 us and the filter's move to the stored code.
        signoff sim, one corner a run, gm_cell and cmfb_dda extracted: 33.6, 37.9 and 30.0 us at
        tt, ss and ff. The largest error after 110 us is the kick at cal_done, 4.0, 4.8 and 4.5 mV.
    * - C6
@@ -313,10 +321,10 @@ between them.
      - medium
      - W=2 L=16 units (1.55%), and the top three bits decoded into seven groups of 8 units: every
        carry is 0.060 LSB sigma, 0.97% of the cutoff at 3 sigma, in the random line.
-     - The mismatch samples of calib print the stored setting and both neighbours. In the last CI
-       run the ten samples end between -1.9% and +3.5% (25 kHz) and +0.1% and +3.7% (100 kHz)
-       at tt, and between -2.2% and +8.9% at ss; the random line is still exceeded because one
-       cell's Gm sigma is about 0.8% (C2).
+     - The mismatch samples of calib print the stored setting and both neighbours. With the W=4
+       tail fingers the ten samples end between -2.4% and +2.5% at tt, -1.7% and +4.0% at ss
+       and -4.0% and +1.2% at ff (both ranges, signoff sim calib); the random line is still
+       exceeded because one cell's Gm sigma is above the budget's 0.35% (C2).
    * - D3
      - At ss the DAC's top cells left saturation from about code 50.
      - low
@@ -338,5 +346,5 @@ Crossings
 The corners that the specification's ranges allow beside the three of the sign-off were run
 once with `make crossings` on the design as it now stands (note "Crossings: the 100 kHz cutoff
 misses at ss and 70 C"). Every row that is met at tt, ss and ff also holds there, start-up
-included, except the calibrated 100 kHz cutoff at ss, 1.7 V and 70 C (+8.15%, Q 1.06), which stays
-listed with the local loop (C2). At ff, 0 C that range ends at -4.17%.
+included, except the calibrated 100 kHz cutoff at ss, 1.7 V and 70 C (+6.12%, Q 1.03), which stays
+listed with the local loop (C2). At ff, 0 C that range ends at -4.15%.

@@ -5,7 +5,7 @@ from . import bench, measure
 PERIOD = 4e-6
 RELEASE = 10e-6
 FIRST_EDGE = RELEASE + PERIOD / 2
-WARM, GAP, PHASES, BITS = 12, 4, 5, 7
+WARM, GAP, PHASES, BITS = 20, 4, 5, 7
 SETTINGS = 128
 NOMINAL = {"25k": 25e3, "100k": 100e3}
 

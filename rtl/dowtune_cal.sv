@@ -8,7 +8,7 @@
 // on and the setting of the present range pin reaches tune_dac through a mux, so a range change
 // needs no clock.
 module dowtune_cal #(
-    parameter int WARM_PERIODS = 12,
+    parameter int WARM_PERIODS = 20,
     parameter int GAP_PERIODS  = 4
 ) (
     input  logic       clk,

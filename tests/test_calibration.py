@@ -47,15 +47,15 @@ def test_split_into_code_and_half():
 
 # trial timing
 
-def test_seven_trials_a_range_and_done_at_352_us():
+def test_seven_trials_a_range_and_done_at_384_us():
     for name in calibration.NOMINAL:
         edges = calibration.strobe_edges(name)
         assert len(edges) == 7
         assert all(later - earlier == 5 for earlier, later in zip(edges, edges[1:]))
-    assert calibration.strobe_edges("25k")[0] == 16
+    assert calibration.strobe_edges("25k")[0] == 24
     assert calibration.strobe_edges("100k")[-1] == calibration.DONE_EDGE - 1
-    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(352e-6)
-    assert calibration.CLOCK_STOP == pytest.approx(355e-6)
+    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(384e-6)
+    assert calibration.CLOCK_STOP == pytest.approx(387e-6)
 
 
 def test_clock_stops_low_and_settings_are_read_after_it():

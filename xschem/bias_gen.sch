@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 840 210 0 0 {name=l34 lab=p2_6}
 C {devices/lab_pin.sym} 840 270 0 0 {name=l35 lab=p2_s}
 C {devices/lab_pin.sym} 820 240 0 0 {name=l36 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 240 0 0 {name=MP2 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 240 0 0 {name=MP2 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 270 0 1 {name=l37 lab=vbp_f}
 C {devices/lab_pin.sym} 1240 240 0 0 {name=l38 lab=vbp_f}
 C {devices/lab_pin.sym} 1280 210 0 1 {name=l39 lab=p2_s}
@@ -126,8 +126,8 @@ C {devices/lab_pin.sym} 840 450 0 0 {name=l59 lab=p3_6}
 C {devices/lab_pin.sym} 840 510 0 0 {name=l60 lab=p3_s}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l61 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 880 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 480 0 0 {name=MP3 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 480 0 0 {name=MP3 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 510 0 1 {name=l62 lab=vb8_f}
 C {devices/lab_pin.sym} 1240 480 0 0 {name=l63 lab=vbp_f}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l64 lab=p3_s}
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 2520 690 0 0 {name=l100 lab=p6_6}
 C {devices/lab_pin.sym} 2520 750 0 0 {name=l101 lab=p6_s}
 C {devices/lab_pin.sym} 2500 720 0 0 {name=l102 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 720 0 0 {name=MP6 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 720 0 0 {name=MP6 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 750 0 1 {name=l103 lab=ibn_cmfb1}
 C {devices/lab_pin.sym} 2920 720 0 0 {name=l104 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 690 0 1 {name=l105 lab=p6_s}
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 2520 930 0 0 {name=l125 lab=p7_6}
 C {devices/lab_pin.sym} 2520 990 0 0 {name=l126 lab=p7_s}
 C {devices/lab_pin.sym} 2500 960 0 0 {name=l127 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 960 0 0 {name=MP7 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 960 0 0 {name=MP7 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 990 0 1 {name=l128 lab=ibn_cmfb2}
 C {devices/lab_pin.sym} 2920 960 0 0 {name=l129 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 930 0 1 {name=l130 lab=p7_s}
@@ -280,8 +280,8 @@ C {devices/lab_pin.sym} 2520 1170 0 0 {name=l150 lab=p8_6}
 C {devices/lab_pin.sym} 2520 1230 0 0 {name=l151 lab=p8_s}
 C {devices/lab_pin.sym} 2500 1200 0 0 {name=l152 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=MP8 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1200 0 0 {name=MP8 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 1230 0 1 {name=l153 lab=ibn_dac}
 C {devices/lab_pin.sym} 2920 1200 0 0 {name=l154 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 1170 0 1 {name=l155 lab=p8_s}
@@ -322,8 +322,8 @@ C {devices/lab_pin.sym} 2520 1410 0 0 {name=l175 lab=p9_6}
 C {devices/lab_pin.sym} 2520 1470 0 0 {name=l176 lab=p9_s}
 C {devices/lab_pin.sym} 2500 1440 0 0 {name=l177 lab=VSS}
 T {seven tail segments in series, so unit:tail is 1:7} 2560 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 1440 0 0 {name=MP9 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1440 0 0 {name=MP9 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 1470 0 1 {name=l178 lab=ibn_sw}
 C {devices/lab_pin.sym} 2920 1440 0 0 {name=l179 lab=vbp_f}
 C {devices/lab_pin.sym} 2960 1410 0 1 {name=l180 lab=p9_s}

@@ -24,55 +24,55 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=tp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
 T {tail degeneration, one segment of the bias unit for 7:1, drawn width} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP20_1 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP20_1 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l4 lab=sp}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l6 lab=tp}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l7 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP20_2 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP20_2 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l8 lab=sp}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l10 lab=tp}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l11 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP20_3 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 880 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP20_3 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l12 lab=sp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l14 lab=tp}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l15 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 1300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP20_4 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 1300 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP20_4 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l16 lab=sp}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l18 lab=tp}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l19 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP20_5 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 1720 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP20_5 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l20 lab=sp}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l22 lab=tp}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l23 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MP20_6 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MP20_6 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 30 0 1 {name=l24 lab=sp}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 2540 -30 0 1 {name=l26 lab=tp}
 C {devices/lab_pin.sym} 2540 0 0 1 {name=l27 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP20_7 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP20_7 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l28 lab=sp}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l29 lab=vbp}
 C {devices/lab_pin.sym} 2960 -30 0 1 {name=l30 lab=tp}
 C {devices/lab_pin.sym} 2960 0 0 1 {name=l31 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2980 -60 0 0 0.2 0.2 {}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2980 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=MP1_1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l32 lab=dp}
@@ -274,55 +274,55 @@ C {devices/lab_pin.sym} 1680 930 0 0 {name=l144 lab=VDD}
 C {devices/lab_pin.sym} 1680 990 0 0 {name=l145 lab=tn}
 C {devices/lab_pin.sym} 1660 960 0 0 {name=l146 lab=VSS}
 T {tail degeneration, one segment of the bias unit for 7:1, drawn width} 1720 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MP21_1 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MP21_1 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 990 0 1 {name=l147 lab=sn}
 C {devices/lab_pin.sym} 2080 960 0 0 {name=l148 lab=vbp}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l149 lab=tn}
 C {devices/lab_pin.sym} 2120 960 0 1 {name=l150 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2140 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 960 0 0 {name=MP21_2 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2140 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 960 0 0 {name=MP21_2 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 990 0 1 {name=l151 lab=sn}
 C {devices/lab_pin.sym} 2500 960 0 0 {name=l152 lab=vbp}
 C {devices/lab_pin.sym} 2540 930 0 1 {name=l153 lab=tn}
 C {devices/lab_pin.sym} 2540 960 0 1 {name=l154 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2560 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 960 0 0 {name=MP21_3 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2560 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 960 0 0 {name=MP21_3 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2960 990 0 1 {name=l155 lab=sn}
 C {devices/lab_pin.sym} 2920 960 0 0 {name=l156 lab=vbp}
 C {devices/lab_pin.sym} 2960 930 0 1 {name=l157 lab=tn}
 C {devices/lab_pin.sym} 2960 960 0 1 {name=l158 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 2980 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP21_4 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 2980 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP21_4 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l159 lab=sn}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l160 lab=vbp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l161 lab=tn}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l162 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=MP21_5 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=MP21_5 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 1230 0 1 {name=l163 lab=sn}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l164 lab=vbp}
 C {devices/lab_pin.sym} 440 1170 0 1 {name=l165 lab=tn}
 C {devices/lab_pin.sym} 440 1200 0 1 {name=l166 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=MP21_6 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1200 0 0 {name=MP21_6 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 1230 0 1 {name=l167 lab=sn}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l168 lab=vbp}
 C {devices/lab_pin.sym} 860 1170 0 1 {name=l169 lab=tn}
 C {devices/lab_pin.sym} 860 1200 0 1 {name=l170 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 880 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MP21_7 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 880 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MP21_7 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 1230 0 1 {name=l171 lab=sn}
 C {devices/lab_pin.sym} 1240 1200 0 0 {name=l172 lab=vbp}
 C {devices/lab_pin.sym} 1280 1170 0 1 {name=l173 lab=tn}
 C {devices/lab_pin.sym} 1280 1200 0 1 {name=l174 lab=VDD}
-T {tail finger, 0.5 uA, gm/Id 5, L=6 for match} 1300 1140 0 0 0.2 0.2 {}
+T {tail finger, 0.5 uA; W=4 for a Vdsat of 0.14 V, 120 mV inside saturation at ss, 1.7 V, 0 C, where W=1 sat at the edge; L=6 for match} 1300 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1200 0 0 {name=MP2_1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 1230 0 1 {name=l175 lab=dn}

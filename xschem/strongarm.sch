@@ -190,29 +190,29 @@ C {devices/lab_pin.sym} 0 690 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l98 lab=tp}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l99 lab=VSS}
 T {tail degeneration, 7/5 of a bias segment for five fingers} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 720 0 0 {name=MT1 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 420 720 0 0 {name=MT1 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l100 lab=tail}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l101 lab=vbp}
 C {devices/lab_pin.sym} 440 690 0 1 {name=l102 lab=tp}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l103 lab=VDD}
 T {tail finger, copy of the gm_cell finger, 0.5 uA} 460 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 720 0 0 {name=MT2 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 840 720 0 0 {name=MT2 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l104 lab=tail}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l105 lab=vbp}
 C {devices/lab_pin.sym} 860 690 0 1 {name=l106 lab=tp}
 C {devices/lab_pin.sym} 860 720 0 1 {name=l107 lab=VDD}
 T {tail finger} 880 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MT3 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MT3 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 750 0 1 {name=l108 lab=tail}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l109 lab=vbp}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l110 lab=tp}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l111 lab=VDD}
 T {tail finger} 1300 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 720 0 0 {name=MT4 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 720 0 0 {name=MT4 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 750 0 1 {name=l112 lab=tail}
 C {devices/lab_pin.sym} 1660 720 0 0 {name=l113 lab=vbp}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l114 lab=tp}
@@ -250,8 +250,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 960 0 0 {name=CCN model=cap_mim_m3_1 W=9 L
 C {devices/lab_pin.sym} 840 930 0 0 {name=l132 lab=om}
 C {devices/lab_pin.sym} 840 990 0 0 {name=l133 lab=lm}
 T {same as CCP} 880 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 960 0 0 {name=MT5 L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 960 0 0 {name=MT5 L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1280 990 0 1 {name=l134 lab=vlb}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l135 lab=vbp}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l136 lab=tp}

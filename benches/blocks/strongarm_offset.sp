@@ -12,10 +12,16 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* vbp as bias_gen makes it: 0.5 uA into a W=1 L=6 diode over seven 130.5 um segments
+* vbp as bias_gen makes it: 0.5 uA into a W=4 L=6 diode over seven W=0.69 L=89.68 segments
 ibias vbp 0 0.5u
-xrbias vdd vbp_s vss sky130_fd_pr__res_high_po W=1 L=913.5
-xbias vbp vbp vbp_s vdd sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbias1 vdd vbp_1 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias2 vbp_1 vbp_2 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias3 vbp_2 vbp_3 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias4 vbp_3 vbp_4 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias5 vbp_4 vbp_5 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias6 vbp_5 vbp_6 vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xrbias7 vbp_6 vbp_s vss sky130_fd_pr__res_high_po W=0.69 L=89.68
+xbias vbp vbp vbp_s vdd sky130_fd_pr__pfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Two trials as the logic runs them, 4 us periods: preset, window, parked with chop, window with
 * chop, hold with the strobe rising half a period in. The first trial decides the prior level, the

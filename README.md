@@ -70,7 +70,7 @@ shape of each range. The 100 kHz range still has a Q near 0.8, because the local
 below 40 times f0 (note "gm_cell: local loop f_L below 40 times f0"). The block benches of the
 two drawn cells hold only those cells, biased by bench currents into diodes of bias_gen's sizes,
 with vtune at the X level and at the supply, beyond codes 0 and 63 (benches/local_loop.py,
-benches/cm_loop.py, benches/block_bias.spice). gm_cell (26,240 um2, doc/gm_cell_layout.png) and
+benches/cm_loop.py, benches/block_bias.spice). gm_cell (27,101 um2, doc/gm_cell_layout.png) and
 cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout
 deck and match their schematics in LVS. The verdicts were: SIGNOFF FAIL for dowtune, SIGNOFF PASS for gm_cell and for cmfb_dda. dowtune
 fails on cutoff_25k, a row met in the earlier mismatch draws: the netlist changes that made the
@@ -128,7 +128,7 @@ whole circuit (note "The calibration transients took CI over its core-second lim
 | iref | in | 1 uA bias current |
 | refp, refn | in | calibration reference, vcm ± 0.125 V |
 | clk | in | 250 kHz calibration clock, may stop once cal_done is high |
-| rst_n | in | power-up reset; calibration starts 12 periods after its release, and cal_done rises 342 us after it |
+| rst_n | in | power-up reset; calibration starts 20 periods after its release, and cal_done rises 374 us after it |
 | range | in | low for 25 kHz, high for 100 kHz, may change with clk stopped |
 | cal_done | out | high once both settings are stored |
 

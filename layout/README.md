@@ -85,11 +85,11 @@ hold no stub, so their sources rise straight to the unit channel. The other rise
 channels (dp, dn, xp, xn, vb8, vbl, rng, rng_b) are also placed in such columns, and VDD and VSS
 rise at the left edge. These columns are written for the present unit pitch of 17.43 um.
 
-The cell is about 287 by 91 um, 26,240 um2 (signoff's gm_cell.area_um2), and its width is set by the
+The cell is about 287 by 94 um, 27,101 um2 (signoff's gm_cell.area_um2), and its width is set by the
 resistor row and the two rows of fifteen L=16 units. The wiring of the extracted cell (signoff
-pex, parasitics "c") is 154 fF on dp and 152 fF on dn. About 89 fF of each are the thirteen
+pex, parasitics "c") is 156 fF on dp and 153 fF on dn. About 89 fF of each are the thirteen
 units' own gate contacts, which give 6.8 fF in an extraction of one generated unit. dp and dn,
-xp and xn, tp and tn, and outp and outn differ by 2.4 fF or less. sp has 4.8 fF more than sn,
+xp and xn, tp and tn, and outp and outn differ by 3.0 fF or less. sp has 9 fF more than sn,
 because it carries both wells of MP1.
 
 ## Changing a size

@@ -77,5 +77,23 @@ The supply, not the temperature, makes sample 9 grow at ss. calib at ss with 10 
 1.8 V and 0 C and once at 1.7 V and 27 C (`signoff sim ... --corner ss --samples 10 --at vdd=1.8`,
 then `--at temp=27`), puts the sample at +3.49% / +4.84% and +6.90% / +8.04% (25 kHz / 100 kHz)
 against +8.21% / +8.91% at 1.7 V and 0 C. So at the low supply some device of the cells is close
-to the edge of saturation, and the draw pushes it over; the device was not identified yet. More
-headroom at 1.7 V, rather than larger devices alone, is the first thing to try.
+to the edge of saturation, and the draw pushes it over.
+
+## The cause at ss: the tail fingers, and the fix
+
+The device is the PMOS tail finger (MP20, MP21), which sat within 1 to 20 mV of saturation at
+ss, 1.7 V and 0 C, so its output conductance, steep in vds, joined 1/R1 in each cell's Gm and
+differed between the replica and the filter (note "gm_cell: tail fingers at the edge of saturation
+at 1.7 V"). With fingers of W=4 instead of W=1, calib at ss with 30 mismatch samples (`signoff sim
+signoff/dowtune.toml calib --corner ss --samples 30`, gm_cell redrawn and extracted, outside CI)
+gives:
+
+| range | mean | sigma | range of the 30 samples | outside +-5% |
+|---|---|---|---|---|
+| 25 kHz | +0.41% | 1.21% | -3.17% to +1.92% | none |
+| 100 kHz | +2.53% | 1.11% | +0.75% to +5.02% | sample 25 (+5.02%) |
+
+The sigma at ss is half what it was, and sample 9 ends at +0.07% and +1.17%. The 100 kHz range
+still sits 2.5% high on average, which is the local loop's excess phase (note "gm_cell: local loop
+f_L below 40 times f0"), so one sample of 30 lands 0.02% outside; samples 1 to 10, the ones the
+row counts, end within +0.75% and +4.00%.

@@ -27,7 +27,8 @@ We made three changes.
    startup runs the whole circuit's calibration at every corner and fails where any trial voltage
    differs from the calibration without the filter core by more than 100 uV.
 3. The stored settings are read 1 us and 4 us after the clock stops, so the run ends at 360 us
-   instead of 366 us.
+   instead of 366 us. (The warm-up later grew from 12 to 20 periods, note "gm_cell: tail fingers
+   at the edge of saturation at 1.7 V", so the run now ends at 392 us.)
 
 calib at tt with its 10 mismatch samples then took 2,604 core-seconds in all on 8 parallel jobs
 with changes 1 and 3 only, and the 33 runs of calib at tt, ss and ff took 4,080 with all three (6
