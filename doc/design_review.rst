@@ -96,7 +96,8 @@ First reading
      - dynamic prints the noise of each range and its five largest contributors. At the working
        point the noise was 365 uV (25 kHz) and 402 uV (100 kHz) at tt, led by MN8 and MN9 of every
        cell at 105 to 121 uV each, and is 195 and 220 uV with the larger MN8 and I4 sinks (C6).
-       Open and listed.
+       The W=4 tail fingers, taken for headroom at 1.7 V, put the worse range at 221, 233 and
+       218 uV at tt, ss and ff in the last CI run. Open and listed.
    * - R8
      - The model and the transistors each pick a code, and near a code boundary they pick
        neighbours 3.4% apart at ff, above the 3% model limit.
@@ -262,8 +263,9 @@ between them.
        bias_gen's MP9. The replica now takes vcm through a 1 us low-pass, and MP12 keeps MP9
        saturated (note "Start-up: the calibration kicked the filter's common modes").
      - startup runs to 422 us, past cal_done at 384 us and the filter's move to the stored code.
-       signoff sim, one corner a run, gm_cell and cmfb_dda extracted: 33.6, 37.9 and 30.0 us at
-       tt, ss and ff. The largest error after 110 us is the kick at cal_done, 4.0, 4.8 and 4.5 mV.
+       In the last CI run (gm_cell and cmfb_dda extracted): 47.4, 54.2 and 42.5 us at tt, ss and
+       ff, longer than the 30 to 38 us before the W=4 tail fingers, which load the bias lines.
+       The largest error after 110 us is the kick at cal_done, 4.0, 4.8 and 4.0 mV.
    * - C6
      - .noise solved its own operating point with node 1's cells off, so the noise figures were
        not the filter's.

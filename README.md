@@ -45,39 +45,39 @@ marked unmet stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
 |---|---|---|---|---|---|
-| function_tt: cutoff error after calibration, worse range | at most 5% | 0.45% | | | met |
-| function: the same at every corner | at most 5% | 0.45% | 1.44% | 2.59% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -1.94 to +3.49% | -2.17 to +8.21% | -3.95 to +3.08% | missed (ss sample 9) |
-| cutoff_100k, 10 mismatch samples | within ±5% | +0.08 to +3.73% | +0.17 to +8.91% | -2.49 to +2.08% | unmet (ss sample 9) |
-| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.33 | 0.52 | met |
-| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.77 | 2.35 | met |
-| thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -66.5 dB | -48.4 dB | -49.5 dB | met |
-| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 220 uV | 213 uV | 217 uV | unmet |
-| supply current while filtering, worse range | at most 60 uA | 54.7 uA | | | met |
-| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 63.1 deg | 63.1 deg | 65.6 deg | met |
-| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.7 deg | 69.3 deg | met |
-| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 33.6 us | 37.9 us | 30.0 us | met |
-| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 3.9 uV | 21.1 uV | 8.9 uV | met |
-| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.27 mV | | | met |
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.46% | | | met |
+| function: the same at every corner | at most 5% | 0.46% | 3.37% | 2.29% | met |
+| cutoff_25k, 10 mismatch samples | within ±5% | -2.42 to +1.45% | -1.74 to +1.67% | -3.98 to +0.68% | met |
+| cutoff_100k, 10 mismatch samples | within ±5% | -0.87 to +2.47% | +0.75 to +4.00% | -3.84 to +1.24% | met |
+| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.31 | 0.52 | met |
+| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.73 | 2.35 | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -67.2 dB | -61.8 dB | -49.3 dB | met |
+| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 221 uV | 233 uV | 218 uV | unmet |
+| supply current while filtering, worse range | at most 60 uA | 55.0 uA | | | met |
+| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | met |
+| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | met |
+| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 47.4 us | 54.2 us | 42.5 us | met |
+| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 2.3 uV | 2.5 uV | 4.8 uV | met |
+| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.37 mV | | | met |
 | load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
-| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.9 deg | 64.3 deg | 66.3 deg | met, extracted |
+| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.0 deg | 61.3 deg | 65.5 deg | met, extracted |
 | cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | met, extracted |
 | model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
 
-The stretch rows give THD within -55 dB at tt only and noise within 100 uV at no corner. Besides the
-rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
-shape of each range. The 100 kHz range still has a Q near 0.8, because the local loop crosses
+The stretch rows give THD within -55 dB at tt and ss and noise within 100 uV at no corner. Besides
+the rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
+shape of each range. The 100 kHz range still has a Q near 0.85, because the local loop crosses
 below 40 times f0 (note "gm_cell: local loop f_L below 40 times f0"). The block benches of the
 two drawn cells hold only those cells, biased by bench currents into diodes of bias_gen's sizes,
 with vtune at the X level and at the supply, beyond codes 0 and 63 (benches/local_loop.py,
 benches/cm_loop.py, benches/block_bias.spice). gm_cell (27,101 um2, doc/gm_cell_layout.png) and
 cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout
-deck and match their schematics in LVS. The verdicts were: SIGNOFF FAIL for dowtune, SIGNOFF PASS for gm_cell and for cmfb_dda. dowtune
-fails on cutoff_25k, a row met in the earlier mismatch draws: the netlist changes that made the
-calibration cheaper (below) drew new samples, and in ss sample 9 several mismatch terms of the
-replica against the filter add up to +8.21% in the 25 kHz range and +8.91% in the 100 kHz range
-(note "Calibrated cutoff with mismatch: the replica against the filter"). Every other failing row
-is pending.
+deck and match their schematics in LVS. The verdicts were: SIGNOFF OPEN for dowtune (every failing
+item is pending), SIGNOFF PASS for gm_cell and for cmfb_dda. The calibrated-cutoff rows are met
+since the gm_cell tail fingers were widened to keep saturation at ss, 1.7 V (note "gm_cell: tail
+fingers at the edge of saturation at 1.7 V"). Outside CI, 30 ss mismatch samples put one 100 kHz
+sample at +5.02% (note "Calibrated cutoff with mismatch: the replica against the filter"), and
+`make crossings` leaves that range at +6.12% at ss, 1.7 V and 70 C (pending crossing_ss_hot).
 
 ## Set-up and test
 
@@ -95,16 +95,15 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 stands in signoff/pending with its reason, which CI prints first.
 
 The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
-(8 cores, 2026-12-25, the commit "Crossings rerun on the present design; the calibrated cutoff's ss
-mismatch sample taken apart") took 1155 s of wall time, about 19 minutes, with 8122 s of user and
-152 s of system time, 8274 core-seconds in all (bash's `time` around the whole run), within the
-30-minute aim and the 12,000 core-seconds that a 2-core machine can give within CI's 120 minutes.
-It ended with exit status 2, because `make signoff` failed on the cutoff_25k row as said above.
-The run before took 2302 s and 16,491 core-seconds. Its calibration transients took 380 to 445 s
-each, and calib alone runs 33 of them. tune_dac's parallel units are now one kit device each with
-the kit's multiplier, and the calibration transient runs without the filter core, which is idle
-until cal_done; the .ac runs at the stored codes, dynamic's later decks, supply and startup keep the
-whole circuit (note "The calibration transients took CI over its core-second limit").
+(8 cores, 2026-12-25, the commit "gm_cell: W=4 tail fingers keep saturation at ss, 1.7 V") took
+946 s of wall time, about 16 minutes, with 6508 s of user and 135 s of system time, 6643
+core-seconds in all (bash's `time` around the whole run), within the 30-minute aim and the 12,000
+core-seconds that a 2-core machine can give within CI's 120 minutes. It ended with exit status 0.
+Two runs before, CI took 2302 s and 16,491 core-seconds; tune_dac's parallel units are now one kit
+device each with the kit's multiplier, and the calibration transient runs without the filter core,
+which is idle until cal_done; the .ac runs at the stored codes, dynamic's later decks, supply and
+startup keep the whole circuit (note "The calibration transients took CI over its core-second
+limit").
 
 ## Blocks
 
