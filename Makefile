@@ -2,7 +2,10 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := gm_cell cmfb_dda tune_dac ref_ladder rep_switch strongarm bias_gen tune_hold
+# gm_cell and cmfb_dda are drawn circuit diagrams; the other cells' schematics are typed out of cell lists
+DRAWN := gm_cell cmfb_dda
+LISTED := tune_dac ref_ladder rep_switch strongarm bias_gen tune_hold
+CELLS := $(DRAWN) $(LISTED)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,10 +17,10 @@ all: schematics netlists layout rtl
 
 netlists: $(NETLISTS)
 
-# The committed schematics and symbols must be what schgen.py types out of the cell lists
+# The committed schematics and symbols of the listed cells must be what schgen.py types out of their lists
 schematics:
 	@rm -rf build/schgen && mkdir -p build/schgen
-	@for cell in $(CELLS); do $(PYTHON) xschem/gen/schgen.py xschem/gen/$$cell.cell build/schgen || exit 1; \
+	@for cell in $(LISTED); do $(PYTHON) xschem/gen/schgen.py xschem/gen/$$cell.cell build/schgen || exit 1; \
 	  for view in sch sym; do cmp -s build/schgen/$$cell.$$view xschem/$$cell.$$view || \
 	    { echo "xschem/$$cell.$$view differs from what xschem/gen/schgen.py writes from xschem/gen/$$cell.cell"; exit 1; }; done; done
 

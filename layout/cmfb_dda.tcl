@@ -1,6 +1,6 @@
 # Common-mode feedback amplifier (cmfb_dda), kit device generators and explicit wiring
 
-# Device sizes in um, as in xschem/gen/cmfb_dda.cell
+# Device sizes in um, as in the schematic xschem/cmfb_dda.sch
 set bias_w   1   ; set bias_l   8    ;# MN1-MN6 ibn mirror
 set diode_w  1   ; set diode_l  2    ;# MN7-MN10, MN13, MN14 diodes and their copies
 set ncasc_w  4   ; set ncasc_l  1    ;# MN11, MN12, MN17, MN18 cascodes at vcm

@@ -1,6 +1,6 @@
 # Transconductor (gm_cell), kit device generators and explicit wiring
 
-# Device sizes in um, as in xschem/gen/gm_cell.cell
+# Device sizes in um, as in the schematic xschem/gm_cell.sch
 set tail_w   4    ; set tail_l   6     ;# MP20, MP21 tail fingers
 set in_w     8    ; set in_l     4     ;# MP1, MP2, each two halves of W=4 (MP1_1, MP1_2)
 set sink_w   2.5  ; set sink_l   20    ;# MN4, MN5 I4 sinks
