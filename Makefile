@@ -82,3 +82,8 @@ crossings: all
 
 clean:
 	rm -rf build spec
+
+# The calibration logic's testbench and reset test in Icarus, outside sign-off
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
