@@ -1,6 +1,6 @@
 * gm_cell testbench: Gm and F against vtune, loop gain, integrator gain and noise
 * run from the repository root after netlisting gm_cell and bias_gen, and after making the loop-break copy:
-* sed -e '/^XMN6_\|^XMN12_\|^XMN16 /s/ dp / dpg /' build/xschem/gm_cell.spice > build/xschem/gm_cell_open.spice
+* sed -e '/^XMN6\[\|^XMN12\[\|^XMN16 /s/ dp / dpg /' build/xschem/gm_cell.spice > build/xschem/gm_cell_open.spice
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

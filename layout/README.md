@@ -59,8 +59,8 @@ in the middle. The four output units of a side centre 4.4 um off the middle. Eve
 unit on each side. The upper row has its drains on the right and its gate vias 3 um left of
 centre, the lower row the reverse, so no two stubs in the unit channel share a column.
 
-MP1 and MP2 are each drawn as two halves of W=4 L=4 (MP1_1 and MP1_2, MP2_1 and MP2_2 in the cell
-list) in the order MP1 MP2 MP2 MP1 with a dummy at each end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
+MP1 and MP2 are each drawn as two halves of W=4 L=4 (MP1[1] and MP1[2], MP2[1] and MP2[2] in the
+schematic) in the order MP1 MP2 MP2 MP1 with a dummy at each end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
 The R1 stack holds, from the top, a dummy, R1_1 R1_6 R1_2 R1_5 R1_3 R1_4 and a dummy. The p half
 (R1_1 to R1_3) and the n half alternate, and the n half is the mirror image of the p half one
 place lower. The dummies have both ends on the ring (VSS). RT1 and RT2 lie on the stack's bottom
@@ -94,7 +94,7 @@ because it carries both wells of MP1.
 
 ## Changing a size
 
-Every W and L is a variable at the top of each script, in um, as in xschem/gen/CELL.cell. The
+Every W and L is a variable at the top of each script, in um, as in the schematic xschem/CELL.sch. The
 rows and channels are placed from these sizes. In gm_cell, the cascodes, the range switches and
 the risers sit in free columns whose places are written for the present units, so a change of
 the unit pitch needs them moved. After a change, run `make netlists layout` and check the cell
@@ -103,4 +103,6 @@ again:
     signoff extract signoff/CELL.toml CELL
     signoff run signoff/CELL.toml --only drc,lvs,pex
 
-A device added to the cell list needs its own placement and wires in the script.
+A device added to the schematic needs its own placement and wires in the script. The layout's
+device names (MP1_1, MN12_1 and so on) are the script's own; LVS compares the circuits, and the
+schematic names a group of equal units as one array (MP1[2:1], MN12[4:2]).
