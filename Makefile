@@ -11,7 +11,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := cmfb_dda gm_cell
 
-.PHONY: all netlists schematics layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings
+.PHONY: all netlists schematics layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings schematic-png datasheet-plots calibrate
 
 all: schematics netlists layout rtl
 
@@ -90,3 +90,23 @@ clean:
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# Datasheet figures, outside CI: the two drawn schematics (xschem under xvfb-run, Debian's xvfb) and
+# the plots of the last sign-off run
+SCHEMATIC_PNGS := $(DRAWN:%=doc/%_schematic.png)
+schematic-png: $(SCHEMATIC_PNGS)
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem
+	xvfb-run -a -s "-screen 0 2000x1100x24" xschem --rcfile $(XSCHEMRC) -q --tcl 'set dark_colorscheme 0' --png --plotfile $(CURDIR)/$@ $<
+	@test -f $@ || (echo "$@: not written"; exit 1)
+datasheet-plots:
+	$(PYTHON) doc/plots.py build/signoff/dowtune/spec $(wildcard build/model/mismatch.csv)
+
+# The main job at the typical corner: build, calibrate with the logic acting, print the stored
+# settings and both cutoffs
+calibrate: all
+	@mkdir -p build
+	signoff sim signoff/dowtune.toml calib --corner tt --samples 0 --out build/calibrate > build/calibrate.log 2>&1 || \
+	  { tail -20 build/calibrate.log; exit 1; }
+	@grep '^calib tt:' build/calibrate.log | tr ',' '\n' | grep -E ' (code|half)(25k|100k)=| cutoff(25k|100k)_hz=' || \
+	  { echo "calibrate: no figures in build/calibrate.log"; exit 1; }

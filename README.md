@@ -84,9 +84,13 @@ sample at +5.02% (note "Calibrated cutoff with mismatch: the replica against the
 On a fresh machine of this kind, from the project's root:
 
 ```
-bash .ci/run     # installs the Debian and Python packages it uses, then runs the test command
-make ci          # the test command: schematics, netlists, layout, RTL checks, pytest, then signoff run
+bash .ci/run calibrate   # installs what it uses, builds, calibrates at tt, prints the stored settings and both cutoffs
+bash .ci/run             # installs what it uses, then runs the test command, make ci
 ```
+
+The first takes about two minutes and prints, for each range, the stored code, the half-step bit
+and the calibrated cutoff in Hz (the calib bench at tt, no mismatch). The second is CI: schematics,
+netlists, layout, RTL checks, pytest, then `signoff run` on every configuration.
 
 The project needs the sign-off command `signoff`, which is installed on this machine kind, besides
 ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator and Yosys. `make signoff` runs
