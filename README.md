@@ -113,7 +113,8 @@ limit").
 
 | block | form | file |
 |---|---|---|
-| gm_cell, cmfb_dda, tune_dac, tune_hold, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it (`make schematics` checks that they match) | xschem/ |
+| gm_cell, cmfb_dda | xschem circuit diagrams, drawn by hand, with the reason for each size beside its device | xschem/ |
+| tune_dac, tune_hold, ref_ladder, rep_switch, strongarm, bias_gen | xschem schematics and symbols, typed out by xschem/gen/schgen.py from the cell lists beside it (`make schematics` checks that they match) | xschem/ |
 | gm_cell and cmfb_dda layouts | Magic scripts of the kit's device generators and explicit wires | layout/ |
 | biquad, replica, dowtune | hand-written SPICE | spice/ |
 | dowtune_cal (search, stored settings, trial sequence) | SystemVerilog, run in ngspice through d_cosim and sky130_fd_sc_hd buffers | rtl/ |
@@ -153,9 +154,12 @@ These make targets run outside CI, and their last results are recorded in the de
 | make replica-run | one calibration trial of the replica at tt against Gm*a*V_REF*2T/C_R, codes 16 and 40, both ranges |
 | make comparator-mismatch | the comparator's offset over 10 mismatch seeds at tt |
 | make layout-png | doc/gm_cell_layout.png and doc/cmfb_dda_layout.png from the built layouts |
+| make schematic-png | doc/gm_cell_schematic.png and doc/cmfb_dda_schematic.png (xschem under xvfb-run, Debian's xvfb) |
+| make datasheet-plots | the datasheet's plots from the last sign-off run (doc/plots.py, matplotlib) |
+| make logic | the calibration logic's testbench and reset test in Icarus |
 
 ## Documents
 
-The design review of the plan and of the first circuit, with the run that covers each case, is
-doc/design_review.rst. Each design failure met so far has a short note in doc/notes/, and
+The datasheet is doc/datasheet.md. The design review of the plan and of the first circuit, with
+the run that covers each case, is doc/design_review.rst. Each design failure met so far has a short note in doc/notes/, and
 layout/README.md describes how the layout scripts are arranged.
