@@ -82,3 +82,8 @@ crossings: all
 
 clean:
 	rm -rf build spec
+
+# The calibration logic through the stock ORFS flow, up to its routing violations and slacks
+.PHONY: flow
+flow:
+	bash flow/run.sh
