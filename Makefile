@@ -110,3 +110,8 @@ calibrate: all
 	  { tail -20 build/calibrate.log; exit 1; }
 	@grep '^calib tt:' build/calibrate.log | tr ',' '\n' | grep -E ' (code|half)(25k|100k)=| cutoff(25k|100k)_hz=' || \
 	  { echo "calibrate: no figures in build/calibrate.log"; exit 1; }
+
+# The calibration logic through the stock ORFS flow, up to its routing violations and slacks
+.PHONY: flow
+flow:
+	bash flow/run.sh
