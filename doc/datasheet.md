@@ -84,9 +84,9 @@ Rows of the specification, from the CI run. ss is 1.7 V and 0 C, ff 1.9 V and 70
 | model against transistors, calibrated cutoff | within 3% | MODEL_TT | MODEL_SS | MODEL_FF | model against the same transistors |
 | logic testbench failures | 0 | 0 | | | RTL in Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| OpenROAD flow: routing DRC and antenna violations | 0 | FLOW_VIOLATIONS | | | sky130_fd_sc_hd, stock flow |
-| worst setup slack, slow corner, 5% derate | at least 0 ns | FLOW_SETUP | | | as above |
-| worst hold slack, fast corner, 5% derate | at least 0 ns | FLOW_HOLD | | | as above |
+| OpenROAD flow: routing DRC and antenna violations | 0 | 0 | | | sky130_fd_sc_hd, stock OpenROAD flow, routed |
+| worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns (ss, 100 C, 1.60 V) | | | as above, 4 us clock |
+| worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns (ff, -40 C, 1.95 V) | | | as above |
 
 The project's own rows: the comparator's input offset is 0.37 mV sigma over 10 samples at tt
 (at most 0.5 mV; 2.5 mV moves the cutoff by 1%), and a load of 0.2 or 0.3 pF a side moves the
