@@ -82,3 +82,11 @@ crossings: all
 
 clean:
 	rm -rf build spec
+
+# The model's calibrated cutoff over mismatch draws at tt, ss and ff, outside CI
+.PHONY: model-mismatch
+model-mismatch: all
+	@rm -rf build/model_mismatch && mkdir -p build/model_mismatch
+	signoff sim benches/model_blocks.toml model_blocks --corner tt,ss,ff --samples 0 -j 3 \
+	  --out build/model_mismatch/sim > build/model_mismatch/sim.log 2>&1 || { cat build/model_mismatch/sim.log; exit 1; }
+	$(PYTHON) benches/model_mismatch.py build/model_mismatch

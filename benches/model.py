@@ -1,0 +1,107 @@
+"""The model of errors and noise against the transistors: block simulations, the model's own search
+and filter, then the transistors' calibration with the logic acting, .ac and .noise at the stored settings."""
+
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dowtune import bench, blocks, calibration, measure
+from model import corner
+
+
+def dynamic_bench():
+    """The dynamic bench's module, for its .noise run and its checks."""
+    path = bench.ROOT / "benches/dynamic.py"
+    spec = importlib.util.spec_from_file_location("dynamic_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise bench.BenchError("run this bench through signoff: SIGNOFF_TEMP is not set") from None
+
+
+def model_blocks(folder, header, netlist, vdd, temp):
+    passives = blocks.passives(folder, header, netlist, vdd)
+    replica = blocks.replica_node(folder, header, netlist, vdd)
+    gm = blocks.gm_table(folder, header, netlist, vdd)
+    units = {name: passives[f"c_{name}"] for name in blocks.UNIT_SIZES}
+    taps = {name: passives[f"a{name}"] for name in corner.NOMINAL}
+    # The comparator's offset is zero without mismatch at every corner (its own bench,
+    # benches/blocks/strongarm_offset.sp), so the model's search reads the sign of V_o
+    return corner.Blocks(gm=gm, units=units, taps=taps, replica=replica, offset=0.0, temp=temp)
+
+
+def figures():
+    folder, header, netlist, vdd = bench.context()
+    temp = temperature()
+    found = {}
+
+    # Model
+    parameters = model_blocks(folder, header, netlist, vdd, temp)
+    c1, c2 = corner.capacitances(parameters)
+    found["c1d_pf"], found["c2d_pf"] = 1e12 * c1, 1e12 * c2
+    searched = corner.calibrate(parameters)
+    settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
+    ports = blocks.two_ports(folder, header, netlist, vdd, settings, temp)
+    model = {}
+    for name in corner.NOMINAL:
+        model[name] = corner.filter_figures(parameters, ports[name], name)
+        node = parameters.replica[name]
+        found[f"a{name}"] = parameters.taps[name]
+        found[f"cr{name}_pf"] = 1e12 * node["c_r"]
+        found[f"cout{name}_ff"] = 1e15 * node["c_out"]
+        found[f"gr{name}_ns"] = 1e9 * node["g_r"]
+
+    # Transistors
+    codes, halves, _, text = calibration.calibrate(folder, header, netlist, vdd)
+    trials = calibration.trial_voltages(text)
+    transistor = {}
+    for name in corner.NOMINAL:
+        transistor[name] = calibration.cutoffs(folder, header, netlist, vdd, name, [(codes[name], halves[name])])[0]
+
+    for name in corner.NOMINAL:
+        found[f"code{name}_model"] = searched[name]["code"]
+        found[f"half{name}_model"] = searched[name]["half"]
+        found[f"code{name}"] = codes[name]
+        found[f"half{name}"] = halves[name]
+        for trial, ((_, volts), measured) in enumerate(zip(searched[name]["trials"], trials[name])):
+            found[f"vo{name}_{trial}_mv_model"] = 1e3 * volts
+            found[f"vo{name}_{trial}_mv"] = 1e3 * measured
+        found[f"cutoff{name}_hz_model"] = model[name]["cutoff_hz"]
+        found[f"cutoff{name}_hz"] = transistor[name]
+        found[f"lift{name}_model"] = model[name]["cutoff_hz"] / model[name]["single_cell_hz"]
+    found["err25_pct_model"] = corner.error_pct(model["25k"]["cutoff_hz"], "25k")
+    found["err100_pct_model"] = corner.error_pct(model["100k"]["cutoff_hz"], "100k")
+    found["err25_pct"] = corner.error_pct(transistor["25k"], "25k")
+    found["err100_pct"] = corner.error_pct(transistor["100k"], "100k")
+    found["err_pct"] = corner.agreement_pct({name: model[name]["cutoff_hz"] for name in corner.NOMINAL}, transistor)
+
+    # Noise at the model's settings, the model beside the transistors' .noise
+    dynamic = dynamic_bench()
+    probes = dynamic.output_devices(netlist)
+    levels = {}
+    for name in corner.NOMINAL:
+        held = {"hold_code": settings[name][0], "hold_half": settings[name][1], "hold_quarter": 1}
+        level, _, op_error, gain_error = dynamic.noise(folder, header, netlist, held, name, probes)
+        if op_error > dynamic.AGREEMENT or gain_error > dynamic.AGREEMENT:
+            raise bench.BenchError(f"the {name} .noise run is not at the working point: output currents differ "
+                                   f"from .op by {100 * op_error:.2f}%, gain from .ac by {100 * gain_error:.2f}%")
+        levels[name] = level
+        found[f"noise{name}_uvrms_model"] = 1e6 * model[name]["noise_vrms"]
+        found[f"noise{name}_uvrms"] = 1e6 * level
+    found["noise_uvrms_model"] = 1e6 * max(model[name]["noise_vrms"] for name in corner.NOMINAL)
+    found["noise_uvrms"] = 1e6 * max(levels.values())
+    found["noise_error_pct"] = measure.error_pct(found["noise_uvrms_model"], found["noise_uvrms"])
+    return found
+
+
+if __name__ == "__main__":
+    bench.main(figures)

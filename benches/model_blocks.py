@@ -1,0 +1,60 @@
+"""The model alone at one corner, for the mismatch draws of make model-mismatch: block simulations,
+the model's search and filter at the stored settings and at the mid code, written to model.json."""
+
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dowtune import bench, blocks
+from model import corner
+
+MID_CODE = 32
+
+
+def model_bench():
+    """benches/model.py, whose block simulations this bench shares."""
+    spec = importlib.util.spec_from_file_location("model_bench", bench.ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def figures():
+    folder, header, netlist, vdd = bench.context()
+    models = model_bench()
+    parameters = models.model_blocks(folder, header, netlist, vdd, models.temperature())
+    searched = corner.calibrate(parameters)
+    settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
+    stored = blocks.two_ports(folder, header, netlist, vdd, settings, parameters.temp)
+    mid = blocks.two_ports(folder, header, netlist, vdd, {name: (MID_CODE, 0) for name in corner.NOMINAL},
+                           parameters.temp)
+    found, record = {}, {}
+    for name in corner.NOMINAL:
+        calibrated = corner.filter_figures(parameters, stored[name], name)
+        untrimmed = corner.filter_figures(parameters, mid[name], name)
+        code, half = settings[name]
+        # Cutoff at every setting, scaled from the stored one by Gm with the quarter step on: the
+        # lift moves by far less than a step between neighbouring settings
+        reference = parameters.gm[(name, half, 1)][code]
+        by_setting = [calibrated["cutoff_hz"] * parameters.gm[(name, setting & 1, 1)][setting >> 1] / reference
+                      for setting in range(128)]
+        node = parameters.replica[name]
+        record[name] = {"gm": {f"{h}{q}": parameters.gm[(name, h, q)].tolist() for h in (0, 1) for q in (0, 1)},
+                        "a": parameters.taps[name], "c_r": node["c_r"], "c_out": node["c_out"], "g_r": node["g_r"],
+                        "v_ref": parameters.design["v_ref"], "setting": searched[name]["setting"],
+                        "cutoff_by_setting": by_setting, "nominal_hz": corner.NOMINAL[name],
+                        "c_r_units": 2 if name == "25k" else 8, "c2_units": parameters.design["c2_units"],
+                        "mid_code_hz": untrimmed["cutoff_hz"]}
+        found[f"code{name}_model"] = code
+        found[f"half{name}_model"] = half
+        found[f"err{name}_pct_model"] = corner.error_pct(calibrated["cutoff_hz"], name)
+        found[f"mid{name}_ratio_model"] = untrimmed["cutoff_hz"] / corner.NOMINAL[name]
+    (folder / "model.json").write_text(json.dumps(record))
+    return found
+
+
+if __name__ == "__main__":
+    bench.main(figures)
