@@ -31,6 +31,8 @@ def temperature():
 def model_blocks(folder, header, netlist, vdd, temp):
     passives = blocks.passives(folder, header, netlist, vdd)
     replica = blocks.replica_node(folder, header, netlist, vdd)
+    for range_name, shares in blocks.replica_windows(folder, header, netlist, vdd).items():
+        replica[range_name]["shares"] = shares
     gm = blocks.gm_table(folder, header, netlist, vdd)
     units = {name: passives[f"c_{name}"] for name in blocks.UNIT_SIZES}
     taps = {name: passives[f"a{name}"] for name in corner.NOMINAL}
@@ -57,8 +59,9 @@ def figures():
         node = parameters.replica[name]
         found[f"a{name}"] = parameters.taps[name]
         found[f"cr{name}_pf"] = 1e12 * node["c_r"]
-        found[f"cout{name}_ff"] = 1e15 * node["c_out"]
+        found[f"cnode{name}_pf"] = 1e12 * node["c_node"]
         found[f"gr{name}_ns"] = 1e9 * node["g_r"]
+        found[f"share{name}_1_pct"], found[f"share{name}_2_pct"] = (100 * share for share in node["shares"])
 
     # Transistors
     codes, halves, _, text = calibration.calibrate(folder, header, netlist, vdd)

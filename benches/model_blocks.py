@@ -43,7 +43,7 @@ def figures():
                       for setting in range(128)]
         node = parameters.replica[name]
         record[name] = {"gm": {f"{h}{q}": parameters.gm[(name, h, q)].tolist() for h in (0, 1) for q in (0, 1)},
-                        "a": parameters.taps[name], "c_r": node["c_r"], "c_out": node["c_out"], "g_r": node["g_r"],
+                        "a": parameters.taps[name], "c_node": node["c_node"], "shares": list(node["shares"]), "g_r": node["g_r"],
                         "v_ref": parameters.design["v_ref"], "setting": searched[name]["setting"],
                         "cutoff_by_setting": by_setting, "nominal_hz": corner.NOMINAL[name],
                         "c_r_units": 2 if name == "25k" else 8, "c2_units": parameters.design["c2_units"],

@@ -32,11 +32,13 @@ NOISE_AGREEMENT = 0.01
 
 
 def _bias(vdd, code=32, half=0, quarter=0, rng=0):
-    """bias_gen, tune_dac and their controls; the CMFB bias outputs feed ibn nodes of the deck."""
+    """bias_gen, tune_dac and their controls; the CMFB bias outputs feed ibn nodes of the deck. iref
+    comes as in the testbench of the IP, 1 uA with 100 Mohm from the supply."""
     bits = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
     return f"""
 vsup VDD 0 {vdd}
 iiref VDD iref 1u
+riref VDD iref 100meg
 vpd pd_rep 0 0
 vvcm vcm 0 {VCM}
 xbias VDD 0 iref pd_rep ibn1 ibn2 ibnr ibd vxref vbp vbn vb8 vbcp vbp_r vbn_r vb8_r vbcp_r bias_gen
@@ -185,8 +187,69 @@ xcell VDD 0 tap tapn op on vtune rng vbp vbn vb8 vbcp gm_cell
         if not 0 < own <= min(capacitance):
             raise bench.BenchError(f"C_R's own side of the {range_name} range reads {own * 1e12:.4f} pF, more than the "
                                    "whole node in the window")
-        nodes[range_name] = {"c_r": own, "c_out": float(np.mean(capacitance)) - own, "g_r": conductance[0]}
+        nodes[range_name] = {"c_r": own, "c_node": float(np.mean(capacitance)), "g_r": conductance[0]}
     return nodes
+
+
+# The replica's windows in time
+
+# Preset, first window, parked with the choppers swapped, second window (us)
+WINDOW_EDGES = (4.0, 8.0, 12.0, 16.0)
+EDGE = 1e-9
+
+
+def _control(name, level_by_time, vdd):
+    """A control line of the replica as the logic gives it: a source with 1 ns edges into a buffer."""
+    points = []
+    for time, level in level_by_time:
+        if points:
+            points.append(f"{time * 1e-6 - EDGE:.9g} {points[-1].split()[1]}")
+        points.append(f"{time * 1e-6:.9g} {vdd * level}")
+    return (f"v{name} {name}_logic 0 pwl({' '.join(points)})\n"
+            f"xbuf{name} {name}_logic 0 0 VDD VDD {name} sky130_fd_sc_hd__buf_2\n")
+
+
+def replica_windows(folder, header, netlist, vdd, code=32):
+    """Share of C_R's voltage that each window's opening takes, in each range, from a transient.
+
+    The taps sit at vcm, so the cell integrates nothing: C_R is preset to -V_REF, and at each
+    window's opening the parked output side, its switches and the cell's drains take their share
+    of the charge, which the small-signal capacitance reads too low for the large step.
+    """
+    first, close, second, hold = WINDOW_EDGES
+    controls = _control("preset", [(0, 1), (first, 0)], vdd)
+    controls += _control("park", [(0, 1), (first, 0), (close, 1), (second, 0), (hold, 1)], vdd)
+    controls += _control("chop", [(0, 0), (close, 1)], vdd)
+    body = _bias(vdd, code=code) + f"""
+vrefp refp 0 {VCM + V_REF / 2}
+vrefn refn 0 {VCM - V_REF / 2}
+vstrobe strobe 0 0
+{controls}
+xrep VDD 0 vtune rng refp refn vcm vcm vcm vcm chop preset park strobe cmp vcm ibnr vbp_r vbn_r vb8_r vbcp_r replica
+vib1 ibn1 0 0.7
+vib2 ibn2 0 0.7
+"""
+    probes = {"pre": first - 0.05, "open1": first + 0.1, "end1": close - 0.05, "open2": second + 0.1}
+    control = ["save xrep.crp xrep.crn"]
+    for range_name, level in RANGES.items():
+        control += [f"alter @vrng[dc]={vdd * level}", f"tran 5n {hold + 0.5:g}u 0 5n",
+                    "let vo = v(xrep.crp) - v(xrep.crn)"]
+        for name, time in probes.items():
+            control += [f"meas tran {name}{range_name} find vo at={time * 1e-6:.9g}"]
+        control.append("destroy all")
+    path = _write(folder, "windows", header, netlist, body, control, levels=("spice/replica.spice",))
+    found = bench.values(bench.run(path), [f"{name}{range_name}" for range_name in RANGES for name in probes])
+    shares = {}
+    for range_name in RANGES:
+        pre, open1, end1, open2 = (found[f"{name}{range_name}"] for name in probes)
+        if not -1.01 * V_REF < pre < -0.9 * V_REF or not pre < end1 < 0:
+            raise bench.BenchError(f"the {range_name} windows transient did not preset and hold C_R "
+                                   f"({1e3 * pre:.2f} mV, then {1e3 * end1:.2f} mV)")
+        shares[range_name] = (1 - open1 / pre, 1 - open2 / end1)
+        for share in shares[range_name]:
+            if not 0 <= share < 0.2:
+                raise bench.BenchError(f"a window of the {range_name} range takes {100 * share:.2f}% of C_R's voltage")
+    return shares
 
 
 # Two-ports and noise at a setting

@@ -31,7 +31,7 @@ class Blocks:
     """What the block simulations give at one corner.
 
     gm: {(range, half, quarter): Gm at codes 0 to 63}; units: capacitance of each drawn unit size;
-    taps: {range: a}; replica: {range: {"c_r", "c_out", "g_r"}}; offset: the comparator's, in volts.
+    taps: {range: a}; replica: {range: {"c_node", "g_r", "shares"}}, the node in a window; offset: the comparator's, in volts.
     """
     gm: dict
     units: dict
@@ -48,8 +48,8 @@ def trial_voltages(blocks, range_name):
 
     def trial(code, half):
         gm = blocks.gm[(range_name, half, 0)][code]
-        volts = replica.trial_voltage(gm, blocks.taps[range_name], node["c_r"], node["g_r"], blocks.design["v_ref"],
-                                      node["c_out"])
+        volts = replica.trial_voltage(gm, blocks.taps[range_name], node["c_node"], node["g_r"],
+                                      blocks.design["v_ref"], node["shares"])
         return volts - blocks.offset
 
     return trial

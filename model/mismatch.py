@@ -63,7 +63,7 @@ def slope(table, code):
 def draw(nominal, sigmas, count, seed):
     """Calibrated cutoff errors in % of nominal, {range: array of count samples}.
 
-    nominal[range] holds gm (the Gm table by (half, quarter)), a, c_r, c_out, g_r, v_ref, the
+    nominal[range] holds gm (the Gm table by (half, quarter)), a, c_node, shares, g_r, v_ref, the
     stored setting and the cutoff at each setting (cutoff_by_setting, 128 values, quarter step on)
     and nominal_hz.
     """
@@ -76,13 +76,13 @@ def draw(nominal, sigmas, count, seed):
             sigma_cell = sigmas.cell_gm[name]
             replica_error, g12, g21, gq = rng.normal(0, sigma_cell, 4)
             tap = corner["a"] * (1 + rng.normal(0, sigmas.tap))
-            c_r = corner["c_r"] * (1 + rng.normal(0, sigmas.mim_unit / np.sqrt(corner["c_r_units"])))
+            c_node = corner["c_node"] * (1 + rng.normal(0, sigmas.mim_unit / np.sqrt(corner["c_r_units"])))
             c2_error = rng.normal(0, sigmas.mim_unit / np.sqrt(corner["c2_units"]))
 
             def trial(code, half):
                 table = corner["gm"][(half, 0)]
                 gm = table[code] * (1 + replica_error) + slope(table, code) * code_error(code, half, 0, dac)
-                volts = replica.trial_voltage(gm, tap, c_r, corner["g_r"], corner["v_ref"], corner["c_out"])
+                volts = replica.trial_voltage(gm, tap, c_node, corner["g_r"], corner["v_ref"], corner["shares"])
                 return volts - offset
 
             setting, _ = replica.search(trial)

@@ -138,22 +138,25 @@ def test_trial_output_side_and_leak_signs():
     c_r, a, v_ref = 1.5e-12, 0.14, 0.25
     gm = c_r / (a * 2 * replica.PERIOD)
     # the parked output side takes charge from a negative C_R, so V_o rises; so does the leak
-    assert replica.trial_voltage(gm, a, c_r, 0, v_ref, c_out=50e-15) > 0
+    assert replica.trial_voltage(gm, a, c_r, 0, v_ref, shares=(0.035, 0.035)) > 0
+    # a share at the first window only takes 3.5% of -V_REF, less the part the second window sees
+    assert replica.trial_voltage(0, a, c_r, 0, v_ref, shares=(0.035, 0)) == pytest.approx(-v_ref * 0.965)
     assert replica.trial_voltage(gm, a, c_r, 5e-9, v_ref) > 0
     # with no current the leak only pulls -V_REF towards zero
     assert -v_ref < replica.trial_voltage(0, a, c_r, 5e-9, v_ref) < 0
 
 
 def test_target_gm_ends_on_the_threshold():
-    c_r, a, v_ref, g_r, c_out = 1.5e-12, 0.14, 0.25, 5e-9, 50e-15
+    c_r, a, v_ref, g_r, shares = 1.5e-12, 0.14, 0.25, 5e-9, (0.035, 0.036)
     for offset in (0.0, 2e-3, -2e-3):
-        gm = replica.target_gm(a, c_r, g_r, v_ref, c_out, offset)
-        assert replica.trial_voltage(gm, a, c_r, g_r, v_ref, c_out) == pytest.approx(offset, abs=1e-9)
+        gm = replica.target_gm(a, c_r, g_r, v_ref, shares, offset)
+        assert replica.trial_voltage(gm, a, c_r, g_r, v_ref, shares) == pytest.approx(offset, abs=1e-9)
     assert replica.target_gm(a, c_r, 0, v_ref) == pytest.approx(c_r / (a * 2 * replica.PERIOD), rel=1e-9)
 
 
 @pytest.mark.parametrize("args", [(1e-6, 0.14, 0, 5e-9, 0.25), (1e-6, 0.14, 1.5e-12, -1e-9, 0.25),
-                                  (1e-6, 0.14, 1.5e-12, 0, 0)])
+                                  (1e-6, 0.14, 1.5e-12, 0, 0), (1e-6, 0.14, 1.5e-12, 0, 0.25, (0.03,)),
+                                  (1e-6, 0.14, 1.5e-12, 0, 0.25, (0.03, 1.2))])
 def test_trial_voltage_refuses_impossible_inputs(args):
     with pytest.raises(ValueError):
         replica.trial_voltage(*args)
