@@ -52,7 +52,7 @@ def figures():
     found["c1d_pf"], found["c2d_pf"] = 1e12 * c1, 1e12 * c2
     searched = corner.calibrate(parameters)
     settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
-    ports = blocks.two_ports(folder, header, netlist, vdd, settings, temp)
+    ports = blocks.two_ports(folder, header, netlist, vdd, settings)
     model = {}
     for name in corner.NOMINAL:
         model[name] = corner.filter_figures(parameters, ports[name], name)

@@ -28,9 +28,8 @@ def figures():
     parameters = models.model_blocks(folder, header, netlist, vdd, models.temperature())
     searched = corner.calibrate(parameters)
     settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
-    stored = blocks.two_ports(folder, header, netlist, vdd, settings, parameters.temp)
-    mid = blocks.two_ports(folder, header, netlist, vdd, {name: (MID_CODE, 0) for name in corner.NOMINAL},
-                           parameters.temp)
+    stored = blocks.two_ports(folder, header, netlist, vdd, settings)
+    mid = blocks.two_ports(folder, header, netlist, vdd, {name: (MID_CODE, 0) for name in corner.NOMINAL})
     found, record = {}, {}
     for name in corner.NOMINAL:
         calibrated = corner.filter_figures(parameters, stored[name], name)

@@ -7,7 +7,6 @@ capacitor C reads C and a grounded C on each side reads C/2.
 """
 
 import math
-import re
 
 import numpy as np
 
@@ -271,7 +270,7 @@ def _read_sweep(folder, name, columns):
     return found[0], found[1:]
 
 
-def two_ports(folder, header, netlist, vdd, settings, temp):
+def two_ports(folder, header, netlist, vdd, settings):
     """At each range's setting (code, half), the quarter step on: gm_cell's differential Y
     parameters over SWEEP, cmfb_dda's admittance at its sense pins, and the output noise current
     density of both from .noise, each .noise run checked against .op and .ac.

@@ -208,3 +208,33 @@ def test_agreement_needs_both_ranges():
 def test_agreement_refuses_a_garbled_cutoff():
     with pytest.raises(measure.MeasureError):
         corner.agreement_pct({"25k": float("nan"), "100k": 1e5}, {"25k": 25e3, "100k": 100e3})
+
+
+# mismatch draws
+
+def test_dac_code_error_counts_the_cells_a_setting_turns_on():
+    from model import mismatch
+    errors = (np.arange(1.0, 8.0), {2: 10.0, 1: 20.0, 0: 40.0}, 100.0, 1000.0)
+    # code 43 is groups 1 to 5 with d1 and d0
+    assert mismatch.code_error(43, 1, 0, errors) == pytest.approx(15 + 60 + 100)
+    assert mismatch.code_error(43, 0, 1, errors) == pytest.approx(15 + 60 + 1000)
+    assert mismatch.code_error(4, 0, 0, errors) == pytest.approx(10)
+    assert mismatch.code_error(8, 0, 0, errors) == pytest.approx(1)
+
+
+def test_table_slope_at_the_ends_and_inside():
+    from model import mismatch
+    table = np.array([0.0, 1.0, 3.0, 6.0])
+    assert mismatch.slope(table, 0) == pytest.approx(1.0)
+    assert mismatch.slope(table, 1) == pytest.approx(1.5)
+    assert mismatch.slope(table, 3) == pytest.approx(3.0)
+
+
+def test_summary_of_draws_and_a_garbled_one():
+    from model import mismatch
+    found = mismatch.summary([-6.0, 0.0, 2.0, 4.0])
+    assert found["mean"] == pytest.approx(0.0)
+    assert found["min"] == -6.0 and found["max"] == 4.0
+    assert found["outside_5pct"] == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        mismatch.summary([1.0, float("nan")])
