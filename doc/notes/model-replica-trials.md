@@ -44,3 +44,16 @@ logic's buffers, and the share read at each opening. Every block deck feeds iref
 does. At tt the model's trial voltages then agree with the transistors' within 0.3 mV, except the
 second trial of each range (1.2 mV in the 25 kHz range), where tune_dac is still settling from the
 16-code step of the first trial, which the model leaves out.
+
+With the fix, the same runs (signoff sim signoff/dowtune.toml model, one corner a run, samples 0,
+schematic apart from the extracted gm_cell and cmfb_dda) store the transistors' setting in every
+search, and the model row reads:
+
+| corner | stored settings, 25 kHz / 100 kHz | cutoff error, model | cutoff error, transistors | model row |
+|---|---|---|---|---|
+| tt | 34, 0 / 30, 1 | +0.69% / +0.39% | +0.46% / +0.27% | 0.23% |
+| ss | 36, 0 / 33, 0 | +0.42% / +3.65% | +0.09% / +3.37% | 0.33% |
+| ff | 33, 1 / 30, 0 | -1.27% / -0.24% | -2.29% / -1.34% | 1.10% |
+
+The closest decision is at ff, 25 kHz range, fifth trial: +2.3 mV in the model against +0.7 mV in
+the transistors, the same sign. The model's trials at ff read 0.6 to 3 mV high in the 25 kHz range.
