@@ -100,7 +100,7 @@ doc/%_schematic.png: xschem/%.sch
 	xvfb-run -a -s "-screen 0 2000x1100x24" xschem --rcfile $(XSCHEMRC) -q --tcl 'set dark_colorscheme 0' --png --plotfile $(CURDIR)/$@ $<
 	@test -f $@ || (echo "$@: not written"; exit 1)
 datasheet-plots:
-	$(PYTHON) doc/plots.py build/signoff/dowtune/spec $(wildcard build/model/mismatch.csv)
+	$(PYTHON) doc/plots.py build/signoff/dowtune/spec $(wildcard build/model_mismatch/calibrated_cutoff_draws.csv)
 
 # The main job at the typical corner: build, calibrate with the logic acting, print the stored
 # settings and both cutoffs

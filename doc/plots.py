@@ -1,7 +1,7 @@
 """Datasheet plots from a sign-off run folder: python3 doc/plots.py RUN [MODEL_CSV]
 
 RUN is the spec folder of a `signoff run signoff/dowtune.toml` (build/signoff/dowtune/spec), and
-MODEL_CSV the model's mismatch draws (column err_pct by range), if there are any.
+MODEL_CSV the model's mismatch draws (make model-mismatch), if there are any.
 """
 
 import csv
@@ -53,10 +53,14 @@ def samples(run):
 
 
 def model_draws(path):
+    """The model's draws, one column a corner and range (tt_25k_err_pct and so on), pooled by range."""
     found = {"25k": [], "100k": []}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            found[row["range"]].append(float(row["err_pct"]))
+            for key, value in row.items():
+                corner, range_name = key.split("_")[:2]
+                if corner in CORNERS and range_name in found:
+                    found[range_name].append(float(value))
     if not all(found.values()):
         raise SystemExit(f"{path}: no draws of both ranges")
     return found
@@ -70,9 +74,9 @@ def distribution(run, model_csv):
     for axis, range_name in zip(axes, RANGES):
         if model:
             axis.hist(model[range_name], bins=bins, density=True, alpha=0.5,
-                      label=f"model, {len(model[range_name])} draws")
+                      label=f"model, {len(model[range_name])} draws, tt, ss and ff")
         axis.hist(transistors[range_name], bins=bins, density=True, alpha=0.7,
-                  label=f"transistors, {len(transistors[range_name])} samples")
+                  label=f"transistors, {len(transistors[range_name])} samples, tt, ss and ff")
         for limit in (-5, 5):
             axis.axvline(limit, color="red", linewidth=0.7)
         axis.set(xlabel=f"calibrated cutoff error, {range_name}Hz range (%)")

@@ -81,7 +81,7 @@ Rows of the specification, from the CI run. ss is 1.7 V and 0 C, ff 1.9 V and 70
 | local loop phase margin, codes 0 and 63, both ranges | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | as above |
 | CMFB loop phase margin, every loop | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | as above |
 | start-up, common modes within 10 mV of vcm | at most 100 us | 47.4 us | 54.2 us | 42.5 us | as above |
-| model against transistors, calibrated cutoff | within 3% | MODEL_TT | MODEL_SS | MODEL_FF | model against the same transistors |
+| model against transistors, calibrated cutoff, worse range | at most 3% | 0.23% | 0.33% | 1.10% | model from block simulations, against the transistors' calibration |
 | logic testbench failures | 0 | 0 | | | RTL in Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | OpenROAD flow: routing DRC and antenna violations | 0 | 0 | | | sky130_fd_sc_hd, stock OpenROAD flow, routed |
@@ -112,16 +112,32 @@ Code 0 gives at most 0.52 times nominal and code 63 at least 1.73 times, in both
 70 C at the three corners (span bench, CI run) and at the crossings of the specification's ranges
 (`make crossings`), so the search always has a code on either side of the target.
 
-MODEL_SPREAD
+The model (block simulations at each corner, `make model-mismatch`) puts the cutoff at code 32
+with the half step off at 0.928, 0.855 and 0.933 of nominal in the 25 kHz range and 1.082, 0.985
+and 1.092 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would miss the ±5% limit by
+up to 14.5% at the mid code, and the process, supply and temperature spread is larger still
+across codes.
 
 ## Accuracy after calibration
 
 The transistors' calibrated cutoff over the CI run's 30 mismatch samples (10 at each corner) and
-the model's distribution over many draws:
+the model's distribution over 30,000 draws (`make model-mismatch`):
 
 ![calibrated cutoff distribution](cutoff_distribution.png)
 
-MODEL_ACCURACY
+| corner | range | model mean | model sigma | model draws outside ±5% | transistors, 10 samples |
+|---|---|---|---|---|---|
+| tt | 25 kHz | +0.22% | 1.67% | 0.42% | -2.42 to +1.45% |
+| tt | 100 kHz | +1.06% | 1.27% | 0.06% | -0.87 to +2.47% |
+| ss | 25 kHz | +0.52% | 1.67% | 0.41% | -1.74 to +1.67% |
+| ss | 100 kHz | +2.93% | 1.28% | 4.96% | +0.75 to +4.00% |
+| ff | 25 kHz | -1.56% | 1.67% | 2.06% | -3.98 to +0.68% |
+| ff | 100 kHz | +0.14% | 1.20% | 0.00% | -3.84 to +1.24% |
+
+The model draws 10,000 samples a corner (seed 1) of the four cells' Gm, tune_dac's units, the
+ladder's tap ratio, the MIM units and the comparator's offset. Its cell term comes from the kit's
+mismatch coefficients at the simulated operating point, not from a mismatch run, and is probably
+pessimistic: 30 ss samples of the transistors give 1.21% and 1.11%.
 
 Outside CI, 30 ss samples (`signoff sim ... calib --corner ss --samples 30`) gave a mean of +0.41%
 and a sigma of 1.21% in the 25 kHz range, and +2.53% and 1.11% in the 100 kHz range, with one
@@ -140,7 +156,9 @@ are.
 
 ![output noise](noise.png)
 
-MODEL_NOISE
+The model, built from each cell's and each CMFB amplifier's noise current and the filter's
+transfer from its node, gives 221.7, 233.9 and 218.9 uV at tt, ss and ff against the transistors'
+220.9, 232.5 and 218.1 uV (model bench).
 
 ## Current
 
