@@ -39,7 +39,7 @@ The figures below come from the CI run of 2026-12-25 on a clean clone (`bash .ci
 signoff/cmfb_dda.toml). gm_cell and cmfb_dda are simulated as Magic extracts them from their
 layouts in every bench; the other cells are simulated from their schematics (xschem netlists of
 the leaf cells, hand-written SPICE above them, the calibration logic in Icarus through d_cosim).
-No figure comes from the model, which is not built yet. Only SIGNOFF PASS is signed off. gm_cell
+Only the model row's own figure comes from the model (doc/datasheet.md gives the model's other figures). Only SIGNOFF PASS is signed off. gm_cell
 ended SIGNOFF PASS; dowtune and cmfb_dda ended as given at the end of this section, and the rows
 marked unmet stand in signoff/pending with their reasons.
 
@@ -62,7 +62,12 @@ marked unmet stand in signoff/pending with their reasons.
 | load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
 | gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.0 deg | 61.3 deg | 65.5 deg | met, extracted |
 | cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | met, extracted |
-| model, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built yet |
+| model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.23% | 0.33% | 1.10% | met (model) |
+| logic_bench: failed checks of the logic's testbench (Icarus) | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| flow_violations: routing DRC and antenna violations, stock OpenROAD flow | 0 | 0 | | | met |
+| flow_setup: worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns | | | met |
+| flow_hold: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns | | | met |
 
 The stretch rows give THD within -55 dB at tt and ss and noise within 100 uV at no corner. Besides
 the rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
@@ -119,6 +124,9 @@ limit").
 | biquad, replica, dowtune | hand-written SPICE | spice/ |
 | dowtune_cal (search, stored settings, trial sequence) | SystemVerilog, run in ngspice through d_cosim and sky130_fd_sc_hd buffers | rtl/ |
 | benches of the rows | ngspice decks and Python commands | benches/, signoff/*.toml |
+| model of errors and noise (filter, replica's search, noise, mismatch draws) | Python, fed by block simulations at the corner (dowtune/blocks.py) | model/, benches/model.py |
+| the logic's testbench, reset test and behavioural replica | SystemVerilog in Icarus | benches/rtl/, benches/logic.py |
+| the logic through the stock OpenROAD flow on sky130_fd_sc_hd | one script, its constraints and the reading of its reports | flow/ |
 | block benches | ngspice decks, run by hand or by make targets | benches/blocks/ |
 | measurements (cutoff, THD, noise, loop margin, settling, response shape, worst of ranges) | Python with pytest tests | dowtune/, tests/ |
 | planted faults | patches that the sign-off applies to a copy | tests/faults/ |
@@ -157,6 +165,8 @@ These make targets run outside CI, and their last results are recorded in the de
 | make schematic-png | doc/gm_cell_schematic.png and doc/cmfb_dda_schematic.png (xschem under xvfb-run, Debian's xvfb) |
 | make datasheet-plots | the datasheet's plots from the last sign-off run (doc/plots.py, matplotlib) |
 | make logic | the calibration logic's testbench and reset test in Icarus |
+| make flow | the calibration logic through the stock OpenROAD flow (also a CI bench) |
+| make model-mismatch | the model's calibrated cutoff over 10,000 mismatch draws at tt, ss and ff (note "Calibrated cutoff over 10,000 mismatch draws of the model") |
 
 ## Documents
 

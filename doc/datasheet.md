@@ -114,9 +114,10 @@ Code 0 gives at most 0.52 times nominal and code 63 at least 1.73 times, in both
 
 The model (block simulations at each corner, `make model-mismatch`) puts the cutoff at code 32
 with the half step off at 0.928, 0.855 and 0.933 of nominal in the 25 kHz range and 1.082, 0.985
-and 1.092 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would miss the ±5% limit by
-up to 14.5% at the mid code, and the process, supply and temperature spread is larger still
-across codes.
+and 1.092 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would be off by up to
+14.5% at the mid code. Mismatch adds little to that: f0 follows the square root of G12 times G21,
+so the model's cell terms (0.80% and 0.53% sigma of one cell's Gm) spread the untrimmed cutoff by
+about 0.6% and 0.4% sigma (computed from those terms, not drawn).
 
 ## Accuracy after calibration
 
