@@ -102,9 +102,15 @@ First reading
      - The model and the transistors each pick a code, and near a code boundary they pick
        neighbours 3.4% apart at ff, above the 3% model limit.
      - medium
-     - The model is to reproduce the SAR trial by trial and print its code beside the
-       transistors'.
-     - The model bench is not built yet, so this case is open and listed as pending.
+     - The model reproduces the search trial by trial from the replica's Gm table, C_R with its
+       parasitics and leak, and each window's charge share (from a short transient of the replica
+       block), and prints its code, half bit and trial voltages beside the transistors'.
+     - The model bench at tt, ss and ff (signoff sim, gm_cell and cmfb_dda extracted) stores the
+       same code and half bit as the transistors in all six searches, and the model row reads
+       0.23%, 0.33% and 1.10%. Its first cut stored a neighbouring half step in four of the six,
+       because the window's charge share had been taken from a small-signal capacitance (note
+       "Model: the replica's trial voltages low by 2.6 mV"). The planted fault c2d_unit_left_out
+       (one C2d unit out of the filter) moves the model row to 5.4 to 6.5%.
    * - R9
      - At ff and 0 C the cutoff moves up by 35 to 39%, so code 0 gives 0.638 to 0.650 of nominal
        against the 0.65 limit.
