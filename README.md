@@ -34,7 +34,7 @@ common-mode reference.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone (`bash .ci/run`, whose
+The figures below come from the last CI run, of 2026-12-25 on a clean clone (`bash .ci/run`, whose
 `make signoff` runs `signoff run` on signoff/dowtune.toml, signoff/gm_cell.toml and
 signoff/cmfb_dda.toml). gm_cell and cmfb_dda are simulated as Magic extracts them from their
 layouts in every bench; the other cells are simulated from their schematics (xschem netlists of
@@ -98,21 +98,24 @@ and the calibrated cutoff in Hz (the calib bench at tt, no mismatch). The second
 netlists, layout, RTL checks, pytest, then `signoff run` on every configuration.
 
 The project needs the sign-off command `signoff`, which is installed on this machine kind, besides
-ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator and Yosys. `make signoff` runs
+ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys and OpenROAD-flow-scripts (FLOW_HOME, with OpenROAD on PATH). `make signoff` runs
 `signoff run` on each configuration in signoff/ (dowtune, gm_cell and cmfb_dda), and each run ends
 with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending with its reason, which CI prints first.
 
 The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
-(8 cores, 2026-12-25, the commit "gm_cell: W=4 tail fingers keep saturation at ss, 1.7 V") took
-946 s of wall time, about 16 minutes, with 6508 s of user and 135 s of system time, 6643
+(8 cores, 2026-12-25, the commit "Design review R8: the model's codes against the transistors'")
+took 1440 s of wall time, 24 minutes, with 7905 s of user and 196 s of system time, 8101
 core-seconds in all (bash's `time` around the whole run), within the 30-minute aim and the 12,000
-core-seconds that a 2-core machine can give within CI's 120 minutes. It ended with exit status 0.
-Two runs before, CI took 2302 s and 16,491 core-seconds; tune_dac's parallel units are now one kit
-device each with the kit's multiplier, and the calibration transient runs without the filter core,
-which is idle until cal_done; the .ac runs at the stored codes, dynamic's later decks, supply and
-startup keep the whole circuit (note "The calibration transients took CI over its core-second
-limit").
+core-seconds that a 2-core machine can give within CI's 120 minutes. It ended with exit status 0:
+dowtune SIGNOFF OPEN (only the noise row fails, and it is pending), gm_cell and cmfb_dda SIGNOFF
+PASS, and the three planted faults of dowtune and the layout fault of cmfb_dda caught. The model
+bench, its fault's rerun at three corners and the OpenROAD flow added about 1500 core-seconds to
+the run before them (946 s and 6643 core-seconds). Two runs before that, CI took 2302 s and 16,491
+core-seconds; tune_dac's parallel units are now one kit device each with the kit's multiplier, and
+the calibration transient runs without the filter core, which is idle until cal_done; the .ac
+runs at the stored codes, dynamic's later decks, supply and startup keep the whole circuit (note
+"The calibration transients took CI over its core-second limit").
 
 ## Blocks
 

@@ -10,8 +10,9 @@ every corner.
 Every figure below names its run and says where it comes from: the extracted layout (gm_cell and
 cmfb_dda are simulated as Magic extracts them in every bench), the schematic (the other cells, with
 the calibration logic in Icarus through ngspice's d_cosim), or the model. The CI run is `bash
-.ci/run` on a clean clone of 2026-12-25 (the commit "gm_cell: W=4 tail fingers keep saturation at
-ss, 1.7 V"), whose `signoff run signoff/dowtune.toml` gave these figures.
+.ci/run` on a clean clone of 2026-12-25 (the commit "Design review R8: the model's codes against
+the transistors'"), whose `signoff run signoff/dowtune.toml` gave these figures; the plots are
+drawn from the same run by `make datasheet-plots`.
 
 ## Block diagram
 
