@@ -4,8 +4,8 @@ Dowtune is a second-order, fully differential Gm-C low-pass filter (Butterworth,
 the ECG and bioimpedance front end of a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to
 70 C. The range pin selects a -3 dB cutoff of 25 kHz or 100 kHz. After power-up a replica of the
 transconductor is compared against a capacitor and a reference by a successive-approximation
-search, which stores one setting for each range, so the cutoff lands within ±5% of nominal at
-every corner.
+search, which stores one setting for each range. The cutoff then lands within ±5% of nominal at
+tt, ss and ff with mismatch; the 100 kHz range misses at ss and 70 C (Open items).
 
 Every figure below names its run and says where it comes from: the extracted layout (gm_cell and
 cmfb_dda are simulated as Magic extracts them in every bench), the schematic (the other cells, with
