@@ -14,11 +14,6 @@ TONE_HZ, TONE_VPP = 5e3, 0.2
 SETTLE_US, PERIODS = 100, 2
 RANGES = {"25k": 0, "100k": 1}
 
-# The .noise analysis solves its own operating point, which may differ from .op's where the
-# circuit has more than one DC solution, so every noise run is checked against .op and .ac
-CHECK_HZ = (1e3, 5e3, 10e3)
-AGREEMENT = 0.01
-
 # Range change: a DC differential input, the range pin stepped with the code following it
 STEP_AT, STEP_RUN, STEP_DIFF = 10e-6, 100e-6, 0.1
 CM_BAND, OUT_BAND = 1e-3, 1e-3
@@ -91,7 +86,10 @@ def noise(folder, header, netlist, setting, range_name, probes):
     freq, density = measure.read_columns(folder / f"noise_{range_name}.txt", 1)
     _, referred = measure.read_columns(folder / f"noisein_{range_name}.txt", 1)
     ac_freq, ac_gain = measure.read_columns(folder / f"acgain_{range_name}.txt", 1)
-    gain_error = response.worst_disagreement(freq, density / referred, ac_freq, ac_gain, CHECK_HZ)
+    gain_error = response.worst_disagreement(freq, density / referred, ac_freq, ac_gain, response.NOISE_CHECK_HZ)
+    if op_error > response.NOISE_AGREEMENT or gain_error > response.NOISE_AGREEMENT:
+        raise bench.BenchError(f"the {range_name} .noise run is not at the working point: output currents "
+                               f"differ from .op by {100 * op_error:.2f}%, gain from .ac by {100 * gain_error:.2f}%")
     return measure.band_rms(freq, density, *BAND), contributors(text), op_error, gain_error
 
 
@@ -183,9 +181,6 @@ def figures():
         found[f"noise{range_name}_gain_error_pct"] = 100 * gain_error
         for rank, (value, device) in enumerate(top, 1):
             print(f"note: {range_name} noise contributor {rank}: {device} {1e6 * value:.2f} uVrms")
-        if op_error > AGREEMENT or gain_error > AGREEMENT:
-            raise bench.BenchError(f"the {range_name} .noise run is not at the working point: output currents "
-                                   f"differ from .op by {100 * op_error:.2f}%, gain from .ac by {100 * gain_error:.2f}%")
     found["noise_uvrms"] = 1e6 * max(levels.values())
 
     for range_name in RANGES:

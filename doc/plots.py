@@ -10,6 +10,10 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dowtune import measure
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
@@ -20,10 +24,10 @@ RANGES = {"25k": 25e3, "100k": 100e3}
 
 
 def columns(path):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
-        raise SystemExit(f"{path}: expected two columns of data")
-    return data[:, 0], data[:, 1]
+    freq, values = measure.read_columns(path, 1)
+    if len(freq) < 10:
+        raise SystemExit(f"{path}: too few points to plot")
+    return freq, values
 
 
 def response(run):

@@ -6,11 +6,10 @@ v(p) - v(n) and a port current is half the difference of the currents at p and n
 capacitor C reads C and a grounded C on each side reads C/2.
 """
 
-import math
 
 import numpy as np
 
-from . import bench, measure
+from . import bench, measure, response
 
 CODES = 64
 RANGES = {"25k": 0, "100k": 1}
@@ -26,8 +25,6 @@ REPLICA_HZ = (2e3, 10e3, 50e3)
 # The two-port sweep covers the noise band and the filter's response to ten times its cutoff
 SWEEP = "dec 40 100 1meg"
 NOISE_SWEEP = "dec 40 100 100k"
-NOISE_CHECK_HZ = (1e3, 5e3, 10e3)
-NOISE_AGREEMENT = 0.01
 
 
 def _bias(vdd, code=32, half=0, quarter=0, rng=0):
@@ -348,13 +345,11 @@ vibr ibnr 0 0.7
             noise_freq, (density,) = _read_sweep(folder, f"{range_name}_{block}noise.txt", 1)
             _, (referred,) = _read_sweep(folder, f"{range_name}_{block}noisein.txt", 1)
             gain_freq, (gain,) = _read_sweep(folder, f"{range_name}_{block}gain.txt", 1)
-            for hz in NOISE_CHECK_HZ:
-                at_noise = np.interp(math.log(hz), np.log(noise_freq), density / referred)
-                at_ac = np.interp(math.log(hz), np.log(gain_freq), gain)
-                gain_error = max(gain_error, abs(at_noise / at_ac - 1))
+            gain_error = max(gain_error, response.worst_disagreement(noise_freq, density / referred, gain_freq, gain,
+                                                                     response.NOISE_CHECK_HZ))
             # v(h*p, h*n) reads i(p) - i(n), twice the differential current
             noise[block] = (noise_freq, density / 2)
-        if op_error > NOISE_AGREEMENT or gain_error > NOISE_AGREEMENT:
+        if op_error > response.NOISE_AGREEMENT or gain_error > response.NOISE_AGREEMENT:
             raise bench.BenchError(f"the {range_name} block .noise runs are not at the working point: currents "
                                    f"differ from .op by {100 * op_error:.2f}%, gains from .ac by {100 * gain_error:.2f}%")
         ports[range_name] = {"freq": freq, "y21": y21r + 1j * y21i, "y11": y11r + 1j * y11i,

@@ -69,6 +69,12 @@ def quality_from_response(freq, mag):
     return 0.5 * (low + high)
 
 
+# .noise solves its own operating point, which may differ from .op's where a circuit has more than
+# one DC solution, so every noise run is held to .op's currents and .ac's gain within this share
+NOISE_CHECK_HZ = (1e3, 5e3, 10e3)
+NOISE_AGREEMENT = 0.01
+
+
 def worst_disagreement(freq_a, mag_a, freq_b, mag_b, points):
     """Largest relative difference |a/b - 1| of two magnitude sweeps at the given frequencies."""
     if not points:
