@@ -116,6 +116,13 @@ calibrate: all
 flow:
 	bash flow/run.sh
 
+# The common mode of each filter cell's local loops in the whole circuit, at the five corners, outside CI
+.PHONY: cell-modes
+cell-modes: all
+	@mkdir -p build
+	signoff sim benches/cell_modes.toml cell_modes --samples 0 -j 5 --out build/cell_modes > build/cell_modes.log 2>&1; \
+	  status=$$?; grep -E '^(cell_modes|Error)' build/cell_modes.log; exit $$status
+
 # The model's calibrated cutoff over mismatch draws at tt, ss and ff, outside CI
 .PHONY: model-mismatch
 model-mismatch: all

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import stability
-from dowtune import bench, measure
+from dowtune import bench
 
 # vtune at the X level leaves the triode off, below code 0; at the supply it is above code 63.
 # The DAC's whole range lies between, at every corner.
@@ -34,27 +34,20 @@ rinp cm inp 10k
 rinn cm inn 10k
 vop op 0 0.6
 von on 0 0.6
-xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dpg gm_cell_open
-vinj dpg dp dc 0 ac 0
-iinj 0 dpg dc 0 ac 0
-"""
+xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dn gp gn gm_cell_open
+{stability.LOCAL_BREAKS}"""
     control = ["set num_threads=1"]
     for range_name, level in stability.RANGES.items():
         for end, select in ENDS.items():
             control += [f"alter @vrng[dc]={level * vdd}", f"alter @vsel[dc]={select}"]
-            control += stability.injection_runs(f"block_{range_name}_{end}", "vinj", "iinj", "v(dp)", "v(dpg)",
-                                                "i(vinj)")
+            control += stability.mode_injection_runs(f"block_{range_name}_{end}")
     return stability.write(folder, "block_local", header, netlist, body, control)
 
 
 def figures():
     folder, header, netlist, vdd = bench.context()
     bench.run(deck(folder, header, netlist, vdd))
-    found = {}
-    for (range_name, end), (margin, unity) in stability.margins(folder, "block", ENDS).items():
-        found[f"pm_{range_name}_{end}_deg"] = margin
-        found[f"f_l_{range_name}_{end}_mhz"] = unity / 1e6
-    found["pm_deg"] = measure.lowest([value for key, value in found.items() if key.startswith("pm_")])
+    found, found["pm_deg"] = stability.local_figures(stability.mode_margins(folder, "block", ENDS), "")
     return found
 
 

@@ -1,4 +1,4 @@
-"""Loop gain of the transconductor's local loop and of every CMFB loop, codes 0 and 63, both ranges."""
+"""Loop gain of the transconductor's local loops in both modes and of every CMFB loop, codes 0 and 63, both ranges."""
 
 import re
 import sys
@@ -13,6 +13,15 @@ RANGES = {"25k": 0, "100k": 1}
 # From far below the CM poles of the high-impedance outputs, so the sweep starts at DC phase
 SWEEP = "ac dec 20 10m 1g"
 
+# The local loops' breaks: a voltage source from each loop node to its units' gates, a current source
+# into the gates
+LOCAL_BREAKS = """vinjp gp dp dc 0 ac 0
+iinjp 0 gp dc 0 ac 0
+vinjn gn dn dc 0 ac 0
+iinjn 0 gn dc 0 ac 0
+"""
+MODES = {"dm": -1, "cm": 1}
+
 # Break points of the CMFB loops: (name, level file, instance path, amplifier line, net)
 CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"),
               ("cmfb2", "spice/biquad.spice", "xdut.xfilter", "xcmfb2", "vcmfb2"),
@@ -25,8 +34,9 @@ CM_TRAN = "tran 20n 41u"
 SETTLE_SHARE = 0.05
 
 
-def transistors(lines, gate_net):
-    """Indices of the transistor lines whose gate, and neither drain nor source, is on gate_net.
+def transistors(lines, gate_net, channel_net=None):
+    """Indices of the transistor lines whose gate, and neither drain nor source, is on gate_net; with
+    channel_net, only those whose drain or source is on it.
 
     The choice goes by connectivity, not by name, so that it holds for an extracted netlist,
     whose devices are renumbered but keep the schematic's net names.
@@ -34,15 +44,17 @@ def transistors(lines, gate_net):
     found = []
     for index, line in enumerate(lines):
         words = line.split()
-        if bench.transistor(words) and words[2] == gate_net and gate_net not in (words[1], words[3]):
+        if bench.transistor(words) and words[2] == gate_net and gate_net not in (words[1], words[3]) and \
+                (channel_net is None or channel_net in (words[1], words[3])):
             found.append(index)
     return found
 
 
-def open_copy(netlist, cell, gate_net, new_gate, ports, least):
-    """A copy of a cell named CELL_open whose transistors gated by gate_net take their gate from new_gate.
+def open_copy(netlist, cell, moves, ports):
+    """A copy of a cell named CELL_open whose transistors picked by each move take their gate from a port.
 
-    Diodes on gate_net keep theirs, so the net keeps its DC level and the loop opens at the gates.
+    A move is (gate net, channel net or None, new gate, least count). Diodes on the gate net keep
+    theirs, so the net keeps its DC level and the loop opens at the gates.
     """
     lines = bench.subcircuit_lines(netlist, cell)
     header_end = 0
@@ -50,25 +62,32 @@ def open_copy(netlist, cell, gate_net, new_gate, ports, least):
         header_end += 1
     lines[0] = re.sub(rf"(?i)^\.subckt\s+{cell}", f".subckt {cell}_open", lines[0])
     lines.insert(header_end + 1, f"+ {ports}")
-    moved = transistors(lines, gate_net)
-    if len(moved) < least:
-        raise bench.BenchError(f"only {len(moved)} gates found on {gate_net} in {cell}")
-    for index in moved:
-        words = lines[index].split()
-        words[2] = new_gate
-        lines[index] = " ".join(words)
-    return "\n".join(lines) + "\n"
+    counts = []
+    for gate_net, channel_net, new_gate, least in moves:
+        moved = transistors(lines, gate_net, channel_net)
+        if len(moved) < least:
+            raise bench.BenchError(f"only {len(moved)} gates found on {gate_net} in {cell}")
+        counts.append(len(moved))
+        for index in moved:
+            words = lines[index].split()
+            words[2] = new_gate
+            lines[index] = " ".join(words)
+    return "\n".join(lines) + "\n", counts
 
 
 def open_gm_cell(netlist):
-    """gm_cell_open: the p-side loop broken at every gate on dp (loop, output and copy units)."""
-    return open_copy(netlist, "gm_cell", "dp", "dpg", "dp dpg", 3)
+    """gm_cell_open: both local loops broken at once, at the gates of the loop units (dp's units that
+    sink from xp, dn's that sink from xn). The output and load-copy units stay on dp and dn."""
+    text, counts = open_copy(netlist, "gm_cell", [("dp", "xp", "gp", 1), ("dn", "xn", "gn", 1)], "dp dn gp gn")
+    if counts[0] != counts[1]:
+        raise bench.BenchError(f"{counts[0]} loop units on the p side of gm_cell against {counts[1]} on the n side")
+    return text
 
 
 def open_cmfb_dda(netlist):
     """cmfb_dda_open: every copy of the vcm-side current takes its gate from the port vtrim instead of the
     diode vcmfb, and the slow trim's copy of the dump side is held at its operating point."""
-    text = open_copy(netlist, "cmfb_dda", "vcmfb", "vtrim", "vtrim", 3)
+    text, _ = open_copy(netlist, "cmfb_dda", [("vcmfb", None, "vtrim", 3)], "vtrim")
     lines = text.split("\n")
     copies = transistors(lines, "sum_out")
     if len(copies) != 1:
@@ -111,17 +130,42 @@ rinp cm inp 10k
 rinn cm inn 10k
 vop op 0 0.6
 von on 0 0.6
-xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dpg gm_cell_open
-vinj dpg dp dc 0 ac 0
-iinj 0 dpg dc 0 ac 0
-"""
+xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp dp dn gp gn gm_cell_open
+{LOCAL_BREAKS}"""
     control = ["set num_threads=1"]
     for range_name, level in RANGES.items():
         for code in CODES:
             control += [f"alter @vrng[dc]={level * vdd}"]
             control += [f"alter @vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
-            control += injection_runs(f"local_{range_name}_{code}", "vinj", "iinj", "v(dp)", "v(dpg)", "i(vinj)")
+            control += mode_injection_runs(f"local_{range_name}_{code}")
     return write(folder, "local", header, netlist, body, control)
+
+
+def mode_injection_runs(name, where="", modes=MODES):
+    """Voltage then current injection at both local-loop breaks at once, in each mode; writes
+    NAME_MODE_v.txt (dp, dn, gp, gn) and NAME_MODE_i.txt (the currents through both breaks).
+    where is the instance path of the level that holds the breaks, empty at the top."""
+    def device(kind, base):
+        return f"{kind}.{where}.{base}" if where else base
+
+    def node(base):
+        return f"{where}.{base}" if where else base
+
+    control = []
+    for mode in modes:
+        phase = 0 if MODES[mode] > 0 else 180
+        for source in ("v", "i"):
+            p_side, n_side = device(source, f"{source}injp"), device(source, f"{source}injn")
+            control += [f"alter @{p_side}[acmag]=1", f"alter @{n_side}[acmag]=1",
+                        f"alter @{n_side}[acphase]={phase}", SWEEP,
+                        f"alter @{p_side}[acmag]=0", f"alter @{n_side}[acmag]=0"]
+            if source == "v":
+                vectors = [f"v({node(net)})" for net in ("dp", "dn", "gp", "gn")]
+            else:
+                vectors = [f"i({device('v', 'vinjp')})", f"i({device('v', 'vinjn')})"]
+            parts = " ".join(f"real({vector}) imag({vector})" for vector in vectors)
+            control += [f"wrdata {name}_{mode}_{source}.txt {parts}", "destroy all"]
+    return control
 
 
 def injection_runs(name, vsource, isource, driver, load, through):
@@ -229,15 +273,37 @@ def margins(folder, prefix, points=CODES):
     return result
 
 
+def mode_margins(folder, prefix, points=CODES, modes=MODES):
+    """Margin and crossover of each mode of the local loops written as PREFIX_RANGE_POINT_MODE."""
+    result = {}
+    for range_name in RANGES:
+        for point in points:
+            for mode in modes:
+                sign = MODES[mode]
+                name = f"{prefix}_{range_name}_{point}_{mode}"
+                freq, *voltages = measure.read_columns(folder / f"{name}_v.txt", 8)
+                _, *currents = measure.read_columns(folder / f"{name}_i.txt", 4)
+                complex_v = [voltages[k] + 1j * voltages[k + 1] for k in range(0, 8, 2)]
+                complex_i = [currents[k] + 1j * currents[k + 1] for k in range(0, 4, 2)]
+                loop = measure.mode_loop(sign, complex_v[:2], complex_v[2:], complex_i)
+                result[range_name, point, mode] = measure.loop_margin(freq, loop)
+    return result
+
+
+def local_figures(margins, prefix):
+    """Each mode's margin and crossover, named PREFIX_MODE_RANGE_POINT, and the worst margin."""
+    found = {}
+    for (range_name, point, mode), (margin, unity) in margins.items():
+        found[f"pm_{prefix}{mode}_{range_name}_{point}_deg"] = margin
+        found[f"f_l_{mode}_{range_name}_{point}_mhz"] = unity / 1e6
+    return found, measure.lowest([margin for margin, _ in margins.values()])
+
+
 def figures():
     folder, header, netlist, vdd = bench.context()
     bench.run(local_deck(folder, header, netlist, vdd))
     bench.run(cmfb_deck(folder, header, netlist, vdd))
-    found = {}
-    local = margins(folder, "local")
-    for (range_name, code), (margin, unity) in local.items():
-        found[f"pm_local_{range_name}_{code}_deg"] = margin
-        found[f"f_l_{range_name}_{code}_mhz"] = unity / 1e6
+    found, worst_local = local_figures(mode_margins(folder, "local"), "local_")
     cmfb = {}
     for name, *_ in CMFB_LOOPS:
         for (range_name, code), (margin, unity) in margins(folder, name).items():
@@ -245,7 +311,7 @@ def figures():
             found[f"pm_{name}_{range_name}_{code}_deg"] = margin
             found[f"f_{name}_{range_name}_{code}_mhz"] = unity / 1e6
     found.update(settling(folder))
-    found["pm_local_deg"] = measure.lowest([margin for margin, _ in local.values()])
+    found["pm_local_deg"] = worst_local
     found["pm_cmfb_deg"] = measure.lowest(cmfb.values())
     return found
 

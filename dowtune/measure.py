@@ -146,6 +146,25 @@ def tian_loop(tv, ti):
     return (tv * ti - 1) / denominator
 
 
+def mode_loop(sign, drivers, loads, throughs):
+    """Return ratio of one mode of two equal loops opened at both sides at once (Tian's method).
+
+    sign is +1 for the common mode and -1 for the differential mode, the relation of the n side's
+    injection to the p side's in both runs. drivers and loads are the (p, n) voltages on each side of
+    the breaks in the voltage-injection run; throughs are the (p, n) currents from the load side into
+    the driver side in the current-injection run. Each is projected on the mode before the ratios.
+    """
+    if sign not in (1, -1):
+        raise MeasureError("a mode's sign is +1 (common) or -1 (differential)")
+    driver_p, driver_n, load_p, load_n, through_p, through_n = _checked(*drivers, *loads, *throughs,
+                                                                         dtype=complex)
+    load = load_p + sign * load_n
+    through = (through_p + sign * through_n) / 2
+    if np.any(load == 0) or np.any(through == 1):
+        raise MeasureError("the injection does not reach this mode")
+    return tian_loop(-(driver_p + sign * driver_n) / load, through / (1 - through))
+
+
 def loop_margin(freq, loop):
     """Phase margin in degrees and unity-gain frequency of a negative-feedback return ratio.
 

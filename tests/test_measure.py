@@ -149,7 +149,7 @@ def test_read_columns_missing_fails(tmp_path):
 
 # loop gain
 
-from dowtune.measure import loop_margin, lowest, settling_time, tian_loop
+from dowtune.measure import loop_margin, lowest, mode_loop, settling_time, tian_loop
 
 
 def two_pole(freq, gain, first, second):
@@ -232,6 +232,75 @@ def test_margin_of_loop_around_unstable_plant():
     expected = 180 - abs(np.degrees(np.angle(1000 / ((1j * unity / 100 - 1) * (1 + 1j * unity / 1e6)))))
     assert margin == pytest.approx(expected, abs=0.5)
     assert 80 < margin < 88 and unity == pytest.approx(99.5e3, rel=0.02)
+
+
+def two_sided_runs(freq, common, differential):
+    """Node voltages and break currents of two equal loops coupled side to side, opened at both sides.
+
+    Each driver node has an output admittance and a transconductance matrix [[a, c], [c, a]] from
+    both load nodes, so the common and the differential return ratios are the loops given.
+    """
+    s = 2j * np.pi * freq
+    output = 1e-6 + s * 1e-12
+    load = 2e-6 + s * 0.5e-12
+    eigen_common = common * (output + load)
+    eigen_differential = differential * (output + load)
+    own = (eigen_common + eigen_differential) / 2
+    cross = (eigen_common - eigen_differential) / 2
+    runs = {}
+    for sign in (1, -1):
+        injected = np.array([1, sign])
+        drivers, loads, throughs = [], [], []
+        for k in range(freq.size):
+            gain = np.array([[own[k], cross[k]], [cross[k], own[k]]])
+            to_driver = output[k] * np.eye(2) + gain
+            to_load = gain + load[k] * np.eye(2)
+            driver = np.linalg.solve(to_driver + load[k] * np.eye(2), -to_load @ injected)
+            node = np.linalg.solve(to_driver + load[k] * np.eye(2), injected.astype(complex))
+            drivers.append(driver)
+            loads.append(driver + injected)
+            throughs.append(to_driver @ node)
+        runs[sign] = [np.array(drivers).T, np.array(loads).T, np.array(throughs).T]
+    return runs
+
+
+def test_mode_loops_recover_both_modes():
+    freq = np.logspace(1, 8, 701)
+    common = two_pole(freq, 3000, 1e3, 2e6)
+    differential = two_pole(freq, 1000, 1e3, 5e6)
+    runs = two_sided_runs(freq, common, differential)
+    assert np.allclose(mode_loop(1, *runs[1]), common, rtol=1e-6)
+    assert np.allclose(mode_loop(-1, *runs[-1]), differential, rtol=1e-6)
+    # a p-side reading alone mixes the two
+    tv = -runs[1][0][0] / runs[1][1][0]
+    assert not np.allclose(tv, common, rtol=0.1)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mode_loops_pick_the_worse_mode_in_both_orders(swap):
+    freq = np.logspace(1, 8, 1401)
+    weak = two_pole(freq, 3000, 1e3, 1e6)
+    strong = two_pole(freq, 1000, 1e3, 1e7)
+    common, differential = (strong, weak) if swap else (weak, strong)
+    runs = two_sided_runs(freq, common, differential)
+    margins = {sign: loop_margin(freq, mode_loop(sign, *runs[sign]))[0] for sign in (1, -1)}
+    assert margins[1] == pytest.approx(loop_margin(freq, common)[0], abs=0.1)
+    assert margins[-1] == pytest.approx(loop_margin(freq, differential)[0], abs=0.1)
+    worse = lowest(margins.values())
+    assert worse == pytest.approx(loop_margin(freq, weak)[0], abs=0.1)
+    assert worse < loop_margin(freq, strong)[0] - 20
+
+
+def test_mode_loop_garbled_fails():
+    freq = np.logspace(1, 8, 51)
+    runs = two_sided_runs(freq, two_pole(freq, 1000, 1e3, 1e6), two_pole(freq, 300, 1e3, 1e6))
+    with pytest.raises(MeasureError):
+        mode_loop(0, *runs[1])
+    drivers, loads, throughs = runs[1]
+    with pytest.raises(MeasureError):
+        mode_loop(1, drivers, [loads[0], loads[1][:-1]], throughs)
+    with pytest.raises(MeasureError):
+        mode_loop(-1, drivers, [loads[0], loads[0]], throughs)
 
 
 def test_lowest_margin_in_both_orders():

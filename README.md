@@ -54,13 +54,13 @@ marked unmet stand in signoff/pending with their reasons.
 | thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -67.2 dB | -61.8 dB | -49.3 dB | met |
 | noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 221 uV | 233 uV | 218 uV | unmet |
 | supply current while filtering, worse range | at most 60 uA | 55.0 uA | | | met |
-| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | met |
+| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | unmet: these figures are of the p side opened alone, and opened at both sides the common mode fails |
 | pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | met |
 | startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 47.4 us | 54.2 us | 42.5 us | met |
 | startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 2.3 uV | 2.5 uV | 4.8 uV | met |
 | comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.37 mV | | | met |
 | load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
-| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.0 deg | 61.3 deg | 65.5 deg | met, extracted |
+| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.0 deg | 61.3 deg | 65.5 deg | unmet, extracted: these figures are of the p side opened alone, and opened at both sides the common mode has 35.7 to 46.8 deg |
 | cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | met, extracted |
 | model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.23% | 0.33% | 1.10% | met (model) |
 | logic_bench: failed checks of the logic's testbench (Icarus) | 0 | 0 | | | met |
@@ -82,7 +82,7 @@ item is pending), SIGNOFF PASS for gm_cell and for cmfb_dda. The calibrated-cuto
 since the gm_cell tail fingers were widened to keep saturation at ss, 1.7 V (note "gm_cell: tail
 fingers at the edge of saturation at 1.7 V"). Outside CI, 30 ss mismatch samples put one 100 kHz
 sample at +5.02% (note "Calibrated cutoff with mismatch: the replica against the filter"), and
-`make crossings` leaves that range at +6.12% at ss, 1.7 V and 70 C (pending crossing_ss_hot).
+`make crossings` leaves that range at +6.12% at ss, 1.7 V and 70 C (pending under the function row, now that ss_hot is a sign-off corner).
 
 ## Set-up and test
 

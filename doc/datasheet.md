@@ -79,7 +79,7 @@ Rows of the specification, from the CI run. ss is 1.7 V and 0 C, ff 1.9 V and 70
 | THD, 200 mVpp differential at 5 kHz, 25 kHz range | at most -45 dB | -67.2 dB | -61.8 dB | -49.3 dB | as above |
 | output noise, 100 Hz to 100 kHz, worse range (.noise estimate) | at most 150 uV | 221 uV | 233 uV | 218 uV | as above; **not met** |
 | supply current while filtering, worse range | at most 60 uA | 55.0 uA | | | as above |
-| local loop phase margin, codes 0 and 63, both ranges | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | as above |
+| local loop phase margin, codes 0 and 63, both ranges | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | as above; **not met**: these figures are of the p side opened alone, and opened at both sides the common mode fails |
 | CMFB loop phase margin, every loop | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | as above |
 | start-up, common modes within 10 mV of vcm | at most 100 us | 47.4 us | 54.2 us | 42.5 us | as above |
 | model against transistors, calibrated cutoff, worse range | at most 3% | 0.23% | 0.33% | 1.10% | model from block simulations, against the transistors' calibration |
@@ -171,7 +171,7 @@ bench of the CI run, a transient after calibration).
 
 | cell | form in the benches | checks |
 |---|---|---|
-| gm_cell | extracted from its Magic layout, 27,101 um2 | DRC and LVS clean; local loop 61.3 to 65.5 deg on the extracted cell alone |
+| gm_cell | extracted from its Magic layout, 27,101 um2 | DRC and LVS clean; local loop 61.3 to 65.5 deg on the extracted cell alone with the p side opened alone, and 35.7 to 46.8 deg in the common mode with both sides opened (`signoff sim signoff/gm_cell.toml local_loop` at the five corners), so not met |
 | cmfb_dda | extracted from its Magic layout, 6209 um2 | DRC and LVS clean; CMFB loop 67.1 to 70.3 deg on the extracted cells alone |
 | tune_dac, ref_ladder, rep_switch, strongarm, bias_gen, tune_hold | xschem schematics with junction areas | simulated in every bench |
 | dowtune_cal | SystemVerilog, Icarus through d_cosim in the benches | testbench, reset test, OpenROAD flow |

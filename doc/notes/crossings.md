@@ -31,4 +31,4 @@ at the edge of saturation at 1.7 V"), which the longer warm-up removed; start-up
 
 An earlier run (cmfb_dda extracted, gm_cell a schematic, before the larger MN8 and MN4) gave
 +5.97% at ss and 70 C and -4.21% at ff and 0 C in the 100 kHz range, and missed start-up
-everywhere. The case stays listed (crossing_ss_hot) until the local loop is fast enough.
+everywhere. ss at 1.7 V and 70 C is now a sign-off corner, and the case stays listed under the function row (dowtune:spec:function) until the local loop is fast enough.
