@@ -22,7 +22,7 @@ xrp2_7 p2_6 p2_s VSS sky130_fd_pr__res_high_po W=0.69 L=89.68
 
 * vb8 and the X level: MN8's copy over the lvt diode
 ivb8 VDD vb8 0.5u
-xmn3 vb8 vb8 vxref VSS sky130_fd_pr__nfet_01v8 W=6.6667 L=4 ad=1.933 as=1.933 pd=13.91 ps=13.91
+xmn3 vb8 vb8 vxref VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn4 vxref vxref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbcp: wide diode

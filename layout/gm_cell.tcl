@@ -2,8 +2,8 @@
 
 # Device sizes in um, as in the schematic xschem/gm_cell.sch
 set tail_w   4    ; set tail_l   6     ;# MP20, MP21 tail fingers
-set in_w     8    ; set in_l     4     ;# MP1, MP2, each two halves of W=4 (MP1_1, MP1_2)
-set sink_w   2.5  ; set sink_l   20    ;# MN4, MN5 I4 sinks
+set in_w     8    ; set in_l     1.5   ;# MP1, MP2, each two halves of W=4 (MP1_1, MP1_2)
+set sink_w   2.5  ; set sink_l   20    ;# MN4, MN5 I4 sinks, two units a side
 set cg_w     40   ; set cg_l     4     ;# MN8, MN9 common gates
 set unit_w   1    ; set unit_l   16    ;# MN6, MN7, MN12, MN13, MN16, MN18 mirror units
 set ncasc_w  1.25 ; set ncasc_l  1     ;# MN14, MN15 output cascodes
@@ -366,8 +366,9 @@ chain [expr {-$in_pitch - $group_gap - 2 * $in_pitch}] $y_pair \
     [list DP1 pfet_01v8_lvt $half_w $in_l MP1_1 pfet_01v8_lvt $half_w $in_l]
 mirror {DP1 DP2 MP1_1 MP1_2}
 dummy DP1 ; dummy DP2
-strap MP1_1 r ; stub MP1_1 l c3 dp ; stub MP1_1 g c2 inp
-strap MP1_2 l ; stub MP1_2 r c3 dp ; stub MP1_2 g c2 inp
+# MP1's gate vias sit outwards, clear of the outer tail fingers' drain stubs
+strap MP1_1 r ; stub MP1_1 l c3 dp ; stub MP1_1 g c2 inp -0.3
+strap MP1_2 l ; stub MP1_2 r c3 dp ; stub MP1_2 g c2 inp 0.3
 strap MP2_1 l ; stub MP2_1 r c3 dn ; stub MP2_1 g c2 inn
 strap MP2_2 r ; stub MP2_2 l c3 dn ; stub MP2_2 g c2 inn
 tap DP1 tl c2 sp
@@ -375,18 +376,21 @@ tap DP2 tr c2 sp
 tap MP2_1 tl c2 sn
 tap MP2_2 tr c2 sn
 
-# Middle row: MN4, MN8 (turned), MN10 MN11, MN9, MN5
+# Middle row: MN4_1 MN4_2, MN8 (turned), MN10 MN11, MN9, MN5_2 MN5_1. Each sink pair shares a
+# ring and has its drains on either side of the shared ring bar.
 set tri_pitch [expr {$tri_l + 2 * $ring_x}]
 chain [expr {-$tri_pitch}] $y_mid [list MN10 nfet_01v8 $tri_w $tri_l MN11 nfet_01v8 $tri_w $tri_l]
 set cg_x   [expr {-$tri_pitch - $group_gap - $cg_w / 2.0 - $ring_y(n)}]
-set sink_x [expr {$cg_x - $cg_w / 2.0 - $ring_y(n) - $group_gap - $sink_l / 2.0 - $ring_x}]
+set sink_ring [expr {$cg_x - $cg_w / 2.0 - $ring_y(n) - $group_gap - 2 * ($sink_l + 2 * $ring_x)}]
 device MN8 nfet_01v8 $cg_w $cg_l $cg_x $y_mid 1
 device MN9 nfet_01v8 $cg_w $cg_l [expr {-$cg_x}] $y_mid 1
-device MN4 nfet_01v8 $sink_w $sink_l $sink_x $y_mid
-device MN5 nfet_01v8 $sink_w $sink_l [expr {-$sink_x}] $y_mid
+chain $sink_ring $y_mid [list MN4_1 nfet_01v8 $sink_w $sink_l MN4_2 nfet_01v8 $sink_w $sink_l]
+mirror {MN4_1 MN5_1 MN4_2 MN5_2}
 
-strap MN4 l ; stub MN4 r c3 dp ; stub MN4 g c3 vbn
-strap MN5 r ; stub MN5 l c3 dn ; stub MN5 g c3 vbn
+strap MN4_1 l ; stub MN4_1 r c3 dp ; stub MN4_1 g c3 vbn
+strap MN4_2 r ; stub MN4_2 l c3 dp ; stub MN4_2 g c3 vbn
+strap MN5_1 r ; stub MN5_1 l c3 dn ; stub MN5_1 g c3 vbn
+strap MN5_2 l ; stub MN5_2 r c3 dn ; stub MN5_2 g c3 vbn
 stub MN8 g c3 vb8 ; stub MN9 gb c3 vb8
 set xp_x -23.0
 stub MN8 l c4 xp [expr {$xp_x - $cg_x}]
@@ -394,8 +398,8 @@ stub MN9 l c4 xn [expr {$cg_x - $xp_x}]
 stub MN10 l c4 xp ; stub MN10 gb c4 vtune
 stub MN11 r c4 xn ; stub MN11 gb c4 vtune
 bridge MN10 MN11
-tap MN4 bl c4 VSS
-tap MN5 br c4 VSS
+tap MN4_1 bl c4 VSS
+tap MN5_1 br c4 VSS
 tap MN10 bl c4 VSS
 tap MN11 br c4 VSS
 ring_tap [expr {$cg_x - $cg_w / 2.0 - $ring_y(n)}] [expr {$y_mid - $cg_l / 2.0 - $ring_x}] -1 c4 VSS

@@ -29,14 +29,14 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn_f}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {iref diode, two units of gm_cell's I4 sink for 1 uA} 40 -60 0 0 0.2 0.2 {}
+T {iref diode, two of gm_cell's I4 sink units for 1 uA} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1_2 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn_f}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
-T {iref diode, two units of gm_cell's I4 sink for 1 uA} 460 -60 0 0 0.2 0.2 {}
+T {iref diode, two of gm_cell's I4 sink units for 1 uA} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l10 lab=vbn_f}
@@ -133,13 +133,13 @@ C {devices/lab_pin.sym} 1240 480 0 0 {name=l63 lab=vbp_f}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l64 lab=p3_s}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l65 lab=VDD}
 T {0.5 uA into the vb8 stack} 1300 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MN3 L=4 W=6.6667 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.9333 as=1.9333 pd=13.9134 ps=13.9134 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MN3 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l66 lab=vb8_f}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l67 lab=vb8_f}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l68 lab=vxref}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l69 lab=VSS}
-T {copy of gm_cell's MN8 at the same W/L, L and current density} 1720 420 0 0 0.2 0.2 {}
+T {copy of gm_cell's MN8 at 0.5 of its 2.5 uA, same L and current density} 1720 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 480 0 0 {name=MN4 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l70 lab=vxref}

@@ -32,30 +32,30 @@ C {devices/lab_pin.sym} -600 -355 0 1 {name=l3 lab=tp}
 C {sky130_fd_pr/pfet_01v8.sym} -620 -310 0 0 {name=MP20[7:1] L=6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -640 -310 0 0 {name=l4 lab=vbp}
 C {devices/lab_pin.sym} -600 -310 0 1 {name=l5 lab=VDD}
-T {7 fingers of 0.5 uA; W=4 keeps 120 mV
+T {7 fingers of 0.5 uA (I4 + I8); W=4 keeps 120 mV
 above Vdsat at ss, 1.7 V, 0 C} -570 -335 0 0 0.15 0.15 {}
 N -600 -280 -600 -250 {lab=sp}
 N -600 -250 -400 -250 {lab=sp}
 C {devices/lab_pin.sym} -500 -250 0 0 {name=l6 lab=sp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -220 0 0 {name=MP1[2:1] L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -220 0 0 {name=MP1[2:1] L=1.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -640 -220 0 0 {name=l7 lab=inp}
 C {devices/lab_pin.sym} -600 -220 0 1 {name=l8 lab=sp}
 T {lvt, two halves in a common centroid;
-L=4 keeps Vsd for THD at ff} -570 -245 0 0 0.15 0.15 {}
+L=1.5 keeps sp's gate charge low (CM loop)} -570 -245 0 0 0.15 0.15 {}
 N -600 -190 -600 -160 {lab=dp}
 C {devices/lab_pin.sym} -600 -175 0 0 {name=l9 lab=dp}
-C {sky130_fd_pr/nfet_01v8.sym} -620 -130 0 0 {name=MN4 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -620 -130 0 0 {name=MN4[2:1] L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -640 -130 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} -600 -130 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -600 -100 0 0 {name=l12 lab=VSS}
-T {I4 = 0.5 uA; L=20 for
-low flicker noise} -570 -150 0 0 0.15 0.15 {}
+T {I4 = 1 uA in two bias units, for gm1 (sp pole)
+and MP1's Vsd at ff; L=20 for flicker} -570 -150 0 0 0.15 0.15 {}
 
 T {common gate and loop sinks} -470 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -420 -220 0 0 {name=MN8 L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -440 -220 0 0 {name=l13 lab=vb8}
 C {devices/lab_pin.sym} -400 -220 0 1 {name=l14 lab=VSS}
-T {3 uA, weak inversion for gm8;
+T {2.5 uA, weak inversion for gm8;
 160 um2 for flicker} -370 -210 0 0 0.15 0.15 {}
 N -400 -190 -400 -130 {lab=xp}
 N -400 -130 -400 -100 {lab=xp}
@@ -198,13 +198,13 @@ T {as MP20} 680 -330 0 0 0.15 0.15 {}
 N 600 -280 600 -250 {lab=sn}
 N 600 -250 400 -250 {lab=sn}
 C {devices/lab_pin.sym} 500 -250 0 1 {name=l106 lab=sn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -220 0 1 {name=MP2[2:1] L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -220 0 1 {name=MP2[2:1] L=1.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 -220 0 1 {name=l107 lab=inn}
 C {devices/lab_pin.sym} 600 -220 0 0 {name=l108 lab=sn}
 T {as MP1} 680 -240 0 0 0.15 0.15 {}
 N 600 -190 600 -160 {lab=dn}
 C {devices/lab_pin.sym} 600 -175 0 1 {name=l109 lab=dn}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -130 0 1 {name=MN5 L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -130 0 1 {name=MN5[2:1] L=20 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 -130 0 1 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 600 -100 0 1 {name=l112 lab=VSS}

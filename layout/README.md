@@ -45,7 +45,7 @@ resistors are turned by 90 degrees, so that their long side lies along the rows.
 | output cascodes, range NMOS | MN14_1 to MN14_4, MN34_2 to MN34_4, MN31 MN33, MN30 MN32, MN35_2 to MN35_4, MN15_4 to MN15_1 | sources (MN34, MN35: drains) up to the unit channel, drains down to channel 6, gates up to channel 5 (MN34, MN35: down to channel 6) |
 | units, lower | D nL pL nO4 pL nL pO3 nO1 pC nL pL nO2 pL nL D | drains and gates up to the unit channel |
 | units, upper | D pL nL pO2 nL pL nC pO1 nO3 pL nL pO4 nL pL D | drains and gates down to the unit channel |
-| middle | MN4, MN8 (turned), MN10 MN11, MN9, MN5 | drains, vbn and vb8 up to channel 3, X and vtune down to channel 4 |
+| middle | MN4_1 MN4_2, MN8 (turned), MN10 MN11, MN9, MN5_2 MN5_1 | drains, vbn and vb8 up to channel 3, X and vtune down to channel 4 |
 | input pair | DP1 MP1_1, MP2_1 MP2_2, MP1_2 DP2 in three wells (sp, sn, sp) | gates and well taps up to channel 2, drains down to channel 3 |
 | tail | DT1 MP20_1 to MP20_7, MP21_7 to MP21_1 DT2 | drains down to channel 2, sources and gates up to channel 1 |
 | resistors | RT1, the R1 stack, RT2, all lying horizontally | ends down to channel 1 |
@@ -59,13 +59,14 @@ in the middle. The four output units of a side centre 4.4 um off the middle. Eve
 unit on each side. The upper row has its drains on the right and its gate vias 3 um left of
 centre, the lower row the reverse, so no two stubs in the unit channel share a column.
 
-MP1 and MP2 are each drawn as two halves of W=4 L=4 (MP1[1] and MP1[2], MP2[1] and MP2[2] in the
+MP1 and MP2 are each drawn as two halves of W=4 L=1.5 (MP1[1] and MP1[2], MP2[1] and MP2[2] in the
 schematic) in the order MP1 MP2 MP2 MP1 with a dummy at each end. Their wells are tied to their sources, so the sp well is split in two around the sn well.
 The R1 stack holds, from the top, a dummy, R1_1 R1_6 R1_2 R1_5 R1_3 R1_4 and a dummy. The p half
 (R1_1 to R1_3) and the n half alternate, and the n half is the mirror image of the p half one
 place lower. The dummies have both ends on the ring (VSS). RT1 and RT2 lie on the stack's bottom
-line, one on each side, with their rings on the stack's ring. The tail fingers, MN4 and MN5,
-and MN8 and MN9 are mirror images about the centre line, and so are the loads.
+line, one on each side, with their rings on the stack's ring. The tail fingers, the sink pairs
+MN4 and MN5, and MN8 and MN9 are mirror images about the centre line, and so are the loads. Each
+sink pair shares a ring, with both drains next to the shared ring bar.
 
 | channel, from the bottom | tracks |
 |---|---|
@@ -87,9 +88,9 @@ rise at the left edge. These columns are written for the present unit pitch of 1
 
 The cell is about 287 by 94 um, 27,101 um2 (signoff's gm_cell.area_um2), and its width is set by the
 resistor row and the two rows of fifteen L=16 units. The wiring of the extracted cell (signoff
-pex, parasitics "c") is 156 fF on dp and 153 fF on dn. About 89 fF of each are the thirteen
+pex, parasitics "c") is 159 fF on dp and 157 fF on dn. About 89 fF of each are the thirteen
 units' own gate contacts, which give 6.8 fF in an extraction of one generated unit. dp and dn,
-xp and xn, tp and tn, and outp and outn differ by 3.0 fF or less. sp has 9 fF more than sn,
+xp and xn, tp and tn, and outp and outn differ by 3.0 fF or less. sp has 6 fF more than sn,
 because it carries both wells of MP1.
 
 ## Changing a size
