@@ -116,6 +116,13 @@ calibrate: all
 flow:
 	bash flow/run.sh
 
+# The 100 kHz tone, the range changes and the common-mode charge steps, at the five corners, outside CI
+.PHONY: transients
+transients: all
+	@mkdir -p build
+	signoff sim benches/transients.toml transients --samples 0 -j 5 --out build/transients > build/transients.log 2>&1; \
+	  status=$$?; grep -E '^(transients|Error)' build/transients.log; exit $$status
+
 # The common mode of each filter cell's local loops in the whole circuit, at the five corners, outside CI
 .PHONY: cell-modes
 cell-modes: all

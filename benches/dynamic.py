@@ -1,4 +1,5 @@
-"""Calibration with the logic acting, then .noise, tones and range changes at the stored codes."""
+"""Calibration with the logic acting, then .noise in both ranges and the 25 kHz range's tone at the
+stored codes. The 100 kHz tone and the range changes are in benches/transients.py."""
 
 import math
 import re
@@ -162,16 +163,26 @@ def range_change(folder, header, netlist, settings, vdd, first, second):
     return found
 
 
+def calibrated_settings(folder, header, netlist, vdd):
+    """The stored setting of each range from the calibration with the logic acting, quarter step on."""
+    codes, halves, _, _ = calibration.calibrate(folder, header, netlist, vdd)
+    return {range_name: {"hold_code": codes[range_name], "hold_half": halves[range_name], "hold_quarter": 1}
+            for range_name in RANGES}
+
+
+def tone_figures(folder, header, netlist, settings, range_name):
+    thd, cm1, cm2 = tone(folder, header, netlist, settings[range_name], range_name)
+    return {f"thd{range_name}_db": thd, f"tone{range_name}_cm1_mv": 1e3 * cm1, f"tone{range_name}_cm2_mv": 1e3 * cm2}
+
+
 def figures():
     folder, header, netlist, vdd = bench.context()
-    codes, halves, _, _ = calibration.calibrate(folder, header, netlist, vdd)
-    settings = {range_name: {"hold_code": codes[range_name], "hold_half": halves[range_name], "hold_quarter": 1}
-                for range_name in RANGES}
+    settings = calibrated_settings(folder, header, netlist, vdd)
     probes = output_devices(netlist)
     found = {}
     for range_name in RANGES:
-        found[f"code{range_name}"] = codes[range_name]
-        found[f"half{range_name}"] = halves[range_name]
+        found[f"code{range_name}"] = settings[range_name]["hold_code"]
+        found[f"half{range_name}"] = settings[range_name]["hold_half"]
     levels = {}
     for range_name in RANGES:
         levels[range_name], top, op_error, gain_error = noise(folder, header, netlist, settings[range_name],
@@ -183,15 +194,8 @@ def figures():
             print(f"note: {range_name} noise contributor {rank}: {device} {1e6 * value:.2f} uVrms")
     found["noise_uvrms"] = 1e6 * max(levels.values())
 
-    for range_name in RANGES:
-        thd, cm1, cm2 = tone(folder, header, netlist, settings[range_name], range_name)
-        found[f"thd{range_name}_db"] = thd
-        found[f"tone{range_name}_cm1_mv"] = 1e3 * cm1
-        found[f"tone{range_name}_cm2_mv"] = 1e3 * cm2
+    found.update(tone_figures(folder, header, netlist, settings, "25k"))
     found["thd_db"] = found["thd25k_db"]
-
-    found.update(range_change(folder, header, netlist, settings, vdd, "25k", "100k"))
-    found.update(range_change(folder, header, netlist, settings, vdd, "100k", "25k"))
     return found
 
 

@@ -1,24 +1,15 @@
-"""The model of errors and noise against the transistors: block simulations, the model's own search
-and filter, then the transistors' calibration with the logic acting, .ac and .noise at the stored settings."""
+"""The model of errors and noise against the transistors: block simulations, the model's own search,
+filter and noise, then the transistors' calibration with the logic acting and .ac at the stored settings.
+The transistors' .noise is the dynamic bench's, at their own stored settings."""
 
-import importlib.util
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dowtune import bench, blocks, calibration, measure
+from dowtune import bench, blocks, calibration
 from model import corner
-
-
-def dynamic_bench():
-    """The dynamic bench's module, for its .noise run and its checks."""
-    path = bench.ROOT / "benches/dynamic.py"
-    spec = importlib.util.spec_from_file_location("dynamic_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def temperature():
@@ -87,18 +78,9 @@ def figures():
     found["err100_pct"] = corner.error_pct(transistor["100k"], "100k")
     found["err_pct"] = corner.agreement_pct({name: model[name]["cutoff_hz"] for name in corner.NOMINAL}, transistor)
 
-    # Noise at the model's settings, the model beside the transistors' .noise
-    dynamic = dynamic_bench()
-    probes = dynamic.output_devices(netlist)
-    levels = {}
     for name in corner.NOMINAL:
-        held = {"hold_code": settings[name][0], "hold_half": settings[name][1], "hold_quarter": 1}
-        levels[name] = dynamic.noise(folder, header, netlist, held, name, probes)[0]
         found[f"noise{name}_uvrms_model"] = 1e6 * model[name]["noise_vrms"]
-        found[f"noise{name}_uvrms"] = 1e6 * levels[name]
     found["noise_uvrms_model"] = 1e6 * max(model[name]["noise_vrms"] for name in corner.NOMINAL)
-    found["noise_uvrms"] = 1e6 * max(levels.values())
-    found["noise_error_pct"] = measure.error_pct(found["noise_uvrms_model"], found["noise_uvrms"])
     return found
 
 

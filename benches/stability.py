@@ -27,12 +27,6 @@ CMFB_LOOPS = [("cmfb1", "spice/biquad.spice", "xdut.xfilter", "xcmfb1", "vcmfb1"
               ("cmfb2", "spice/biquad.spice", "xdut.xfilter", "xcmfb2", "vcmfb2"),
               ("cmfbr", "spice/replica.spice", "xdut.xrep", "xcmfb", "vcmfbr")]
 
-# Charge steps on the common modes of node 1 and the outputs, in the held deck
-CM_CHARGE = 5e-15
-CM_STEPS = {"cm1": 1e-6, "cm2": 21e-6}
-CM_TRAN = "tran 20n 41u"
-SETTLE_SHARE = 0.05
-
 
 def transistors(lines, gate_net, channel_net=None):
     """Indices of the transistor lines whose gate, and neither drain nor source, is on gate_net; with
@@ -192,10 +186,7 @@ def probed_levels(folder, loops=CMFB_LOOPS):
         text, count = pattern.subn(rf"\g<1>{net}_drive {net} cmfb_dda_open", texts[level])
         if count != 1:
             raise bench.BenchError(f"no single amplifier line {amplifier} driving {net} in {level}")
-        probe = f"v{name}probe {net} {net}_drive dc 0 ac 0\ni{name}probe 0 {net} dc 0 ac 0\n"
-        if name == "cmfb1":
-            probe += charge_steps()
-        probe += ".ends"
+        probe = f"v{name}probe {net} {net}_drive dc 0 ac 0\ni{name}probe 0 {net} dc 0 ac 0\n.ends"
         texts[level] = re.sub(r"^\.ends\s*$", probe, text, count=1, flags=re.M)
     paths = {}
     for level, text in texts.items():
@@ -220,44 +211,9 @@ def cmfb_deck(folder, header, netlist, vdd):
                 control += injection_runs(f"{name}_{range_name}_{code}", f"v.{where}.v{name}probe",
                                           f"i.{where}.i{name}probe", f"v({where}.{net}_drive)",
                                           f"v({where}.{net})", f"i(v.{where}.v{name}probe)")
-    control += charge_runs(logic, vdd)
     (folder / "cmfb_dda_open.spice").write_text(open_cmfb_dda(netlist))
     body = "\n".join(['.include "cmfb_dda_open.spice"', ".control", *control, ".endc"])
     return bench.deck(folder, "cmfb", header, netlist, "hold", body, probed_levels(folder))
-
-
-def charge_steps():
-    """Equal current pulses into both sides of node 1 and of the outputs, CM_CHARGE a side."""
-    current = CM_CHARGE / 6e-9
-    lines = []
-    for name, start in CM_STEPS.items():
-        for side in "pn":
-            node = f"n1{side}" if name == "cm1" else f"out{side}"
-            lines.append(f"i{name}{side} 0 {node} dc 0 pulse(0 {current:.6g} {start:g} 1n 1n 5n 1)")
-    return "\n".join(lines) + "\n"
-
-
-def charge_runs(logic, vdd):
-    """A transient in each range at the middle code, filter biased, writing both common modes."""
-    control = []
-    for range_name, level in RANGES.items():
-        control += [f"alter {logic}.vd{bit}[dc]={vdd if 32 >> bit & 1 else 0}" for bit in range(6)]
-        control += [f"alter {logic}.vpd_rep[dc]={vdd}", f"alter {logic}.vrep_rng[dc]=0",
-                    f"alter @vrange[dc]={level * vdd}", f"alter @vrange[pwl] = [ 0 {level * vdd} 1 {level * vdd} ]",
-                    CM_TRAN, "let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n))/2",
-                    "let cm2 = (v(outp) + v(outn))/2", f"wrdata cm_{range_name}.txt cm1 cm2", "destroy all"]
-    return control
-
-
-def settling(folder):
-    result = {}
-    for range_name in RANGES:
-        time, first, second = measure.read_columns(folder / f"cm_{range_name}.txt", 2)
-        starts = list(CM_STEPS.values()) + [time[-1]]
-        for index, (name, signal) in enumerate(zip(CM_STEPS, (first, second))):
-            settle = measure.settling_time(time, signal, starts[index], starts[index + 1], SETTLE_SHARE)
-            result[f"settle_{name}_{range_name}_us"] = settle * 1e6
-    return result
 
 
 def margins(folder, prefix, points=CODES):
@@ -310,7 +266,6 @@ def figures():
             cmfb[name, range_name, code] = margin
             found[f"pm_{name}_{range_name}_{code}_deg"] = margin
             found[f"f_{name}_{range_name}_{code}_mhz"] = unity / 1e6
-    found.update(settling(folder))
     found["pm_local_deg"] = worst_local
     found["pm_cmfb_deg"] = measure.lowest(cmfb.values())
     return found

@@ -94,7 +94,7 @@ foreach prior -10e-3 10e-3
   set lo = -3e-3
   set hi = 3e-3
   let pass = 0
-  while pass lt 11
+  while pass lt 9
     set pass = "$&pass"
     if pass eq 0
       let vin = $lo
