@@ -11,7 +11,7 @@ Dowtune supply current: calibration with the logic acting, then filtering in bot
 .control
 set num_threads=1
 save vdd cal_done vsupply#branch
-tran 20n 452u
+tran 100n 452u
 * Half the final supply as a number: inside .control, {0.5*vdd} reads the node vdd, not the parameter
 let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
 meas tran done_us when v(cal_done)=$&vhalf rise=1
