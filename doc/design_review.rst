@@ -97,7 +97,8 @@ First reading
        point the noise was 365 uV (25 kHz) and 402 uV (100 kHz) at tt, led by MN8 and MN9 of every
        cell at 105 to 121 uV each, and is 195 and 220 uV with the larger MN8 and I4 sinks (C6).
        The W=4 tail fingers, taken for headroom at 1.7 V, put the worse range at 221, 233 and
-       218 uV at tt, ss and ff in the last CI run. Open and listed.
+       218 uV at tt, ss and ff in the CI run of 2026-12-25; after C8 it is 208, 218, 203, 241 and
+       187 uV at the five corners. Open and listed.
    * - R8
      - The model and the transistors each pick a code, and near a code boundary they pick
        neighbours 3.4% apart at ff, above the 3% model limit.
@@ -217,7 +218,9 @@ between them.
      - stability at tt, ss and ff, codes 0 and 63, both ranges: in the sign-off run, with cmfb_dda extracted,
        pm_cmfb is 64.6, 67.4 and 62.6 deg; a 5 fC step a side settles within 5% in 6.8 to 8.5 us
        on node 1 and 5.9 to 6.1 us on the outputs (notes "CMFB loops of the filter and replica"
-       and "CMFB trim: common modes off vcm").
+       and "CMFB trim: common modes off vcm"). The steps now run in `make transients`: at the
+       five corners after C8 they settle in 5.3 to 7.7 us on node 1 and 4.8 to 6.2 us on the
+       outputs, and stability gives pm_cmfb 69.3 to 73.8 deg in the last CI run.
    * - C2
      - The output mirror units take their gates from the loop's high-impedance node, so f_L is 9
        to 22 times f0 in the 100 kHz range, and that range's response has a Q near 0.8.
@@ -227,8 +230,8 @@ between them.
        with the floating capacitors, restored Q but spread the 100 kHz cutoff over the corners by
        5% and was taken out (note "gm_cell: local loop f_L below 40 times f0"). The ladder taps
        take up the nominal lift. Listed as pending (local_loop_40f0). The drawn cell adds about
-       10% to dp's capacitance, and the input pair's W=4 L=4 halves (note "THD at ff fell to
-       -45.0 dB once the input pair was drawn in halves") take a little more.
+       10% to dp's capacitance; the shorter input pair and I4 of 1 uA of C8 raised f_L by about a
+       third.
      - stability prints f_L at every corner: 0.85 to 2.10 MHz. calib prints the lift, the peaking,
        the fall at twice the cutoff and the fitted Q of each range. In the CI run at tt, ss and ff
        the lift is 1.04 to 1.06 (25 kHz) and 1.17 to 1.20 (100 kHz), and Q is 0.72 to 0.73 and
@@ -269,7 +272,7 @@ between them.
        bias_gen's MP9. The replica now takes vcm through a 1 us low-pass, and MP12 keeps MP9
        saturated (note "Start-up: the calibration kicked the filter's common modes").
      - startup runs to 422 us, past cal_done at 384 us and the filter's move to the stored code.
-       In the last CI run (gm_cell and cmfb_dda extracted): 47.4, 54.2 and 42.5 us at tt, ss and
+       In the last CI run (gm_cell and cmfb_dda extracted): 48.6, 55.5 and 43.2 us at tt, ss and
        ff, longer than the 30 to 38 us before the W=4 tail fingers, which load the bias lines.
        The largest error after 110 us is the kick at cal_done, 4.0, 4.8 and 4.0 mV.
    * - C6
@@ -300,7 +303,18 @@ between them.
        and THD is -70.5, -49.6 and -47.8 dB (25 kHz) and -79.0, -60.2 and -59.2 dB (100 kHz) at
        tt, ss and ff. From 25 to 100 kHz node 1's common mode swings by up to 0.84 V and settles
        within 1 mV in 11 to 18 us, the outputs in 8 to 12 us; from 100 to 25 kHz the swing is 62
-       to 91 mV and the settling 7 to 12 us.
+       to 91 mV and the settling 7 to 12 us. The 100 kHz tone and the range changes now run in
+       `make transients` (dynamic keeps the 25 kHz tone): at the five corners after C8 the
+       100 kHz tone moves no common mode by more than 0.52 mV (THD -60.1 to -83.1 dB); from 25
+       to 100 kHz node 1 swings by up to 0.68 V and settles within 1 mV in 9.5 to 22.8 us, the
+       outputs in 8.1 to 22.3 us; from 100 to 25 kHz node 1 swings 65 to 84 mV and settles in
+       7.2 to 11.8 us.
+   * - C8
+     - The local loop's common mode had 36 to 47 deg, hidden by a one-sided break.
+     - high
+     - MP1 halves L=1.5, I4 of 1 uA.
+     - local_loop and stability open both sides: 52.4 deg at worst; in-circuit cells 50.4 deg
+       (make cell-modes).
 
 .. list-table::
    :header-rows: 1
@@ -351,8 +365,10 @@ between them.
 Crossings
 ---------
 
-The corners that the specification's ranges allow beside the three of the sign-off were run
-once with `make crossings` on the design as it now stands (note "Crossings: the 100 kHz cutoff
-misses at ss and 70 C"). Every row that is met at tt, ss and ff also holds there, start-up
-included, except the calibrated 100 kHz cutoff at ss, 1.7 V and 70 C (+6.12%, Q 1.03), which stays
-listed with the local loop (C2). At ff, 0 C that range ends at -4.15%.
+ss at 1.7 V and 70 C (ss_hot) and ff at 1.9 V and 0 C (ff_cold) are sign-off corners now, beside
+tt, ss and ff. The other crossings that the specification's ranges allow, and start-up at ss_hot
+and ff_cold, were run once with `make crossings` on the design as it now stands (note "Crossings:
+the 100 kHz cutoff misses at ss and 70 C"). Every row that is met at tt, ss and ff also holds
+there, start-up included. The calibrated 100 kHz cutoff misses at ss and 70 C (+6.79% at 1.7 V in
+the CI run, +5.84% at 1.9 V, Q 0.91), which stays listed with the local loop (C2). At ff, 0 C that
+range ends at -4.01%.

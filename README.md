@@ -2,9 +2,14 @@
 
 Dowtune is a calibrated second-order Gm-C low-pass filter for the ECG and bioimpedance front end of
 a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to 70 C. Its -3 dB cutoff is 25 kHz or
-100 kHz by the range pin, and a power-up calibration sets it within ±5% of nominal. The filter is a
-fully differential two-integrator loop (Butterworth, Q = 0.707) of four resistively degenerated
-PMOS transconductors held at constant current by a local loop, tuned by a triode NMOS divider. Each
+100 kHz by the range pin, and a power-up calibration sets it within ±5% of nominal. The stored
+setting holds the cutoff within ±5% only near the temperature and supply at which the calibration
+ran. The cutoff at a held setting follows temperature and supply, and a setting calibrated at one
+end of 0 to 70 C fails the ±5% at the other, so rst_n must be pulsed again to recalibrate once the
+temperature or the supply has moved. The filter is a fully differential two-integrator loop,
+Butterworth (Q = 0.707) in the 25 kHz range; the 100 kHz range has a higher Q (near 0.8, and 0.91
+at ss, 1.7 V, 70 C). It is built from four resistively degenerated PMOS transconductors held at
+constant current by a local loop, tuned by a triode NMOS divider. Each
 cell's PMOS loads copy its own DC current, so the common mode of a node needs only a small trim,
 which one CMFB amplifier a node gives with a fast share and a slow integrating share of the same
 size on every node. A replica of the transconductor integrates a reference onto a capacitor of the
@@ -34,55 +39,57 @@ common-mode reference.
 
 ## Results
 
-The figures below come from the last CI run, of 2026-12-25 on a clean clone (`bash .ci/run`, whose
+The figures below come from the last CI run, of 2026-12-26 on a clean clone (`bash .ci/run`, whose
 `make signoff` runs `signoff run` on signoff/dowtune.toml, signoff/gm_cell.toml and
-signoff/cmfb_dda.toml). gm_cell and cmfb_dda are simulated as Magic extracts them from their
-layouts in every bench; the other cells are simulated from their schematics (xschem netlists of
-the leaf cells, hand-written SPICE above them, the calibration logic in Icarus through d_cosim).
-Only the model row's own figure comes from the model (doc/datasheet.md gives the model's other figures). Only SIGNOFF PASS is signed off. gm_cell
-ended SIGNOFF PASS; dowtune and cmfb_dda ended as given at the end of this section, and the rows
-marked unmet stand in signoff/pending with their reasons.
+signoff/cmfb_dda.toml), at the five corners of the sign-off: tt, ss (1.7 V, 0 C), ff (1.9 V,
+70 C), ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C). gm_cell and cmfb_dda are simulated as Magic
+extracts them from their layouts in every bench; the other cells are simulated from their
+schematics (xschem netlists of the leaf cells, hand-written SPICE above them, the calibration logic
+in Icarus through d_cosim). Only the model row's own figure comes from the model. Only SIGNOFF PASS
+is signed off: gm_cell and cmfb_dda ended SIGNOFF PASS, and dowtune SIGNOFF OPEN, with every
+failing item in signoff/pending. A row without a figure at a corner is not run there by the lock.
 
-| Row | Limit | tt | ss (1.7 V, 0 C) | ff (1.9 V, 70 C) | Status |
-|---|---|---|---|---|---|
-| function_tt: cutoff error after calibration, worse range | at most 5% | 0.46% | | | met |
-| function: the same at every corner | at most 5% | 0.46% | 3.37% | 2.29% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -2.42 to +1.45% | -1.74 to +1.67% | -3.98 to +0.68% | met |
-| cutoff_100k, 10 mismatch samples | within ±5% | -0.87 to +2.47% | +0.75 to +4.00% | -3.84 to +1.24% | met |
-| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.39 | 0.31 | 0.52 | met |
-| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.73 | 2.35 | met |
-| thd at 200 mVpp, 5 kHz, 25 kHz range, extracted cells | at most -45 dB | -67.2 dB | -61.8 dB | -49.3 dB | met |
-| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 221 uV | 233 uV | 218 uV | unmet |
-| supply current while filtering, worse range | at most 60 uA | 55.0 uA | | | met |
-| pm_local: local loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 62.0 deg | 60.2 deg | 64.7 deg | unmet: these figures are of the p side opened alone, and opened at both sides the common mode fails |
-| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | met |
-| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 47.4 us | 54.2 us | 42.5 us | met |
-| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 2.3 uV | 2.5 uV | 4.8 uV | met |
-| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.37 mV | | | met |
-| load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.25% | met |
-| gm_cell configuration: local_loop.pm_deg, the drawn cell alone | at least 45 deg | 63.0 deg | 61.3 deg | 65.5 deg | unmet, extracted: these figures are of the p side opened alone, and opened at both sides the common mode has 35.7 to 46.8 deg |
-| cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | met, extracted |
-| model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.23% | 0.33% | 1.10% | met (model) |
-| logic_bench: failed checks of the logic's testbench (Icarus) | 0 | 0 | | | met |
-| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| flow_violations: routing DRC and antenna violations, stock OpenROAD flow | 0 | 0 | | | met |
-| flow_setup: worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns | | | met |
-| flow_hold: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns | | | met |
+| Row | Limit | tt | ss | ff | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.37% | | | | | met |
+| function: the same at every corner | at most 5% | 0.37% | 1.13% | 2.44% | 6.79% | 4.01% | unmet at ss_hot (100 kHz range) |
+| cutoff_25k, 10 mismatch samples | within ±5% | -1.66 to +2.92% | -3.21 to +2.57% | -3.94 to +1.93% | | | met |
+| cutoff_100k, 10 mismatch samples | within ±5% | -3.12 to +2.07% | -0.80 to +2.79% | -4.27 to -0.17% | | | met |
+| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.38 | 0.30 | 0.51 | | | met |
+| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.22 | 1.90 | 2.45 | | | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -65.6 dB | -61.8 dB | -48.6 dB | -69.7 dB | -64.7 dB | met |
+| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 208 uV | 218 uV | 203 uV | 241 uV | 187 uV | unmet |
+| supply current while filtering, worse range | at most 60 uA | 52.4 uA | | | | | met |
+| pm_local: local loop, worse of its differential and common mode, codes 0 and 63, both ranges (one cell on bias_gen and tune_dac) | at least 45 deg | 54.5 deg | 53.8 deg | 54.3 deg | 53.6 deg | 54.7 deg | met |
+| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | 70.8 deg | 70.6 deg | met |
+| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 48.6 us | 55.5 us | 43.2 us | | | met |
+| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 2.8 uV | 2.9 uV | 5.1 uV | | | met |
+| comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.37 mV | | | | | met |
+| load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.22% | 0.19% | 0.24% | 0.20% | 0.23% | met |
+| gm_cell configuration: local_loop.pm_deg, both modes, the drawn cell alone | at least 45 deg | 52.8 deg | 53.8 deg | 52.4 deg | 52.9 deg | 52.7 deg | met, extracted |
+| cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | 68.2 deg | 68.1 deg | met, extracted |
+| model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.29% | 0.32% | 1.03% | | | met (model) |
+| logic_bench: failed checks of the logic's testbench (Icarus) | 0 | 0 | | | | | met |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | | | met |
+| flow_violations: routing DRC and antenna violations, stock OpenROAD flow | 0 | 0 | | | | | met |
+| flow_setup: worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns | | | | | met |
+| flow_hold: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns | | | | | met |
 
-The stretch rows give THD within -55 dB at tt and ss and noise within 100 uV at no corner. Besides
-the rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts) and the
-shape of each range. The 100 kHz range still has a Q near 0.85, because the local loop crosses
-below 40 times f0 (note "gm_cell: local loop f_L below 40 times f0"). The block benches of the
-two drawn cells hold only those cells, biased by bench currents into diodes of bias_gen's sizes,
-with vtune at the X level and at the supply, beyond codes 0 and 63 (benches/local_loop.py,
-benches/cm_loop.py, benches/block_bias.spice). gm_cell (27,101 um2, doc/gm_cell_layout.png) and
-cmfb_dda (6209 um2, doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout
-deck and match their schematics in LVS. The verdicts were: SIGNOFF OPEN for dowtune (every failing
-item is pending), SIGNOFF PASS for gm_cell and for cmfb_dda. The calibrated-cutoff rows are met
-since the gm_cell tail fingers were widened to keep saturation at ss, 1.7 V (note "gm_cell: tail
-fingers at the edge of saturation at 1.7 V"). Outside CI, 30 ss mismatch samples put one 100 kHz
-sample at +5.02% (note "Calibrated cutoff with mismatch: the replica against the filter"), and
-`make crossings` leaves that range at +6.12% at ss, 1.7 V and 70 C (pending under the function row, now that ss_hot is a sign-off corner).
+The stretch rows give THD within -55 dB at every corner but ff, and noise within 100 uV at none.
+Besides the rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts)
+and the shape of each range: the 25 kHz range has Q 0.72 to 0.73, the 100 kHz range 0.76 to 0.91,
+because the local loop's differential mode crosses below 40 times f0 (note "gm_cell: local loop
+f_L below 40 times f0"). Its lift moves with temperature, so the 100 kHz range calibrates to +6.79%
+at ss_hot (listed under the function row). The local loop's margin is the worse of its two modes,
+with both sides of the cell opened at once; inside the whole circuit the common mode of each
+filter cell has 50.4 deg or more at the five corners (`make cell-modes`; note "gm_cell: the local
+loop's common mode at 36 to 47 degrees"). The block benches of the two drawn cells hold only those
+cells, biased by bench currents into diodes of bias_gen's sizes, with vtune at the X level and at
+the supply, beyond codes 0 and 63 (benches/local_loop.py, benches/cm_loop.py,
+benches/block_bias.spice). gm_cell (27,101 um2, doc/gm_cell_layout.png) and cmfb_dda (6209 um2,
+doc/cmfb_dda_layout.png) pass DRC in Magic's rules and the kit's KLayout deck and match their
+schematics in LVS. The three planted faults of dowtune and the layout fault of cmfb_dda were
+caught.
 
 ## Set-up and test
 
@@ -142,8 +149,8 @@ runs at the stored codes, dynamic's later decks, supply and startup keep the who
 | vcm | in | 0.6 V, gates only |
 | iref | in | 1 uA bias current |
 | refp, refn | in | calibration reference, vcm ± 0.125 V |
-| clk | in | 250 kHz calibration clock, may stop once cal_done is high |
-| rst_n | in | power-up reset; calibration starts 20 periods after its release, and cal_done rises 374 us after it |
+| clk | in | 250 kHz calibration clock, may stop once cal_done is high; the calibrated cutoff follows the clock period one for one, so the ±5% figures hold for exactly 250 kHz, and every 1% of clock error adds 1% to the cutoff's error |
+| rst_n | in | power-up reset; calibration starts 20 periods after its release, and cal_done rises 374 us after it; pulse again to recalibrate |
 | range | in | low for 25 kHz, high for 100 kHz, may change with clk stopped |
 | cal_done | out | high once both settings are stored |
 
@@ -161,7 +168,9 @@ These make targets run outside CI, and their last results are recorded in the de
 
 | target | what it runs |
 |---|---|
-| make crossings | span, load, stability, startup and calib at ss and 70 C, ff and 0 C, ff at 1.7 V and 70 C, and tt with poly resistance and MIM capacitance at opposite extremes (benches/crossings.toml) |
+| make crossings | span, load, stability, startup and calib at ss_hot and ff_cold (where CI runs no start-up), ff at 1.7 V and 70 C, and tt with poly resistance and MIM capacitance at opposite extremes (benches/crossings.toml) |
+| make transients | after the transistors' calibration, the 5 kHz tone in the 100 kHz range and a range change in both directions at the stored settings, and a 5 fC common-mode charge step a side on node 1 and on the outputs at code 32 in each range, at the five corners (benches/transients.py) |
+| make cell-modes | the common mode of each filter cell's local loops inside the whole circuit, codes 0 and 63, both ranges, at the five corners (benches/cell_modes.py) |
 | make replica-run | one calibration trial of the replica at tt against Gm*a*V_REF*2T/C_R, codes 16 and 40, both ranges |
 | make comparator-mismatch | the comparator's offset over 10 mismatch seeds at tt |
 | make layout-png | doc/gm_cell_layout.png and doc/cmfb_dda_layout.png from the built layouts |

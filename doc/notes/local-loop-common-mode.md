@@ -70,8 +70,14 @@ always Gq in the 100 kHz range at code 63, and Gin 58.3 deg at best (`make cell-
 vtune's X level rises from 1.23 to 1.63 MHz at tt in the 25 kHz range (1.43 to 1.87 MHz over the
 five corners). The 100 kHz range's lift at tt fell from 1.200 to 1.164, and its spread over the
 five corners narrowed a little, from 1.141 to 1.269 to 1.106 to 1.225 (calib, nominal). The ladder
-taps were moved to follow: R25M from 386.32 to 378.50 um and R100M from 455.03 to 433.34 um (a25
-from 0.14356 to 0.14107, a100 from 0.16478 to 0.15819, ref_ladder's DC bench at tt). That puts the
-nominal calibrated cutoff of the 25 kHz range within -1.58 to +2.10% at the five corners, and of
-the 100 kHz range within -4.01 to +3.40% except +6.79% at ss_hot (calib, nominal, one run a
-corner), which stays listed. The supply current fell from 55.0 to 52.4 uA at tt with I8.
+taps were moved to follow: R25M from 386.32 to 378.50 um (a25 from 0.14356 to 0.14107), centred on
+the five corners, and R100M from 455.03 to 433.34 um (a100 from 0.16478 to 0.15819, ref_ladder's
+DC bench at tt). In the first CI run after that, one of the ten ss samples of the 100 kHz range
+calibrated to +5.51% (the ten at ss averaged +3.6%, at ff +0.3%), so R100M went to 438.51 um,
+where the next CI run still gave +5.51% because that sample's first trial sat within its
+comparator's offset of the threshold, and then to 441.13 um (a100 0.16057). At 441.13 um the 100 kHz
+range gives -3.12 to +2.07%, -0.80 to +2.79% and -4.27 to -0.17% over the ten samples at tt, ss
+and ff, and the 25 kHz range -1.66 to +2.92%, -3.21 to +2.57% and -3.94 to +1.93%. Without
+mismatch the 25 kHz range is within -1.58 to +2.10% at the five corners and the 100 kHz range
+within -4.01 to +0.72% except +6.79% at ss_hot, which stays listed (CI run). The supply current
+fell from 55.0 to 52.4 uA at tt with I8.
