@@ -26,10 +26,11 @@ def model_blocks(folder, header, netlist, vdd, temp):
         replica[range_name]["shares"] = shares
     gm = blocks.gm_table(folder, header, netlist, vdd)
     units = {name: passives[f"c_{name}"] for name in blocks.UNIT_SIZES}
+    leads = {name: passives[name] for name in blocks.LEAD_LENGTHS}
     taps = {name: passives[f"a{name}"] for name in corner.NOMINAL}
     # The comparator's offset is zero without mismatch at every corner (its own bench,
     # benches/blocks/strongarm_offset.sp), so the model's search reads the sign of V_o
-    return corner.Blocks(gm=gm, units=units, taps=taps, replica=replica, offset=0.0, temp=temp)
+    return corner.Blocks(gm=gm, units=units, leads=leads, taps=taps, replica=replica, offset=0.0, temp=temp)
 
 
 def figures():
@@ -41,6 +42,7 @@ def figures():
     parameters = model_blocks(folder, header, netlist, vdd, temp)
     c1, c2 = corner.capacitances(parameters)
     found["c1d_pf"], found["c2d_pf"] = 1e12 * c1, 1e12 * c2
+    found["rz1_kohm"], found["rz2_kohm"] = (1e-3 * parameters.leads[name] for name in ("rz1", "rz2"))
     searched = corner.calibrate(parameters)
     settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
     ports = blocks.two_ports(folder, header, netlist, vdd, settings)

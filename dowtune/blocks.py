@@ -19,6 +19,10 @@ V_REF = 0.25
 # The filter's capacitor units as drawn in the biquad and the replica (W = L, um)
 UNIT_SIZES = {"c2": 19.22, "c1": 18.92, "c1g": 13.59}
 
+# The lead resistor of each node side as drawn in the biquad, res_high_po of W=0.69 (L, um)
+LEAD_WIDTH = 0.69
+LEAD_LENGTHS = {"rz1": 40.56, "rz2": 19.07}
+
 # Frequencies of the replica's integrating node, inside its window of two clock periods
 REPLICA_HZ = (2e3, 10e3, 50e3)
 
@@ -104,25 +108,35 @@ xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp gm_cell
 # Capacitor units and the reference ladder
 
 def passives(folder, header, netlist, vdd):
-    """Capacitance of each drawn MIM unit size and the ladder's tap ratio a of each range."""
+    """Capacitance of each drawn MIM unit size, resistance of each node's lead resistor and the
+    ladder's tap ratio a of each range."""
     units = "\n".join(f"vu{name} u{name} 0 dc 0 ac 1\nxu{name} u{name} 0 sky130_fd_pr__cap_mim_m3_1 W={size} L={size} MF=1"
                       for name, size in UNIT_SIZES.items())
+    leads = "\n".join(f"v{name} {name} 0 dc 0.01\nx{name} {name} 0 0 sky130_fd_pr__res_high_po W={LEAD_WIDTH} L={length}"
+                      for name, length in LEAD_LENGTHS.items())
     body = f"""
 {units}
+{leads}
 vrefp refp 0 {VCM + V_REF / 2}
 vrefn refn 0 {VCM - V_REF / 2}
 xladder 0 refp refn tap25p tap25n tap100p tap100n ref_ladder
 """
     control = ["op", "let a25k = (v(tap25p) - v(tap25n))/(v(refp) - v(refn))",
-               "let a100k = (v(tap100p) - v(tap100n))/(v(refp) - v(refn))", "print a25k a100k",
-               "ac lin 1 10k 10k"]
+               "let a100k = (v(tap100p) - v(tap100n))/(v(refp) - v(refn))", "print a25k a100k"]
+    control += [f"let {name} = -0.01/i(v{name})" for name in LEAD_LENGTHS]
+    control += [f"print {name}" for name in LEAD_LENGTHS]
+    control += ["ac lin 1 10k 10k"]
     control += [f"let c_{name} = imag(i(vu{name}))/(-2*pi*1e4)" for name in UNIT_SIZES]
     control += [f"print c_{name}" for name in UNIT_SIZES]
     path = _write(folder, "passives", header, netlist, body, control)
-    found = bench.values(bench.run(path), ["a25k", "a100k"] + [f"c_{name}" for name in UNIT_SIZES])
+    names = ["a25k", "a100k"] + list(LEAD_LENGTHS) + [f"c_{name}" for name in UNIT_SIZES]
+    found = bench.values(bench.run(path), names)
     for name in UNIT_SIZES:
         if not 0.1e-12 < found[f"c_{name}"] < 5e-12:
             raise bench.BenchError(f"a MIM unit {name} of {found[f'c_{name}'] * 1e12:.3f} pF is not a unit's size")
+    for name in LEAD_LENGTHS:
+        if not 1e3 < found[name] < 1e5:
+            raise bench.BenchError(f"a lead resistor {name} of {found[name]:.4g} ohm is not the drawn size")
     return found
 
 

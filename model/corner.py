@@ -31,10 +31,12 @@ class Blocks:
     """What the block simulations give at one corner.
 
     gm: {(range, half, quarter): Gm at codes 0 to 63}; units: capacitance of each drawn unit size;
-    taps: {range: a}; replica: {range: {"c_node", "g_r", "shares"}}, the node in a window; offset: the comparator's, in volts.
+    leads: resistance of one lead resistor of each node (rz1, rz2); taps: {range: a};
+    replica: {range: {"c_node", "g_r", "shares"}}, the node in a window; offset: the comparator's, in volts.
     """
     gm: dict
     units: dict
+    leads: dict
     taps: dict
     replica: dict
     offset: float = 0.0
@@ -64,17 +66,23 @@ def calibrate(blocks):
     return found
 
 
+def nodes(blocks):
+    return loop.nodes(blocks.units, blocks.design, blocks.leads)
+
+
 def capacitances(blocks):
-    return loop.node_capacitances(blocks.units, blocks.design)
+    node1, node2 = nodes(blocks)
+    return node1.total, node2.total
 
 
 def filter_figures(blocks, ports, range_name):
     """Cutoff, the ideal cutoff of one cell's Gm, and the output noise of the filter at the setting
     whose two-ports are given (freq, y11, y12, y21, y22, ycmfb, noise_cell, noise_cmfb)."""
-    c1, c2 = capacitances(blocks)
+    node1, node2 = nodes(blocks)
+    c1, c2 = node1.total, node2.total
     resistance = blocks.design["source_resistance"]
     freq = ports["freq"]
-    gain, _, _ = loop.response(freq, ports, c1, c2, ports["ycmfb"], resistance)
+    gain, _, _ = loop.response(freq, ports, node1, node2, ports["ycmfb"], resistance)
     cutoff = loop.cutoff(freq, gain)
     gm = float(np.real(ports["y21"][np.argmin(np.abs(freq - 1e3))]))
     found = {"cutoff_hz": cutoff, "single_cell_hz": loop.single_cell_cutoff(gm, c1, c2),
@@ -86,7 +94,7 @@ def filter_figures(blocks, ports, range_name):
     parts = {name: np.interp(np.log(noise_freq), np.log(freq), ports[name].real)
              + 1j * np.interp(np.log(noise_freq), np.log(freq), ports[name].imag)
              for name in ("y11", "y12", "y21", "y22", "ycmfb")}
-    density = loop.output_noise_density(noise_freq, parts, c1, c2, parts["ycmfb"], resistance, cell_density,
+    density = loop.output_noise_density(noise_freq, parts, node1, node2, parts["ycmfb"], resistance, cell_density,
                                         cmfb_density, blocks.temp)
     found["noise_vrms"] = measure.band_rms(noise_freq, density, *NOISE_BAND)
     return found

@@ -13,37 +13,46 @@ xg12 VDD VSS n1p n1n outp outn vtune rng vbp vbn vb8 vbcp gm_cell
 xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda
 xcmfb2 VDD VSS outp outn vcm ibn_cmfb2 vcmfb2 cmfb_dda
 
+* Lead resistors in series with the floating units put a zero at 1/(2*Rz*Cf), 230 ns at tt, on both
+* nodes. Its phase lead cancels the cells' excess phase, which lifted the 100 kHz cutoff and Q. The
+* lag goes with the calibrated F, so with R1 times C, and Rz is res_high_po on MIM, so the lead
+* follows it over process. The part that follows the loop's gm over temperature is left.
+xrz1p n1p c1p VSS sky130_fd_pr__res_high_po W=0.69 L=40.56
+xrz1n n1n c1n VSS sky130_fd_pr__res_high_po W=0.69 L=40.56
+xrz2p outp c2p VSS sky130_fd_pr__res_high_po W=0.69 L=19.07
+xrz2n outn c2n VSS sky130_fd_pr__res_high_po W=0.69 L=19.07
+
 * C1d: eight floating units, half each way round so both nodes see the same plate, and a grounded
 * half unit a side. The grounded part sets node 1's common-mode pole below the cells' own poles;
 * the floating units are shrunk by it so that C1d stays 6 pF.
-xc1a1 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1a2 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1a3 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1a4 n1p n1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1b1 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1b2 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1b3 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
-xc1b4 n1n n1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a1 c1p c1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a2 c1p c1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a3 c1p c1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1a4 c1p c1n sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b1 c1n c1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b2 c1n c1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b3 c1n c1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
+xc1b4 c1n c1p sky130_fd_pr__cap_mim_m3_1 W=18.92 L=18.92 MF=1
 xc1gp n1p VSS sky130_fd_pr__cap_mim_m3_1 W=13.59 L=13.59 MF=1
 xc1gn n1n VSS sky130_fd_pr__cap_mim_m3_1 W=13.59 L=13.59 MF=1
 
 * C2d: sixteen units, the same way
-xc2a1 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a2 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a3 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a4 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a5 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a6 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a7 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2a8 outp outn sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b1 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b2 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b3 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b4 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b5 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b6 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b7 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
-xc2b8 outn outp sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a1 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a2 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a3 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a4 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a5 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a6 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a7 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2a8 c2p c2n sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b1 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b2 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b3 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b4 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b5 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b6 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b7 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
+xc2b8 c2n c2p sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 
 * Estimated wiring and bottom-plate loads: 60 fF a node side for the plates, 20 fF for routing
 cw1p n1p VSS 80f

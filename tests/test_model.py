@@ -58,6 +58,58 @@ def test_node_capacitances_need_every_unit():
         loop.node_capacitances({"c1": 0.7e-12, "c2": 0.75e-12}, corner.DESIGN)
 
 
+def test_lead_resistor_puts_a_zero_into_the_node():
+    node = loop.Node(floating=C1, grounded=0.0, lead=10e3)
+    omega = 1 / (10e3 * C1)
+    admittance = node.admittance(np.array([omega]))[0]
+    assert abs(admittance) == pytest.approx(omega * C1 / math.sqrt(2), rel=1e-9)
+    assert np.angle(admittance, deg=True) == pytest.approx(45.0, rel=1e-9)
+    assert loop.Node(floating=C1, grounded=0.5e-12).total == pytest.approx(C1 + 0.5e-12)
+
+
+def test_nodes_from_unit_counts_and_leads():
+    units = {"c1": 0.7e-12, "c1g": 0.4e-12, "c2": 0.75e-12}
+    node1, node2 = loop.nodes(units, corner.DESIGN, {"rz1": 17e3, "rz2": 8e3})
+    assert node1.floating == pytest.approx(8 * 0.7e-12) and node1.lead == pytest.approx(34e3)
+    assert node2.floating == pytest.approx(16 * 0.75e-12) and node2.lead == pytest.approx(16e3)
+    assert (node1.total, node2.total) == pytest.approx(loop.node_capacitances(units, corner.DESIGN))
+
+
+@pytest.mark.parametrize("args", [(-C1, 0.0, 0.0), (C1, 0.0, -1.0), (0.0, 0.0, 0.0)])
+def test_node_refuses_negative_parts(args):
+    with pytest.raises(ValueError):
+        loop.Node(*args)
+
+
+def test_lead_cancels_the_cells_excess_phase():
+    freq = np.logspace(2, 6, 641)
+    corner_hz = 1e6
+    cell = ideal_cell(freq)
+    lagging = dict(cell, y21=GM / (1 + 1j * freq / corner_hz))
+    tau = 1 / (2 * math.pi * corner_hz)
+    plain, _, _ = loop.response(freq, cell, C1, C2, 0, 10e3)
+    lifted, _, _ = loop.response(freq, lagging, C1, C2, 0, 10e3)
+    led = [loop.Node(floating=c, grounded=0.0, lead=tau / c) for c in (C1, C2)]
+    mended, _, _ = loop.response(freq, lagging, *led, 0, 10e3)
+    assert loop.cutoff(freq, lifted) > 1.02 * loop.cutoff(freq, plain)
+    assert loop.cutoff(freq, mended) == pytest.approx(loop.cutoff(freq, plain), rel=2e-3)
+    # the lead on one node only takes out about half of the lift
+    half, _, _ = loop.response(freq, lagging, led[0], C2, 0, 10e3)
+    assert loop.cutoff(freq, mended) < loop.cutoff(freq, half) < loop.cutoff(freq, lifted)
+
+
+def test_lead_noise_reaches_the_output_above_the_cutoff():
+    # Far above f0, node 2's lead resistors drive the output through its floating units alone
+    freq = np.array([2e6])
+    zero = np.zeros(freq.size)
+    node1 = loop.Node(floating=C1, grounded=0.0)
+    node2 = loop.Node(floating=C2, grounded=0.0, lead=1e3)
+    density = loop.output_noise_density(freq, ideal_cell(freq), node1, node2, 0, 1e-3, zero, zero, 27.0)
+    assert density[0] == pytest.approx(math.sqrt(4 * loop.BOLTZMANN * 300.15 * 1e3), rel=1e-2)
+    quiet = loop.output_noise_density(freq, ideal_cell(freq), node1, loop.Node(C2, 0.0), 0, 1e-3, zero, zero, 27.0)
+    assert quiet[0] < 0.1 * density[0]
+
+
 # loop from two-ports
 
 def test_response_of_ideal_cells_matches_the_formula():
