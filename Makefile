@@ -77,7 +77,7 @@ comparator-mismatch: build/xschem/strongarm.spice
 	$(PYTHON) benches/blocks/strongarm_offset.py --seeds 10 --jobs 2 --run build/blocks/strongarm_offset
 
 # Each block's shortest benches at the crossings of the specification's ranges, one run each
-CROSSINGS := ss_hot,ff_cold,ff_cold_low_supply,ss_hot_high_supply,ff_hot_low_supply,tt_res_high_cap_low,tt_res_low_cap_high
+CROSSINGS := ss_hot,ff_cold,ff_cold_low_supply,ss_hot_high_supply,ff_hot_low_supply,ss_cold_high_supply,tt_cold_low_supply,tt_hot_low_supply,tt_cold_high_supply,tt_hot_high_supply,tt_res_high_cap_low,tt_res_low_cap_high
 crossings: all
 	@mkdir -p build
 	signoff sim benches/crossings.toml span load stability startup calib --corner $(CROSSINGS) --samples 0 -j 4 \

@@ -21,7 +21,7 @@ UNIT_SIZES = {"c2": 19.22, "c1": 18.92, "c1g": 13.59}
 
 # The lead resistor of each node side as drawn in the biquad, res_high_po of W=0.69 (L, um)
 LEAD_WIDTH = 0.69
-LEAD_LENGTHS = {"rz1": 40.56, "rz2": 19.07}
+LEAD_LENGTHS = {"rz1": 32.51, "rz2": 15.16}
 
 # Frequencies of the replica's integrating node, inside its window of two clock periods
 REPLICA_HZ = (2e3, 10e3, 50e3)
