@@ -219,23 +219,22 @@ between them.
        pm_cmfb is 64.6, 67.4 and 62.6 deg; a 5 fC step a side settles within 5% in 6.8 to 8.5 us
        on node 1 and 5.9 to 6.1 us on the outputs (notes "CMFB loops of the filter and replica"
        and "CMFB trim: common modes off vcm"). The steps now run in `make transients`: at the
-       five corners after C8 they settle in 5.3 to 7.7 us on node 1 and 4.8 to 6.2 us on the
+       five corners after C9 they settle in 5.3 to 7.7 us on node 1 and 4.8 to 6.2 us on the
        outputs, and stability gives pm_cmfb 69.3 to 73.8 deg in the last CI run.
    * - C2
      - The output mirror units take their gates from the loop's high-impedance node, so f_L is 9
        to 22 times f0 in the 100 kHz range, and that range's response has a Q near 0.8.
      - high
      - Not fixed. Three recorded attempts with degenerated mirror units either lost the
-       mismatch budget or the input pair's headroom at ff, and a fourth, lead resistors in series
-       with the floating capacitors, restored Q but spread the 100 kHz cutoff over the corners by
-       5% and was taken out (note "gm_cell: local loop f_L below 40 times f0"). The ladder taps
-       take up the nominal lift. Listed as pending (local_loop_40f0). The drawn cell adds about
-       10% to dp's capacitance; the shorter input pair and I4 of 1 uA of C8 raised f_L by about a
-       third.
-     - stability prints f_L at every corner: 0.85 to 2.10 MHz. calib prints the lift, the peaking,
-       the fall at twice the cutoff and the fitted Q of each range. In the CI run at tt, ss and ff
-       the lift is 1.04 to 1.06 (25 kHz) and 1.17 to 1.20 (100 kHz), and Q is 0.72 to 0.73 and
-       0.83 to 0.86: the 25 kHz range is within 5% of 0.707, the 100 kHz range is not.
+       mismatch budget or the input pair's headroom at ff (note "gm_cell: local loop f_L below 40
+       times f0"). Lead resistors in series with the floating capacitors (C9) cancel most of the part of
+       the lag that follows R1 times C, and the ladder taps take up the nominal rest. Listed as
+       pending (local_loop_40f0). The drawn cell adds about 10% to dp's capacitance; the shorter
+       input pair and I4 of 1 uA of C8 raised f_L by about a third.
+     - stability prints f_L at every corner. calib prints the lift, the peaking, the fall at twice
+       the cutoff and the fitted Q of each range. In the CI run at the five corners the lift is
+       0.998 to 1.016 (25 kHz) and 1.014 to 1.061 (100 kHz), and Q is 0.705 to 0.715 and 0.714
+       to 0.760: within 1.1% and 7.5% of 0.707.
    * - C3
      - The stability bench was told which plant has a right-half-plane pole, and gave no figure
        at ff, where node 1's plant is stable.
@@ -304,10 +303,10 @@ between them.
        tt, ss and ff. From 25 to 100 kHz node 1's common mode swings by up to 0.84 V and settles
        within 1 mV in 11 to 18 us, the outputs in 8 to 12 us; from 100 to 25 kHz the swing is 62
        to 91 mV and the settling 7 to 12 us. The 100 kHz tone and the range changes now run in
-       `make transients` (dynamic keeps the 25 kHz tone): at the five corners after C8 the
-       100 kHz tone moves no common mode by more than 0.52 mV (THD -60.1 to -83.1 dB); from 25
+       `make transients` (dynamic keeps the 25 kHz tone): at the five corners after C9 the
+       100 kHz tone moves no common mode by more than 0.61 mV (THD -59.7 to -81.1 dB); from 25
        to 100 kHz node 1 swings by up to 0.68 V and settles within 1 mV in 9.5 to 22.8 us, the
-       outputs in 8.1 to 22.3 us; from 100 to 25 kHz node 1 swings 65 to 84 mV and settles in
+       outputs in 8.1 to 22.3 us; from 100 to 25 kHz node 1 swings 64 to 84 mV and settles in
        7.2 to 11.8 us.
    * - C8
      - The local loop's common mode had 36 to 47 deg, hidden by a one-sided break.
@@ -315,6 +314,11 @@ between them.
      - MP1 halves L=1.5, I4 of 1 uA.
      - local_loop and stability open both sides: 52.4 deg at worst; in-circuit cells 50.4 deg
        (make cell-modes).
+   * - C9
+     - 100 kHz range -5.38% at ff, 1.7 V, 0 C, a crossing not run.
+     - high
+     - Poly lead resistors on C1d and C2d cancel most of the lag following R1 times C.
+     - make crossings: -3.42 to +3.36% at fifteen corners.
 
 .. list-table::
    :header-rows: 1
@@ -366,9 +370,9 @@ Crossings
 ---------
 
 ss at 1.7 V and 70 C (ss_hot) and ff at 1.9 V and 0 C (ff_cold) are sign-off corners now, beside
-tt, ss and ff. The other crossings that the specification's ranges allow, and start-up at ss_hot
-and ff_cold, were run once with `make crossings` on the design as it now stands (note "Crossings:
-the 100 kHz cutoff misses at ss and 70 C"). Every row that is met at tt, ss and ff also holds
-there, start-up included. The calibrated 100 kHz cutoff misses at ss and 70 C (+6.79% at 1.7 V in
-the CI run, +5.84% at 1.9 V, Q 0.91), which stays listed with the local loop (C2). At ff, 0 C that
-range ends at -4.01%.
+tt, ss and ff. The other crossings that the specification's ranges allow (ss and ff at the other
+supply and both temperatures, tt at both supplies and temperatures, tt with the passives at
+opposite extremes), and start-up at ss_hot and ff_cold, are run with `make crossings` (note
+"Crossings of the specification's box"). Every row that is met at tt, ss and ff also holds there,
+start-up included. Without mismatch the calibrated cutoff ends within -1.90 to +1.93% (25 kHz) and
+-3.42 to +3.36% (100 kHz) over those corners and the five of the sign-off.

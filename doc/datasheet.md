@@ -1,23 +1,23 @@
 # Dowtune: calibrated Gm-C low-pass filter, 25 kHz or 100 kHz
 
-Dowtune is a second-order, fully differential Gm-C low-pass filter, Butterworth (Q = 0.707) in the
-25 kHz range; the 100 kHz range has a higher Q (near 0.8, and 0.91 at ss, 1.7 V, 70 C). It is meant
-for the ECG and bioimpedance front end of a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to
-70 C. The range pin selects a -3 dB cutoff of 25 kHz or 100 kHz. After power-up a replica of the
-transconductor is compared against a capacitor and a reference by a successive-approximation
-search, which stores one setting for each range. The cutoff then lands within ±5% of nominal at
-tt, ss and ff with mismatch and at ff, 1.9 V, 0 C; the 100 kHz range misses at ss and 70 C (Open
-items). The stored setting holds the cutoff within ±5% only near the temperature and supply at
-which the calibration ran. The cutoff at a held setting follows temperature and supply, and a
-setting calibrated at one end of 0 to 70 C fails the ±5% at the other, so rst_n must be pulsed
-again to recalibrate once the temperature or the supply has moved.
+Dowtune is a second-order, fully differential Gm-C low-pass filter, Butterworth (Q = 0.707, 0.71
+to 0.76 over the corners in the 100 kHz range). It is meant for the ECG and bioimpedance front end
+of a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to 70 C. The range pin selects a -3 dB
+cutoff of 25 kHz or 100 kHz. After power-up a replica of the transconductor is compared against a
+capacitor and a reference by a successive-approximation search, which stores one setting for each
+range. The cutoff then lands within ±5% of nominal at tt, ss and ff with mismatch and at every
+crossing of 0 to 70 C and 1.7 to 1.9 V without it. The stored setting holds the cutoff within ±5%
+only near the temperature and supply at which the calibration ran. The cutoff at a held setting
+follows temperature and supply, and a setting calibrated at one end of 0 to 70 C fails the ±5% at
+the other, so rst_n must be pulsed again to recalibrate once the temperature or the supply has
+moved.
 
 Every figure below names its run and says where it comes from: the extracted layout (gm_cell and
 cmfb_dda are simulated as Magic extracts them in every bench), the schematic (the other cells, with
 the calibration logic in Icarus through ngspice's d_cosim), or the model. The CI run is `bash
-.ci/run` on a clean clone of 2026-12-25 (the commit "Design review R8: the model's codes against
-the transistors'"), whose `signoff run signoff/dowtune.toml` gave these figures; the plots are
-drawn from the same run by `make datasheet-plots`.
+.ci/run` on a clean clone of 2026-12-26 (the commit "Biquad lead at 180 ns: the 100 kHz mismatch
+draws at ss and ff back within 5%"), whose `signoff run signoff/dowtune.toml` gave these figures;
+the plots are drawn from the same run by `make datasheet-plots`.
 
 ## Block diagram
 
@@ -39,7 +39,10 @@ drawn from the same run by `make datasheet-plots`.
 Each transconductor (gm_cell) is a PMOS pair held at constant current by a local loop, so the
 input appears across a poly resistor R1, and a triode NMOS divider at the tuning voltage sets the
 share of that current that reaches the output mirror. Each node has one common-mode feedback
-amplifier (cmfb_dda) with a fast and a slow trim.
+amplifier (cmfb_dda) with a fast and a slow trim. The floating capacitors of each node sit behind
+a poly lead resistor a side (15.5 kohm on node 1, 7.5 kohm on node 2 at tt), whose zero of about
+180 ns cancels most of the cells' excess phase. That phase would otherwise lift the 100 kHz cutoff
+and Q by an amount that moves over the corners.
 
 ## Pins
 
@@ -83,18 +86,18 @@ sign-off does not run the row; span runs 0 and 70 C at each process corner.
 
 | row | limit | tt | ss | ff | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| cutoff error after calibration, worse range | at most 5% | 0.37% | 1.13% | 2.44% | 6.79%, **not met** | 4.01% | extracted gm_cell and cmfb_dda, schematic others |
-| cutoff, 25 kHz range, 10 samples | within ±5% | -1.66 to +2.92% | -3.21 to +2.57% | -3.94 to +1.93% | | | as above |
-| cutoff, 100 kHz range, 10 samples | within ±5% | -3.12 to +2.07% | -0.80 to +2.79% | -4.27 to -0.17% | | | as above |
-| code 0 over nominal cutoff, worse of 0 and 70 C | at most 0.65 | 0.38 | 0.30 | 0.51 | | | as above |
-| code 63 over nominal cutoff, worse of 0 and 70 C | at least 1.5 | 2.22 | 1.90 | 2.45 | | | as above |
-| THD, 200 mVpp differential at 5 kHz, 25 kHz range | at most -45 dB | -65.6 dB | -61.8 dB | -48.6 dB | -69.7 dB | -64.7 dB | as above |
-| output noise, 100 Hz to 100 kHz, worse range (.noise estimate) | at most 150 uV | 208 uV | 218 uV | 203 uV | 241 uV | 187 uV | as above; **not met** |
+| cutoff error after calibration, worse range | at most 5% | 1.63% | 1.99% | 0.78% | 3.35% | 2.28% | extracted gm_cell and cmfb_dda, schematic others |
+| cutoff, 25 kHz range, 10 samples | within ±5% | -3.47 to +1.81% | -3.55 to +1.74% | -3.05 to +2.65% | | | as above |
+| cutoff, 100 kHz range, 10 samples | within ±5% | -2.22 to +1.01% | -3.31 to +0.30% | -2.12 to +3.85% | | | as above |
+| code 0 over nominal cutoff, worse of 0 and 70 C | at most 0.65 | 0.37 | 0.29 | 0.49 | | | as above |
+| code 63 over nominal cutoff, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.75 | 2.30 | | | as above |
+| THD, 200 mVpp differential at 5 kHz, 25 kHz range | at most -45 dB | -66.3 dB | -62.4 dB | -48.4 dB | -68.2 dB | -64.9 dB | as above |
+| output noise, 100 Hz to 100 kHz, worse range (.noise estimate) | at most 150 uV | 204 uV | 214 uV | 199 uV | 235 uV | 185 uV | as above; **not met** |
 | supply current while filtering, worse range | at most 60 uA | 52.4 uA | | | | | as above |
 | local loop phase margin, worse of both modes, codes 0 and 63, both ranges | at least 45 deg | 54.5 deg | 53.8 deg | 54.3 deg | 53.6 deg | 54.7 deg | as above, one cell on bias_gen and tune_dac |
 | CMFB loop phase margin, every loop | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | 70.8 deg | 70.6 deg | as above |
 | start-up, common modes within 10 mV of vcm | at most 100 us | 48.6 us | 55.5 us | 43.2 us | | | as above |
-| model against transistors, calibrated cutoff, worse range | at most 3% | 0.29% | 0.32% | 1.03% | | | model from block simulations, against the transistors' calibration |
+| model against transistors, calibrated cutoff, worse range | at most 3% | 0.28% | 0.31% | 0.86% | | | model from block simulations, against the transistors' calibration |
 | logic testbench failures | 0 | 0 | | | | | RTL in Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | | | RTL in Icarus |
 | OpenROAD flow: routing DRC and antenna violations | 0 | 0 | | | | | sky130_fd_sc_hd, stock OpenROAD flow, routed |
@@ -103,7 +106,7 @@ sign-off does not run the row; span runs 0 and 70 C at each process corner.
 
 The project's own rows: the comparator's input offset is 0.37 mV sigma over 10 samples at tt
 (at most 0.5 mV; 2.5 mV moves the cutoff by 1%), and a load of 0.2 or 0.3 pF a side moves the
-cutoff by at most 0.22%, 0.19%, 0.24%, 0.20% and 0.23% at the five corners against 0.25 pF (at
+cutoff by at most 0.20%, 0.17%, 0.23%, 0.19% and 0.24% at the five corners against 0.25 pF (at
 most 0.3%). The stretch rows give THD within -55 dB at every corner but ff, and noise within
 100 uV at none. Inside the whole circuit the common mode of each filter cell's local loop has
 50.4 deg or more at the five corners (`make cell-modes`).
@@ -120,20 +123,20 @@ CI run), the cutoff is:
 
 | range | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| 25 kHz | 25.49 kHz (+2.0%) | 23.75 kHz (-5.0%) | 24.63 kHz (-1.5%) | 19.51 kHz (-22.0%) | 32.22 kHz (+28.9%) |
-| 100 kHz | 117.7 kHz (+17.7%) | 109.3 kHz (+9.3%) | 112.5 kHz (+12.5%) | 88.1 kHz (-11.9%) | 151.5 kHz (+51.5%) |
+| 25 kHz | 24.50 kHz (-2.0%) | 22.69 kHz (-9.2%) | 23.92 kHz (-4.3%) | 18.78 kHz (-24.9%) | 31.04 kHz (+24.2%) |
+| 100 kHz | 100.9 kHz (+0.9%) | 91.6 kHz (-8.4%) | 99.8 kHz (-0.2%) | 75.6 kHz (-24.4%) | 131.2 kHz (+31.1%) |
 
-Code 0 gives at most 0.51 times nominal and code 63 at least 1.90 times, in both ranges at 0 and
+Code 0 gives at most 0.49 times nominal and code 63 at least 1.75 times, in both ranges at 0 and
 70 C at tt, ss and ff (span bench, CI run), so the search always has a code on either side of the
 target.
 
-The model (block simulations at each corner, `make model-mismatch`) puts the cutoff at code 32
-with the half step off at 1.000, 0.931 and 0.973 of nominal in the 25 kHz range and 1.146, 1.065
-and 1.107 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would be off by up to
-14.6% at the mid code at those three corners, and by -22% to +52% at ss_hot and ff_cold (load
-bench above). Mismatch adds little to that: f0 follows the square root of G12 times G21, so the
-model's cell terms (0.80% and 0.53% sigma of one cell's Gm) spread the untrimmed cutoff by about
-0.6% and 0.4% sigma (computed from those terms, not drawn).
+The model (block simulations at each corner, `make model-mismatch`) puts the cutoff at code 32 with
+the half step off at 0.962, 0.891 and 0.945 of nominal in the 25 kHz range and 0.986, 0.896 and
+0.983 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would be off by up to 10.9% at
+the mid code at those three corners, and by -25% to +31% at ss_hot and ff_cold (load bench above).
+Mismatch adds little to that: f0 follows the square root of G12 times G21, so the model's cell
+terms (0.80% and 0.53% sigma of one cell's Gm) spread the untrimmed cutoff by about 0.6% and 0.4%
+sigma (computed from those terms, not drawn).
 
 ## Accuracy after calibration
 
@@ -145,44 +148,50 @@ ladder taps):
 
 | corner | range | model mean | model sigma | model draws outside ±5% | transistors, 10 samples |
 |---|---|---|---|---|---|
-| tt | 25 kHz | +0.38% | 1.70% | 0.45% | -1.66 to +2.92% |
-| tt | 100 kHz | +0.24% | 1.21% | 0.01% | -3.12 to +2.07% |
-| ss | 25 kHz | +1.07% | 1.70% | 1.28% | -3.21 to +2.57% |
-| ss | 100 kHz | +1.57% | 1.34% | 0.52% | -0.80 to +2.79% |
-| ff | 25 kHz | -1.32% | 1.69% | 1.33% | -3.94 to +1.93% |
-| ff | 100 kHz | -1.44% | 1.16% | 0.15% | -4.27 to -0.17% |
+| tt | 25 kHz | +0.29% | 1.66% | 0.40% | -3.47 to +1.81% |
+| tt | 100 kHz | -0.63% | 1.30% | 0.01% | -2.22 to +1.01% |
+| ss | 25 kHz | -0.02% | 1.67% | 0.34% | -3.55 to +1.74% |
+| ss | 100 kHz | -1.62% | 1.13% | 0.09% | -3.31 to +0.30% |
+| ff | 25 kHz | -0.62% | 1.70% | 0.39% | -3.05 to +2.65% |
+| ff | 100 kHz | +1.04% | 1.22% | 0.05% | -2.12 to +3.85% |
 
 The model draws 10,000 samples a corner (seed 1) of the four cells' Gm, tune_dac's units, the
 ladder's tap ratio, the MIM units and the comparator's offset. Its cell term comes from the kit's
 mismatch coefficients at the operating point before the input pair's L=1.5 halves and I4 of 1 uA
-(loop units at 0.375 uA, now 0.31 uA), not from a mismatch run.
+(loop units at 0.375 uA, now 0.31 uA), not from a mismatch run. The lead resistors are not drawn:
+their mismatch moves the zero, a second-order term of the cutoff.
 
-Without mismatch the calibrated cutoff is within -1.58 to +2.10% in the 25 kHz range at all five
-corners, and within -4.01 to +0.72% in the 100 kHz range except at ss and 70 C. There the 100 kHz
-range calibrates to +6.79% at 1.7 V (CI run) and +5.84% at 1.9 V (calib outside CI), outside the
-limit, because its lift follows the local loop's excess phase, which grows with temperature. Its
-last trial at 1.7 V decided 1.3 mV from the threshold, about 3.5 sigma of the comparator's offset,
-and a calibration there can store the next half step, which puts it higher still (+9.25% in the same
-run). The miss is listed as open.
+Without mismatch the calibrated cutoff is within -1.90 to +1.93% in the 25 kHz range and within
+-3.42 to +3.36% in the 100 kHz range at the five corners of the sign-off and at the eight other
+corners of `make crossings` (ss and ff at the other supply and both temperatures, tt at both
+supplies and temperatures, tt with the passives at opposite extremes). The 100 kHz range is highest
+at ss and 70 C and lowest at ff, 1.7 V and 0 C: the lead resistors cancel most of the part of the
+cells' excess phase that follows R1 times C, while 2.5 to 4.2% of that range's cutoff still follows
+the loop's gm over 0 to 70 C (note "The 100 kHz cutoff after calibration followed the local loop's
+lag"). Ten mismatch draws at ss_hot and at ff_cold, outside CI (signoff sim calib, seeds 1 to 10),
+end within +0.39 to +3.47% and -3.90 to -1.00% in the 100 kHz range and within -1.33 to +3.33% and
+-4.24 to +1.25% in the 25 kHz range.
 
 ## Noise
 
 The noise is an estimate from .noise at the stored setting (ngspice has no periodic noise
 analysis). Each noise run checks its operating point against .op and its gain against .ac within
-1%. The figure is 208, 218, 203, 241 and 187 uV over 100 Hz to 100 kHz in the worse range at tt,
+1%. The figure is 204, 214, 199, 235 and 185 uV over 100 Hz to 100 kHz in the worse range at tt,
 ss, ff, ss_hot and ff_cold, against the specification's 150 uV, and is not met: the channel noise
 and the flicker noise of the mirror output units and of the CMFB trim sinks leave about 160 uV
 however large the other devices are. The largest single terms in the 100 kHz range are G12's
-common gates MN8 and MN9 at tt, ss and ss_hot and its I4 sink units at ff and ff_cold, 26 to
-53 uV each (the dynamic bench's five largest contributors).
+common gates MN8 and MN9 at all five corners, 29 to 54 uV each (the dynamic bench's five largest
+contributors). The figures are 2 to 6 uV below those of the design before the lead resistors
+(208 to 241 uV in its CI run), with the resistors' own thermal noise in the .noise.
 
 ![output noise](noise.png)
 
 The model, built from each cell's and each CMFB amplifier's noise current and the filter's
-transfer from its node, gives 208.5, 219.5 and 204.4 uV (100 kHz range) and 188.6, 187.6 and
-191.9 uV (25 kHz range) at tt, ss and ff (model bench of the CI run, at the model's settings,
-which equal the transistors' there). The dynamic bench's .noise gives 207.8, 218.2 and 203.4 uV and
-184.8, 182.9 and 191.7 uV, so the model reads 0.1 to 4.8 uV high.
+transfer from its node, and the thermal noise of the lead resistors, gives 204.2, 215.3 and
+200.3 uV (100 kHz range) and 185.7, 185.3 and 188.9 uV (25 kHz range) at tt, ss and ff (model bench
+of the CI run, at the model's settings, which equal the transistors' there). The dynamic bench's
+.noise gives 203.5, 214.3 and 199.3 uV and 182.2, 180.7 and 188.6 uV, so the model reads 0.3 to
+4.6 uV high.
 
 ## Current
 
@@ -208,6 +217,5 @@ replica and comparator powered down (supply bench of the CI run, a transient aft
 
 ## Open items
 
-The output noise, the local loop's bandwidth of 40 times f0, and the 100 kHz cutoff at ss and
-70 C are not met. Each stands with its reason in the project's list of open items, which CI
-prints.
+The output noise and the local loop's bandwidth of 40 times f0 are not met. Each stands with its
+reason in the project's list of open items, which CI prints.

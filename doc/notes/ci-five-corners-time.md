@@ -54,4 +54,5 @@ The first CI run after the fix took 1717 s and 10,510 core-seconds. The next, wi
 tap changed, took 2029 s and 12,673 core-seconds: every run was 20 to 30% slower (calib 151 s a
 run against 125 s) with the same work, and the system reported no stolen time, so the machine's
 speed moves the figure by about that much. With the supply deck's step the work is about 300
-core-seconds smaller again. The README gives the last run.
+core-seconds smaller again. On 2026-12-26 the same work took 15,201 core-seconds and 2475 s (calib
+175 s a run), over the limit again with no bench added; the README gives that run.

@@ -1,55 +1,42 @@
-# Crossings: the 100 kHz cutoff misses at ss and 70 C
+# Crossings of the specification's box
 
 `make crossings` runs span, load, stability, startup and calib once at the corners that the
 specification's ranges allow beside tt, ss and ff (benches/crossings.toml): ss at 1.7 V and 70 C
-and ff at 1.9 V and 0 C, which are now sign-off corners too (ss_hot and ff_cold; CI runs no
-start-up there), ff at 1.7 V and 70 C, and tt with poly resistance and MIM capacitance at opposite
-extremes. Its last run, on 2026-12-26 (gm_cell with the input pair's L=1.5 halves and I4 of 1 uA,
-and cmfb_dda extracted, every other cell a schematic, the ladder taps at R25M 378.50 um and R100M
-441.13 um), gave:
+and ff at 1.9 V and 0 C, which are sign-off corners too (ss_hot and ff_cold; CI runs no start-up
+there), ss and ff at the other supply and both temperatures, tt at both supplies and both
+temperatures, and tt with poly resistance and MIM capacitance at opposite extremes. span runs 0 and
+70 C at each of them. Its last run, on 2026-12-26 (gm_cell and cmfb_dda extracted, every other cell
+a schematic, the biquad's lead resistors of 15.5 and 7.5 kohm a side, the ladder taps at R25M
+363.67 um and R100M 386.75 um; the make target's command with seven runs at once), took 40 minutes
+and gave:
 
 | corner | calib 25 kHz | calib 100 kHz | Q 100 kHz | pm_local | pm_cmfb | startup | load | span, code 0 / code 63 |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 70 C | +2.10% | +6.79% | 0.91 | 53.6 deg | 70.8 deg | 53.5 us | 0.20% | 0.30 / 1.90 |
-| ff, 1.9 V, 0 C | -1.06% | -4.01% | 0.76 | 54.7 deg | 70.6 deg | 44.1 us | 0.23% | 0.51 / 2.45 |
-| ff, 1.7 V, 70 C | -2.01% | -2.76% | 0.79 | 54.2 deg | 69.2 deg | 43.8 us | 0.25% | 0.50 / 2.36 |
-| tt, res high, cap low | -1.28% | -0.07% | 0.80 | 54.3 deg | 71.4 deg | 49.5 us | 0.23% | 0.38 / 2.63 |
-| tt, res low, cap high | +0.28% | +0.53% | 0.81 | 54.3 deg | 70.8 deg | 47.7 us | 0.18% | 0.40 / 1.87 |
+| ss, 1.7 V, 70 C | +1.93% | +3.36% | 0.76 | 53.6 deg | 70.8 deg | 53.5 us | 0.19% | 0.29 / 1.74 |
+| ff, 1.9 V, 0 C | -1.90% | -2.28% | 0.71 | 54.7 deg | 70.6 deg | 44.1 us | 0.24% | 0.48 / 2.30 |
+| ff, 1.7 V, 0 C | -0.64% | -3.42% | 0.71 | 54.4 deg | 70.5 deg | 44.7 us | 0.23% | 0.48 / 2.21 |
+| ss, 1.9 V, 70 C | +1.63% | +2.90% | 0.76 | 54.5 deg | 70.9 deg | 53.4 us | 0.19% | 0.29 / 1.82 |
+| ff, 1.7 V, 70 C | -1.24% | +1.50% | 0.74 | 54.2 deg | 69.2 deg | 43.8 us | 0.23% | 0.48 / 2.21 |
+| ss, 1.9 V, 0 C | +0.20% | -2.04% | 0.72 | 54.8 deg | 73.9 deg | 55.5 us | 0.17% | 0.29 / 1.82 |
+| tt, 1.7 V, 0 C | +0.31% | -2.44% | 0.72 | 53.9 deg | 72.0 deg | 49.4 us | 0.20% | 0.37 / 2.02 |
+| tt, 1.7 V, 70 C | +1.16% | +1.74% | 0.75 | 54.0 deg | 69.8 deg | 48.1 us | 0.21% | 0.37 / 2.02 |
+| tt, 1.9 V, 0 C | -1.57% | -1.89% | 0.72 | 54.8 deg | 72.1 deg | 49.0 us | 0.20% | 0.37 / 2.09 |
+| tt, 1.9 V, 70 C | +0.94% | +1.39% | 0.74 | 54.3 deg | 69.9 deg | 47.8 us | 0.21% | 0.37 / 2.09 |
+| tt, res high, cap low | -0.37% | -3.24% | 0.72 | 54.3 deg | 71.4 deg | 49.5 us | 0.23% | 0.37 / 2.42 |
+| tt, res low, cap high | +0.12% | -0.08% | 0.73 | 54.3 deg | 70.8 deg | 47.7 us | 0.19% | 0.39 / 1.75 |
 
-pm_local is the worse of the local loop's two modes, with both sides of the cell opened at once.
-The 100 kHz range misses at ss and 70 C, and also at ss, 1.9 V and 70 C (+5.84%, calib outside
-make crossings). Its calibrated cutoff follows temperature (hot high, cold low) by more than the
-25 kHz range's, and at ss and 70 C its Q rises to 0.91: the local loop's excess phase grows with
-temperature, and in that range the loop's differential mode crosses far below 40 times f0 (note
-"gm_cell: local loop f_L below 40 times f0"), so its phase moves the cutoff while the taps take up
-only the nominal part. Every other row met at tt, ss and ff holds at every crossing, start-up
-included. In startup's check the whole circuit's trial voltages agree with the calibration without
-the filter core within 8.5 uV. The miss stays listed under the function row (dowtune:spec:function)
-until the local loop is fast enough.
+pm_local is the worse of the local loop's two modes, with both sides of the cell opened at once;
+span gives the greater code-0 ratio and the lesser code-63 ratio of both ranges at 0 and 70 C.
+Every row met at tt, ss and ff holds at every crossing, start-up included, and in startup's check
+the whole circuit's trial voltages agree with the calibration without the filter core within
+16.4 uV. The calibrated 100 kHz cutoff is highest at ss and 70 C and lowest at ff, 1.7 V and 0 C:
+the lead resistors take out most of the part of the local loop's lag that follows R1 times C, but
+2.5 to 4.2% of the cutoff follows the loop's gm over temperature (note "The 100 kHz cutoff after
+calibration followed the local loop's lag").
 
 ## Earlier runs
 
-The run of 2026-12-25, before the input pair and I4 changed (pm_local then read with the p side
-opened alone), gave:
-
-| corner | calib 25 kHz | calib 100 kHz | Q 100 kHz | pm_local | pm_cmfb | startup | load | span, code 0 / code 63 |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 70 C | +3.22% | +6.12% | 1.03 | 60.9 deg | 70.9 deg | 52.2 us | 0.19% | 0.30 to 0.31 / 1.73 to 2.04 |
-| ff, 1.9 V, 0 C | -2.28% | -4.15% | 0.79 | 63.6 deg | 70.6 deg | 42.9 us | 0.23% | 0.49 to 0.52 / 2.35 to 2.88 |
-| ff, 1.7 V, 70 C | -2.77% | +0.72% | 0.85 | 64.6 deg | 69.2 deg | 42.5 us | 0.25% | 0.49 to 0.52 / 2.25 to 2.83 |
-| tt, res high, cap low | -1.98% | -0.13% | 0.84 | 60.2 deg | 71.5 deg | 48.3 us | 0.25% | 0.37 to 0.39 / 2.35 to 2.73 |
-| tt, res low, cap high | +0.56% | +2.83% | 0.88 | 64.5 deg | 70.8 deg | 46.5 us | 0.19% | 0.39 to 0.41 / 1.75 to 2.20 |
-
-The 100 kHz range missed at ss and 70 C and came within 0.9% of the limit at ff and 0 C, and
-startup's check agreed within 9.1 uV.
-
-The run before it, with W=1 tail fingers and 12 periods of warm-up, gave +8.15% (Q 1.06) at ss
-and 70 C and -4.17% at ff and 0 C in the 100 kHz range; startup settled in 29.8 to 37.3 us and its
-check of the first trial agreed within 53 uV. Its repeat with the W=4 fingers and the old warm-up
-failed that check at three crossings (up to 671 uV on the first trial, note "gm_cell: tail fingers
-at the edge of saturation at 1.7 V"), which the longer warm-up removed; start-up then took 42 to
-52 us, against the row's 100 us, because the wider fingers load the bias lines.
-
-An earlier run (cmfb_dda extracted, gm_cell a schematic, before the larger MN8 and MN4) gave
-+5.97% at ss and 70 C and -4.21% at ff and 0 C in the 100 kHz range, and missed start-up
-everywhere.
+The run before the lead resistors, which did not include ff at 1.7 V and 0 C, ss at 1.9 V or tt
+off 1.8 V and 27 C, gave +6.79% (Q 0.91) at ss, 1.7 V and 70 C and -4.01% at ff, 1.9 V and 0 C in
+the 100 kHz range, so that range missed at ss and 70 C. On the same design calib's .ac at the
+stored setting reads -4.55% at ff, 1.7 V and 0 C and +6.17% at ss, 1.9 V and 70 C (note above).

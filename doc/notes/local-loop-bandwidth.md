@@ -79,29 +79,14 @@ square of the allowed sigma and with the voltage the unit spends on its gm (the 
 resistor drop), and that voltage is what MP1 lacks at ff. The other terms of the table already add
 to 0.33%, so 0.35% for the cell would also need a smaller MN10 and I8 term.
 
-## Q restored by lead resistors, not taken
+## Lead resistors in the biquad
 
 The excess phase of each integrator grows as f/f_L, and so does the lead of a resistor R in series
-with a floating capacitor C (2*pi*f*R*C). We tried 20 kohm a side in series with C1d and 10 kohm
-with C2d (res_high_po, W=0.69), on the design with the larger MN8 and MN4, with the ladder taps
-moved by the change of lift at tt (R25M 364.71 um, R100M 372.85 um). calib, nominal, schematic,
-one corner a run:
-
-| corner | Q 25 kHz / 100 kHz | lift 25 kHz / 100 kHz | calibrated error 25 kHz / 100 kHz |
-|---|---|---|---|
-| tt | 0.707 / 0.725 | 1.004 / 1.031 | -0.91% / +3.46% |
-| ss | 0.702 / 0.698 | 0.999 / 1.002 | -1.78% / -1.47% |
-| ff | 0.709 / 0.751 | 1.001 / 1.053 | -0.33% / +4.90% |
-
-Without the resistors the 100 kHz range has Q 0.80 to 0.83 and a lift of 1.17 to 1.21. So the lead
-restores Q within 5% at tt and ss (6% high at ff), but the 100 kHz lift now spreads by 5% over the
-corners against about 3.5% before. The resistor is lowest at ff (low poly resistance), where f_L
-at high codes is lowest, and highest at ss, so the two terms move apart. Even with the tap set at
-the mean, the calibrated 100 kHz cutoff would spread by about +-3% over the corners before
-mismatch, where the design without the resistors stays within 1.5%. span_high also fell to 1.54
-at ss and 70 C. The cutoff rows are binding and Q is not, so the resistors were taken out again.
-A lead element that tracks f_L (a triode device biased like the loop) could keep both, and is not
-tried yet.
+with a floating capacitor C (2*pi*f*R*C). The biquad carries such resistors, res_high_po on each
+side of C1d and C2d, a zero of about 180 ns. They cancel most of the part of the lag that follows
+R1 times C, so the 100 kHz range has a Q of 0.71 to 0.76 over the corners of the box, but not the
+part that follows the loop's gm over temperature, 2.5 to 4.2% of the 100 kHz cutoff from 0 to
+70 C (note "The 100 kHz cutoff after calibration followed the local loop's lag").
 
 ## Present state
 
