@@ -71,8 +71,7 @@ def nodes(blocks):
 
 
 def capacitances(blocks):
-    node1, node2 = nodes(blocks)
-    return node1.total, node2.total
+    return loop.node_capacitances(blocks.units, blocks.design)
 
 
 def filter_figures(blocks, ports, range_name):
