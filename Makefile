@@ -11,7 +11,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := cmfb_dda gm_cell
 
-.PHONY: all netlists schematics layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings schematic-png datasheet-plots calibrate
+.PHONY: all netlists schematics layout layout-png rtl lint test signoff ci clean replica-run comparator-mismatch crossings crossing-draws schematic-png datasheet-plots calibrate
 
 all: schematics netlists layout rtl
 
@@ -83,6 +83,13 @@ crossings: all
 	signoff sim benches/crossings.toml span load stability startup calib --corner $(CROSSINGS) --samples 0 -j 4 \
 	  --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
+# The binding cutoff rows with ten mismatch draws at a crossing where CI draws none, judged by
+# signoff; the run fails where a row does
+crossing-draws: all
+	@mkdir -p build
+	signoff run benches/crossing_draws.toml --only spec > build/crossing_draws.log 2>&1; status=$$?; \
+	  cat build/crossing_draws.log; exit $$status
+
 clean:
 	rm -rf build spec
 
@@ -108,7 +115,7 @@ calibrate: all
 	@mkdir -p build
 	signoff sim signoff/dowtune.toml calib --corner tt --samples 0 --out build/calibrate > build/calibrate.log 2>&1 || \
 	  { tail -20 build/calibrate.log; exit 1; }
-	@grep '^calib tt:' build/calibrate.log | tr ',' '\n' | grep -E ' (code|half)(25k|100k)=| cutoff(25k|100k)_hz=' || \
+	@grep '^calib tt:' build/calibrate.log | tr ',' '\n' | grep -E ' (code|half|quarter)(25k|100k)=| cutoff(25k|100k)_hz=' || \
 	  { echo "calibrate: no figures in build/calibrate.log"; exit 1; }
 
 # The calibration logic through the stock ORFS flow, up to its routing violations and slacks

@@ -29,8 +29,9 @@ vib2 ib2 0 0.7
 vibr ibr 0 0.7
 {chr(10).join(f"vd{bit} d{bit} 0 0" for bit in range(6))}
 vhalf half 0 0
-vquarter quarter 0 {vdd}
-xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter ibd vxref vtune tune_dac
+vquarter quarter 0 0
+veighth eighth 0 {vdd}
+xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter eighth ibd vxref vtune tune_dac
 cwtune vtune 0 40f
 vrng rng 0 0
 vinp inp 0 dc 0.6 ac 0.5
@@ -42,8 +43,10 @@ vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 """
     control = ["set num_threads=1"]
-    for range_name, (code, half) in settings.items():
-        control += [f"alter @vrng[dc]={vdd if range_name == '100k' else 0}", f"alter @vhalf[dc]={vdd * half}"]
+    for range_name, setting in settings.items():
+        code, half, quarter = calibration.split(setting)
+        control += [f"alter @vrng[dc]={vdd if range_name == '100k' else 0}", f"alter @vhalf[dc]={vdd * half}",
+                    f"alter @vquarter[dc]={vdd * quarter}"]
         control += [f"alter @vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
         control += ["ac lin 1 1k 1k", f"let gm{range_name} = mag(i(vop))", f"print gm{range_name}"]
     control += ["let cunit = mag(i(vunit))/(2*pi*1e3)", "print cunit"]
@@ -58,19 +61,17 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22 MF=1
 
 def figures():
     folder, header, netlist, vdd = bench.context()
-    codes, halves, done_us, text = calibration.calibrate(folder, header, netlist, vdd)
+    stored_settings, done_us, text = calibration.calibrate(folder, header, netlist, vdd)
     found = {"done_us": done_us}
     errors = {}
-    stored_settings = {name: (codes[name], halves[name]) for name in calibration.NOMINAL}
     predicted = predicted_cutoffs(folder, header, netlist, vdd, stored_settings)
     for range_name, nominal in calibration.NOMINAL.items():
-        stored = 2 * codes[range_name] + halves[range_name]
+        stored = stored_settings[range_name]
         neighbours = [setting for setting in (stored - 1, stored + 1) if 0 <= setting < calibration.SETTINGS]
-        settings = [calibration.split(setting) for setting in [stored] + neighbours]
-        cutoffs = dict(zip([stored] + neighbours, calibration.cutoffs(folder, header, netlist, vdd, range_name, settings)))
+        settings = [stored] + neighbours
+        cutoffs = dict(zip(settings, calibration.cutoffs(folder, header, netlist, vdd, range_name, settings)))
         errors[range_name] = measure.error_pct(cutoffs[stored], nominal)
-        found[f"code{range_name}"] = codes[range_name]
-        found[f"half{range_name}"] = halves[range_name]
+        found[f"code{range_name}"], found[f"half{range_name}"], found[f"quarter{range_name}"] = calibration.split(stored)
         found[f"cutoff{range_name}_hz"] = cutoffs[stored]
         found[f"lift{range_name}"] = cutoffs[stored] / predicted[range_name]
         freq, mag = measure.read_columns(folder / f"ac{range_name}_0.txt", 1)
@@ -83,9 +84,9 @@ def figures():
         if stored + 1 in cutoffs:
             found[f"cutoff{range_name}_above_hz"] = cutoffs[stored + 1]
             found[f"err{range_name}_above_pct"] = measure.error_pct(cutoffs[stored + 1], nominal)
-        # One DAC step (two half steps) in % of the cutoff at the stored setting
+        # One quarter step of the setting in % of the cutoff at the stored setting
         if len(neighbours) == 2:
-            found[f"step{range_name}_pct"] = 100 * (cutoffs[stored + 1] - cutoffs[stored - 1]) / cutoffs[stored]
+            found[f"step{range_name}_pct"] = 100 * (cutoffs[stored + 1] - cutoffs[stored - 1]) / (2 * cutoffs[stored])
         for trial, volts in enumerate(calibration.trial_voltages(text)[range_name]):
             found[f"vo{range_name}_{trial}_mv"] = 1e3 * volts
     found["err25_pct"] = errors["25k"]

@@ -52,7 +52,7 @@ def output_devices(netlist):
 
 
 def held(setting):
-    """Parameters of the held-code logic for a stored setting, the quarter step on as when filtering."""
+    """Parameters of the held-code logic for a stored setting, the eighth step on as when filtering."""
     return " ".join(f"{name}={value}" for name, value in setting.items())
 
 
@@ -164,10 +164,13 @@ def range_change(folder, header, netlist, settings, vdd, first, second):
 
 
 def calibrated_settings(folder, header, netlist, vdd):
-    """The stored setting of each range from the calibration with the logic acting, quarter step on."""
-    codes, halves, _, _ = calibration.calibrate(folder, header, netlist, vdd)
-    return {range_name: {"hold_code": codes[range_name], "hold_half": halves[range_name], "hold_quarter": 1}
-            for range_name in RANGES}
+    """The stored setting of each range from the calibration with the logic acting, eighth step on."""
+    stored, _, _ = calibration.calibrate(folder, header, netlist, vdd)
+    settings = {}
+    for range_name in RANGES:
+        code, half, quarter = calibration.split(stored[range_name])
+        settings[range_name] = {"hold_code": code, "hold_half": half, "hold_quarter": quarter, "hold_eighth": 1}
+    return settings
 
 
 def tone_figures(folder, header, netlist, settings, range_name):
@@ -183,6 +186,7 @@ def figures():
     for range_name in RANGES:
         found[f"code{range_name}"] = settings[range_name]["hold_code"]
         found[f"half{range_name}"] = settings[range_name]["hold_half"]
+        found[f"quarter{range_name}"] = settings[range_name]["hold_quarter"]
     levels = {}
     for range_name in RANGES:
         levels[range_name], top, op_error, gain_error = noise(folder, header, netlist, settings[range_name],

@@ -20,10 +20,11 @@
 vsupply supply 0 dc {supply_start} pwl(0 {supply_start} {tramp} {vdd})
 rsupply supply VDD 1
 
-* Bias current into iref from its own supply, 100 Mohm source
+* The pin table's 1 uA into iref from its own supply, a cascoded source of 10 Gohm that adds at
+* most 0.13 nA
 vbias_supply bias_supply 0 dc {supply_start} pwl(0 {supply_start} {tramp} {vdd})
 iiref bias_supply iref dc {1u*supply_start/vdd} pwl(0 {1u*supply_start/vdd} {tramp} 1u)
-riref bias_supply iref 100meg
+riref bias_supply iref 10g
 
 * References from low-impedance buffers, vcm through a divider's impedance
 vrefp refp_source 0 {vcm + vref/2}

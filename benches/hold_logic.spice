@@ -3,9 +3,9 @@
 * sample draws the same devices.
 
 * The supply and bias stand at their full values from time 0 (see the fixture)
-.param hold_code=32 hold_half=1 hold_quarter=1 supply_start={vdd}
+.param hold_code=32 hold_half=1 hold_quarter=0 hold_eighth=1 supply_start={vdd}
 
-.subckt dowtune_logic VDD VSS clk rst_n range cmp preset park chop strobe rep_rng pd_rep half quarter cal_done d5 d4 d3 d2 d1 d0
+.subckt dowtune_logic VDD VSS clk rst_n range cmp preset park chop strobe rep_rng pd_rep half quarter eighth cal_done d5 d4 d3 d2 d1 d0
 vpreset preset VSS 0
 vpark park VSS {vdd}
 vchop chop VSS 0
@@ -14,6 +14,7 @@ vrep_rng rep_rng VSS 0
 vpd_rep pd_rep VSS {vdd}
 vhalf half VSS {vdd*hold_half}
 vquarter quarter VSS {vdd*hold_quarter}
+veighth eighth VSS {vdd*hold_eighth}
 vcal_done cal_done VSS {vdd}
 vd5 d5 VSS {vdd*(floor(hold_code/32) - 2*floor(hold_code/64))}
 vd4 d4 VSS {vdd*(floor(hold_code/16) - 2*floor(hold_code/32))}

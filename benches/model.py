@@ -44,8 +44,7 @@ def figures():
     found["c1d_pf"], found["c2d_pf"] = 1e12 * c1, 1e12 * c2
     found["rz1_kohm"], found["rz2_kohm"] = (1e-3 * parameters.leads[name] for name in ("rz1", "rz2"))
     searched = corner.calibrate(parameters)
-    settings = {name: (searched[name]["code"], searched[name]["half"]) for name in corner.NOMINAL}
-    ports = blocks.two_ports(folder, header, netlist, vdd, settings)
+    ports = blocks.two_ports(folder, header, netlist, vdd, {name: searched[name]["setting"] for name in corner.NOMINAL})
     model = {}
     for name in corner.NOMINAL:
         model[name] = corner.filter_figures(parameters, ports[name], name)
@@ -57,17 +56,16 @@ def figures():
         found[f"share{name}_1_pct"], found[f"share{name}_2_pct"] = (100 * share for share in node["shares"])
 
     # Transistors
-    codes, halves, _, text = calibration.calibrate(folder, header, netlist, vdd)
+    settings, _, text = calibration.calibrate(folder, header, netlist, vdd)
     trials = calibration.trial_voltages(text)
     transistor = {}
     for name in corner.NOMINAL:
-        transistor[name] = calibration.cutoffs(folder, header, netlist, vdd, name, [(codes[name], halves[name])])[0]
+        transistor[name] = calibration.cutoffs(folder, header, netlist, vdd, name, [settings[name]])[0]
 
     for name in corner.NOMINAL:
-        found[f"code{name}_model"] = searched[name]["code"]
-        found[f"half{name}_model"] = searched[name]["half"]
-        found[f"code{name}"] = codes[name]
-        found[f"half{name}"] = halves[name]
+        for part in ("code", "half", "quarter"):
+            found[f"{part}{name}_model"] = searched[name][part]
+        found[f"code{name}"], found[f"half{name}"], found[f"quarter{name}"] = calibration.split(settings[name])
         for trial, ((_, volts), measured) in enumerate(zip(searched[name]["trials"], trials[name])):
             found[f"vo{name}_{trial}_mv_model"] = 1e3 * volts
             found[f"vo{name}_{trial}_mv"] = 1e3 * measured

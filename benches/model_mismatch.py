@@ -11,11 +11,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import mismatch
+from model import mismatch, replica
 
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 10000
 SEED = 1
+STATES = [(half, quarter, eighth) for half in (0, 1) for quarter in (0, 1) for eighth in (0, 1)]
 
 # One sigma of each term, with the run or note that gives it
 SIGMAS = mismatch.Sigmas(
@@ -39,8 +40,12 @@ def load(folder, corner):
         raise SystemExit(f"expected one model.json of corner {corner} under {folder / 'sim'}, found {len(paths)}")
     record = json.loads(paths[0].read_text())
     for entry in record.values():
-        entry["gm"] = {(int(key[0]), int(key[1])): np.array(values) for key, values in entry["gm"].items()}
+        # keys are the half, quarter and eighth bits, as "010"
+        entry["gm"] = {tuple(int(bit) for bit in key): np.array(values) for key, values in entry["gm"].items()}
         entry["cutoff_by_setting"] = np.array(entry["cutoff_by_setting"])
+        if sorted(entry["gm"]) != STATES or len(entry["cutoff_by_setting"]) != replica.SETTINGS:
+            raise SystemExit(f"{paths[0]} needs a Gm table of each (half, quarter, eighth) and a cutoff at each of "
+                             f"the {replica.SETTINGS} settings: run model_blocks again")
     return record
 
 

@@ -13,6 +13,7 @@ set num_threads=1
 alterparam hold_code=63
 alterparam hold_half=0
 alterparam hold_quarter=0
+alterparam hold_eighth=0
 reset
 op
 let vs = v(supply)
@@ -21,14 +22,14 @@ ac dec 40 100 2meg
 wrdata span_25k_63.txt mag(v(outp)-v(outn))
 destroy all
 
-* Code 0 with the quarter step on, as it is while filtering
+* Code 0 with the eighth step on, as it is while filtering
 alter @v.xdut.xlogic.vd5[dc] = 0
 alter @v.xdut.xlogic.vd4[dc] = 0
 alter @v.xdut.xlogic.vd3[dc] = 0
 alter @v.xdut.xlogic.vd2[dc] = 0
 alter @v.xdut.xlogic.vd1[dc] = 0
 alter @v.xdut.xlogic.vd0[dc] = 0
-alter @v.xdut.xlogic.vquarter[dc] = $supply_level
+alter @v.xdut.xlogic.veighth[dc] = $supply_level
 ac dec 40 100 2meg
 wrdata span_25k_0.txt mag(v(outp)-v(outn))
 destroy all
@@ -38,7 +39,7 @@ ac dec 40 100 2meg
 wrdata span_100k_0.txt mag(v(outp)-v(outn))
 destroy all
 
-alter @v.xdut.xlogic.vquarter[dc] = 0
+alter @v.xdut.xlogic.veighth[dc] = 0
 alter @v.xdut.xlogic.vd5[dc] = $supply_level
 alter @v.xdut.xlogic.vd4[dc] = $supply_level
 alter @v.xdut.xlogic.vd3[dc] = $supply_level

@@ -115,8 +115,9 @@ vib2 ib2 0 0.7
 vibr ibr 0 0.7
 {code_sources(0, vdd)}
 vhalf half 0 {vdd}
-vquarter quarter 0 {vdd}
-xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter ibd vxref vtune tune_dac
+vquarter quarter 0 0
+veighth eighth 0 {vdd}
+xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter eighth ibd vxref vtune tune_dac
 cwtune vtune 0 40f
 vrng rng 0 0
 vcm cm 0 0.6

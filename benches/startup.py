@@ -16,8 +16,8 @@ LIMIT_MV = 10
 # The row counts from the ramp's end, where reset is released as the port table allows
 RAMP_END = calibration.RELEASE
 
-# cal_done rises at 384 us, and the filter's vtune is within 0.1 mV of the stored code by 422 us
-END = 422e-6
+# cal_done rises at 424 us, and the filter's vtune is within 0.1 mV of the stored code 38 us later
+END = calibration.edge(calibration.DONE_EDGE) + 38e-6
 
 # The calibration benches run without the filter core; its trials here, in the whole circuit, must
 # agree with theirs. 100 uV is well under the comparator's offset sigma (0.27 mV).
@@ -66,7 +66,7 @@ def figures():
     found, peaks, trials = calibration.at_steps(lambda step: run(folder, header, netlist, vdd, step), "start-up")
     if not RAMP_END < found["done_s"] < END:
         raise bench.BenchError(f"cal_done rose at {1e6 * found['done_s']:.1f} us, outside the run")
-    _, _, _, path_text = calibration.calibrate(folder, header, netlist, vdd)
+    _, _, path_text = calibration.calibrate(folder, header, netlist, vdd)
     difference, where = calibration.trial_difference(trials, calibration.trial_voltages(path_text))
     if difference > PATH_LIMIT_V:
         raise bench.BenchError(f"without the filter core the calibration's {where} moves by "

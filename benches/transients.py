@@ -71,6 +71,7 @@ def figures():
     for range_name in dynamic.RANGES:
         found[f"code{range_name}"] = settings[range_name]["hold_code"]
         found[f"half{range_name}"] = settings[range_name]["hold_half"]
+        found[f"quarter{range_name}"] = settings[range_name]["hold_quarter"]
     found.update(dynamic.tone_figures(folder, header, netlist, settings, "100k"))
     found.update(dynamic.range_change(folder, header, netlist, settings, vdd, "25k", "100k"))
     found.update(dynamic.range_change(folder, header, netlist, settings, vdd, "100k", "25k"))

@@ -24,8 +24,9 @@ First reading
      - At ff the calibrated F is about 1.6 and one code step is 3.4% of the cutoff. Six sign
        decisions return the code below the crossing, so the error runs to -3.4%.
      - high
-     - The search tries the half-step unit as a seventh decision, and a quarter-step unit is on
-       while filtering, so the stored setting lies within a quarter step of the crossing (D1).
+     - The search tries the half-step unit as a seventh decision and the quarter-step unit as an
+       eighth, and an eighth-step unit is on while filtering, so the stored setting lies within
+       an eighth of a step of the crossing (D1, C10).
      - calib prints the stored code and half bit with the cutoff one half step below and above.
        In the CI run at tt the 25 kHz setting (code 33, half step on) gives -0.14%, between -2.40%
        and +1.73%, and the 100 kHz setting (code 30, half step on) +0.71%, between -2.09% and
@@ -333,8 +334,9 @@ between them.
      - One DAC step was 4.4% and 5.3% of the cutoff at tt, so the fixed half step left up to
        ±2.65% against the budget's ±1.7%.
      - high
-     - The half-step unit is the seventh trial of the search, and a quarter-step unit is on while
-       filtering, so the stored setting lies within a quarter step. The budget is now ±1.5%
+     - The half-step unit is the seventh trial of the search, and a quarter-step unit was on while
+       filtering, so the stored setting lay within a quarter step (the search now also decides the
+       quarter step, C10). The budget was then ±1.5%
        quantization (a quarter of the largest step, 5.9%), ±1.0% systematic and ±2.36% random at
        3 sigma (the four cells, DNL and the ladder), 4.86% in all.
      - calib prints the stored code and half bit, the cutoff at the setting and one half step

@@ -9,7 +9,7 @@ capacitor C reads C and a grounded C on each side reads C/2.
 
 import numpy as np
 
-from . import bench, measure, response
+from . import bench, calibration, measure, response
 
 CODES = 64
 RANGES = {"25k": 0, "100k": 1}
@@ -21,7 +21,7 @@ UNIT_SIZES = {"c2": 19.22, "c1": 18.92, "c1g": 13.59}
 
 # The lead resistor of each node side as drawn in the biquad, res_high_po of W=0.69 (L, um)
 LEAD_WIDTH = 0.69
-LEAD_LENGTHS = {"rz1": 32.51, "rz2": 15.16}
+LEAD_LENGTHS = {"rz1": 41.61, "rz2": 19.40}
 
 # Frequencies of the replica's integrating node, inside its window of two clock periods
 REPLICA_HZ = (2e3, 10e3, 50e3)
@@ -31,29 +31,31 @@ SWEEP = "dec 40 100 1meg"
 NOISE_SWEEP = "dec 40 100 100k"
 
 
-def _bias(vdd, code=32, half=0, quarter=0, rng=0):
+def _bias(vdd, code=32, half=0, quarter=0, eighth=0, rng=0):
     """bias_gen, tune_dac and their controls; the CMFB bias outputs feed ibn nodes of the deck. iref
-    comes as in the testbench of the IP, 1 uA with 100 Mohm from the supply."""
+    comes as in the testbench of the IP, 1 uA with 10 Gohm from the supply."""
     bits = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
     return f"""
 vsup VDD 0 {vdd}
 iiref VDD iref 1u
-riref VDD iref 100meg
+riref VDD iref 10g
 vpd pd_rep 0 0
 vvcm vcm 0 {VCM}
 xbias VDD 0 iref pd_rep ibn1 ibn2 ibnr ibd vxref vbp vbn vb8 vbcp vbp_r vbn_r vb8_r vbcp_r bias_gen
 {bits}
 vhalf half 0 {vdd * half}
 vquarter quarter 0 {vdd * quarter}
+veighth eighth 0 {vdd * eighth}
 vrng rng 0 {vdd * rng}
-xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter ibd vxref vtune tune_dac
+xdac VDD 0 d5 d4 d3 d2 d1 d0 half quarter eighth ibd vxref vtune tune_dac
 cwtune vtune 0 40f
 """
 
 
-def _setting_lines(vdd, code, half, quarter, rng):
+def _setting_lines(vdd, code, half, quarter, eighth, rng):
     lines = [f"alter @vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"alter @vhalf[dc]={vdd * half}", f"alter @vquarter[dc]={vdd * quarter}", f"alter @vrng[dc]={vdd * rng}"]
+    lines += [f"alter @vhalf[dc]={vdd * half}", f"alter @vquarter[dc]={vdd * quarter}",
+              f"alter @veighth[dc]={vdd * eighth}", f"alter @vrng[dc]={vdd * rng}"]
     return lines
 
 
@@ -69,18 +71,19 @@ def _write(folder, name, header, netlist, body, control, levels=()):
 # Gm table
 
 def table_states():
-    """(range, half, quarter) of every column of the Gm table: the trials run with the quarter step
-    off, the filter with it on."""
-    return [(range_name, half, quarter) for range_name in RANGES for quarter in (0, 1) for half in (0, 1)]
+    """(range, half, quarter, eighth) of every column of the Gm table: the trials run with the eighth
+    step off, the filter with it on."""
+    return [(range_name, half, quarter, eighth) for range_name in RANGES for eighth in (0, 1)
+            for quarter in (0, 1) for half in (0, 1)]
 
 
-def table_name(range_name, half, quarter, code):
-    return f"gm{range_name}_h{half}_q{quarter}_c{code}"
+def table_name(range_name, half, quarter, eighth, code):
+    return f"gm{range_name}_h{half}_q{quarter}_e{eighth}_c{code}"
 
 
 def gm_table(folder, header, netlist, vdd):
     """Gm of gm_cell at 1 kHz, outputs held at vcm, at every code of every table state, as
-    {(range, half, quarter): array of 64 values}."""
+    {(range, half, quarter, eighth): array of 64 values}."""
     body = _bias(vdd) + f"""
 vinp inp 0 dc {VCM} ac 0.5
 vinn inn 0 dc {VCM} ac -0.5
@@ -89,10 +92,10 @@ von on 0 {VCM}
 xcell VDD 0 inp inn op on vtune rng vbp vbn vb8 vbcp gm_cell
 """
     control = []
-    for range_name, half, quarter in table_states():
+    for range_name, half, quarter, eighth in table_states():
         for code in range(CODES):
-            name = table_name(range_name, half, quarter, code)
-            control += _setting_lines(vdd, code, half, quarter, RANGES[range_name])
+            name = table_name(range_name, half, quarter, eighth, code)
+            control += _setting_lines(vdd, code, half, quarter, eighth, RANGES[range_name])
             control += ["ac lin 1 1k 1k", f"let {name} = real(i(vop) - i(von))/2", f"print {name}", "destroy all"]
     path = _write(folder, "table", header, netlist, body, control)
     text = bench.run(path, minutes=10)
@@ -282,7 +285,7 @@ def _read_sweep(folder, name, columns):
 
 
 def two_ports(folder, header, netlist, vdd, settings):
-    """At each range's setting (code, half), the quarter step on: gm_cell's differential Y
+    """At each range's setting in quarter steps, the eighth step on: gm_cell's differential Y
     parameters over SWEEP, cmfb_dda's admittance at its sense pins, and the output noise current
     density of both from .noise, each .noise run checked against .op and .ac.
     """
@@ -305,9 +308,9 @@ vibr ibnr 0 0.7
     cell_probes = _probe_paths(netlist, "gm_cell", "xcell", "outp")
     cmfb_probes = _probe_paths(netlist, "cmfb_dda", "xcmfb", "outp")
     control = []
-    for range_name, (code, half) in settings.items():
+    for range_name, setting in settings.items():
         tag = range_name
-        control += _setting_lines(vdd, code, half, 1, RANGES[range_name])
+        control += _setting_lines(vdd, *calibration.split(setting), 1, RANGES[range_name])
         # input driven: transfer and input admittance
         control += ["alter @vinp[acmag]=0.5", "alter @vinn[acmag]=-0.5", "alter @vop[acmag]=0", "alter @von[acmag]=0",
                     "alter @vcp[acmag]=0.5", "alter @vcn[acmag]=-0.5", f"ac {SWEEP}",

@@ -5,8 +5,8 @@ from . import bench, measure
 PERIOD = 4e-6
 RELEASE = 10e-6
 FIRST_EDGE = RELEASE + PERIOD / 2
-WARM, GAP, PHASES, BITS = 20, 4, 5, 7
-SETTINGS = 128
+WARM, GAP, PHASES, BITS = 20, 4, 5, 8
+SETTINGS = 1 << BITS
 NOMINAL = {"25k": 25e3, "100k": 100e3}
 
 
@@ -16,7 +16,7 @@ def edge(number):
 
 
 def strobe_edges(range_name):
-    """The rising edges that open the strobing period of each trial, MSB first, the half step last."""
+    """The rising edges that open the strobing period of each trial, MSB first, the quarter step last."""
     first = WARM + PHASES - 1 if range_name == "25k" else WARM + BITS * PHASES + GAP + PHASES - 1
     return [first + PHASES * trial for trial in range(BITS)]
 
@@ -31,8 +31,8 @@ READ_100K = RANGE_STEP + 2e-6
 END = READ_100K + 1e-6
 
 
-# DAC inputs of a stored setting: the six code bits, the half step and the quarter step
-SETTING_NODES = [f"dac{bit}" for bit in range(6)] + ["dac_half", "dac_quarter"]
+# DAC inputs of a stored setting: the six code bits, the half and quarter steps, and the eighth step
+SETTING_NODES = [f"dac{bit}" for bit in range(6)] + ["dac_half", "dac_quarter", "dac_eighth"]
 
 
 def setting_measures(name, when):
@@ -40,14 +40,14 @@ def setting_measures(name, when):
 
 
 def setting_of(found, name, vdd):
-    """The code, half bit and quarter bit read at the DAC's inputs."""
+    """The setting in quarter steps and the eighth bit, read at the DAC's inputs."""
     levels = {node: found[f"{name}_{node}"] for node in SETTING_NODES}
     for node, level in levels.items():
         if vdd * 0.1 < level < vdd * 0.9:
             raise bench.BenchError(f"{node} of {name} sits at {level:.3f} V, between the rails")
     high = {node: level > vdd / 2 for node, level in levels.items()}
     code = sum(1 << bit for bit in range(6) if high[f"dac{bit}"])
-    return code, int(high["dac_half"]), int(high["dac_quarter"])
+    return 4 * code + 2 * high["dac_half"] + high["dac_quarter"], int(high["dac_eighth"])
 
 
 def save_line():
@@ -140,8 +140,8 @@ def at_steps(run, name):
 
 
 def calibrate(folder, header, netlist, vdd, extra_params="", extra_control=""):
-    """Run the calibration transient without the filter core. Return the stored codes and half bits
-    by range, cal_done's time and the log."""
+    """Run the calibration transient without the filter core. Return the stored setting of each
+    range in quarter steps, cal_done's time and the log."""
     return at_steps(lambda step: _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step),
                     "calibration")
 
@@ -160,35 +160,36 @@ def _calibrate(folder, header, netlist, vdd, extra_params, extra_control, step):
     found = bench.values(text, names)
     if not 0 < found["done_us"] < CLOCK_STOP * 1e6:
         raise bench.BenchError(f"cal_done rose at {found['done_us']:.1f} us, not before the clock stopped")
-    codes, halves = {}, {}
+    settings = {}
     for range_name, name in (("25k", "c25"), ("100k", "c100")):
-        code, half, quarter = setting_of(found, name, vdd)
-        if not quarter:
-            raise bench.BenchError(f"the quarter step is off after calibration ({range_name} range)")
-        codes[range_name], halves[range_name] = code, half
-    return codes, halves, found["done_us"], text
+        settings[range_name], eighth = setting_of(found, name, vdd)
+        if not eighth:
+            raise bench.BenchError(f"the eighth step is off after calibration ({range_name} range)")
+    return settings, found["done_us"], text
 
 
 def split(setting):
-    """A setting in half steps (0 to 127) as the code and the half bit."""
+    """A setting in quarter steps (0 to 255) as the code, the half bit and the quarter bit."""
     if not 0 <= setting < SETTINGS:
         raise ValueError(f"setting {setting} is outside 0 to {SETTINGS - 1}")
-    return setting >> 1, setting & 1
+    return setting >> 2, setting >> 1 & 1, setting & 1
 
 
-def hold_control(code, half, vdd, quarter=True):
+def hold_control(setting, vdd, eighth=True):
+    code, half, quarter = split(setting)
     lines = [f"alter @v.xdut.xlogic.vd{bit}[dc]={vdd if code >> bit & 1 else 0}" for bit in range(6)]
     lines.append(f"alter @v.xdut.xlogic.vhalf[dc]={vdd if half else 0}")
     lines.append(f"alter @v.xdut.xlogic.vquarter[dc]={vdd if quarter else 0}")
+    lines.append(f"alter @v.xdut.xlogic.veighth[dc]={vdd if eighth else 0}")
     return lines
 
 
 def cutoffs(folder, header, netlist, vdd, range_name, settings):
-    """Cutoff in Hz at each (code, half) of settings, the quarter step on, in the given range."""
+    """Cutoff in Hz at each setting (quarter steps), the eighth step on, in the given range."""
     level = 1 if range_name == "100k" else 0
     lines = [f".param range0={level} range1={level}", ".control", "set num_threads=1"]
-    for index, (code, half) in enumerate(settings):
-        lines += hold_control(code, half, vdd)
+    for index, setting in enumerate(settings):
+        lines += hold_control(setting, vdd)
         lines += ["ac dec 20 1k 1meg", f"wrdata ac{range_name}_{index}.txt mag(v(outp)-v(outn))", "destroy all"]
     lines.append(".endc")
     path = bench.deck(folder, f"ac{range_name}", header, netlist, "hold", "\n".join(lines))

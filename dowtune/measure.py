@@ -33,10 +33,25 @@ def _log_crossing(freq, lower, upper, share):
     return 10 ** (math.log10(freq[lower]) + share * (math.log10(freq[upper]) - math.log10(freq[lower])))
 
 
+def _cubic_share(logf, db, lower, level):
+    """Where the cubic through the four points around lower and lower + 1 crosses level, as a share
+    of that interval, or None where the points do not allow it."""
+    if lower < 1 or lower + 2 >= len(db):
+        return None
+    points = slice(lower - 1, lower + 3)
+    x = (logf[points] - logf[lower]) / (logf[lower + 1] - logf[lower])
+    coefficients = np.polyfit(x, db[points] - level, 3)
+    roots = np.roots(coefficients)
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    return min(inside) if inside else None
+
+
 def cutoff_hz(freq, mag, drop_db=3.0103):
     """The first frequency where the magnitude falls drop_db below its value at the lowest frequency.
 
-    freq must rise; mag is linear. The crossing is interpolated in log frequency and dB.
+    freq must rise; mag is linear. The crossing is interpolated in log frequency and dB, by the
+    cubic through the two points on each side where there are two, else by a straight line. A
+    straight line through points 20 a decade read a Butterworth cutoff 0.3% low.
     """
     freq, mag = _checked(freq, mag)
     _positive_rising(freq)
@@ -49,7 +64,9 @@ def cutoff_hz(freq, mag, drop_db=3.0103):
         raise MeasureError("the response never falls through the -3 dB level")
     upper = below[0]
     lower = upper - 1
-    share = (db[lower] - level) / (db[lower] - db[upper])
+    share = _cubic_share(np.log10(freq), db, lower, level)
+    if share is None:
+        share = (db[lower] - level) / (db[lower] - db[upper])
     return _log_crossing(freq, lower, upper, share)
 
 

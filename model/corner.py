@@ -30,7 +30,7 @@ DESIGN = {
 class Blocks:
     """What the block simulations give at one corner.
 
-    gm: {(range, half, quarter): Gm at codes 0 to 63}; units: capacitance of each drawn unit size;
+    gm: {(range, half, quarter, eighth): Gm at codes 0 to 63}; units: capacitance of each drawn unit size;
     leads: resistance of one lead resistor of each node (rz1, rz2); taps: {range: a};
     replica: {range: {"c_node", "g_r", "shares"}}, the node in a window; offset: the comparator's, in volts.
     """
@@ -45,11 +45,12 @@ class Blocks:
 
 
 def trial_voltages(blocks, range_name):
-    """V_o less the comparator's offset as a function of (code, half) in the trials (quarter step off)."""
+    """V_o less the comparator's offset as a function of (code, half, quarter) in the trials, the
+    eighth step off."""
     node = blocks.replica[range_name]
 
-    def trial(code, half):
-        gm = blocks.gm[(range_name, half, 0)][code]
+    def trial(code, half, quarter):
+        gm = blocks.gm[(range_name, half, quarter, 0)][code]
         volts = replica.trial_voltage(gm, blocks.taps[range_name], node["c_node"], node["g_r"],
                                       blocks.design["v_ref"], node["shares"])
         return volts - blocks.offset
@@ -62,7 +63,8 @@ def calibrate(blocks):
     found = {}
     for range_name in NOMINAL:
         setting, trials = replica.search(trial_voltages(blocks, range_name))
-        found[range_name] = {"setting": setting, "code": setting >> 1, "half": setting & 1, "trials": trials}
+        code, half, quarter = replica.split(setting)
+        found[range_name] = {"setting": setting, "code": code, "half": half, "quarter": quarter, "trials": trials}
     return found
 
 

@@ -18,7 +18,7 @@ import numpy as np
 from . import replica
 
 # Current units of tune_dac that each input turns on, as drawn: d5 to d3 decoded into seven groups
-# of eight, d2 to d0 binary, the half cell two units in series and the quarter cell four
+# of eight, d2 to d0 binary, and the half, quarter and eighth cells two, four and eight units in series
 GROUP_UNITS = 8
 GROUPS = 7
 BINARY_UNITS = {2: 4, 1: 2, 0: 1}
@@ -36,22 +36,23 @@ class Sigmas:
 
 def dac_errors(rng, sigma_unit):
     """Error in units of one DAC cell of each switchable group: the seven groups, the three binary
-    cells, the half and the quarter cell."""
+    cells, and the half, quarter and eighth cells."""
     groups = rng.normal(0, sigma_unit * np.sqrt(GROUP_UNITS), GROUPS)
     binary = {bit: rng.normal(0, sigma_unit * np.sqrt(units)) for bit, units in BINARY_UNITS.items()}
     # a series stack of n units carries 1/n of a unit with a sigma of 1/sqrt(n) of a unit's, in
     # units of a unit's current that is sigma/n**1.5
     half = rng.normal(0, sigma_unit / 2**1.5)
     quarter = rng.normal(0, sigma_unit / 4**1.5)
-    return groups, binary, half, quarter
+    eighth = rng.normal(0, sigma_unit / 8**1.5)
+    return groups, binary, half, quarter, eighth
 
 
-def code_error(code, half, quarter, errors):
+def code_error(code, half, quarter, eighth, errors):
     """Shift in LSB of the DAC's output at a setting, from the unit errors of the cells it turns on."""
-    groups, binary, half_error, quarter_error = errors
+    groups, binary, half_error, quarter_error, eighth_error = errors
     shift = groups[: code >> 3].sum()
     shift += sum(error for bit, error in binary.items() if code >> bit & 1)
-    return shift + half * half_error + quarter * quarter_error
+    return shift + half * half_error + quarter * quarter_error + eighth * eighth_error
 
 
 def slope(table, code):
@@ -63,9 +64,9 @@ def slope(table, code):
 def draw(nominal, sigmas, count, seed):
     """Calibrated cutoff errors in % of nominal, {range: array of count samples}.
 
-    nominal[range] holds gm (the Gm table by (half, quarter)), a, c_node, shares, g_r, v_ref, the
-    stored setting and the cutoff at each setting (cutoff_by_setting, 128 values, quarter step on)
-    and nominal_hz.
+    nominal[range] holds gm (the Gm table by (half, quarter, eighth)), a, c_node, shares, g_r, v_ref,
+    the stored setting, the cutoff at each setting in quarter steps (cutoff_by_setting, 256 values,
+    eighth step on) and nominal_hz.
     """
     rng = np.random.default_rng(seed)
     found = {name: np.empty(count) for name in nominal}
@@ -79,16 +80,16 @@ def draw(nominal, sigmas, count, seed):
             c_node = corner["c_node"] * (1 + rng.normal(0, sigmas.mim_unit / np.sqrt(corner["c_r_units"])))
             c2_error = rng.normal(0, sigmas.mim_unit / np.sqrt(corner["c2_units"]))
 
-            def trial(code, half):
-                table = corner["gm"][(half, 0)]
-                gm = table[code] * (1 + replica_error) + slope(table, code) * code_error(code, half, 0, dac)
+            def trial(code, half, quarter):
+                table = corner["gm"][(half, quarter, 0)]
+                gm = table[code] * (1 + replica_error) + slope(table, code) * code_error(code, half, quarter, 0, dac)
                 volts = replica.trial_voltage(gm, tap, c_node, corner["g_r"], corner["v_ref"], corner["shares"])
                 return volts - offset
 
             setting, _ = replica.search(trial)
-            code, half = replica.split(setting)
-            table = corner["gm"][(half, 1)]
-            dac_shift = slope(table, code) * code_error(code, half, 1, dac) / table[code]
+            code, half, quarter = replica.split(setting)
+            table = corner["gm"][(half, quarter, 1)]
+            dac_shift = slope(table, code) * code_error(code, half, quarter, 1, dac) / table[code]
             cutoff = corner["cutoff_by_setting"][setting] * (1 + dac_shift + g12 + g21 - gq - c2_error)
             found[name][sample] = 100 * (cutoff / corner["nominal_hz"] - 1)
     return found

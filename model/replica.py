@@ -1,4 +1,4 @@
-"""The replica's trial and the logic's seven-trial search, decision by decision.
+"""The replica's trial and the logic's eight-trial search, decision by decision.
 
 A trial presets C_R to -V_REF and lets the cell integrate a*V_REF onto it in two windows of one
 clock period. The cell's output side (its drains, the switches and wiring) is parked at zero
@@ -17,7 +17,7 @@ import math
 
 PERIOD = 4e-6
 WINDOWS = 2
-BITS = 7
+BITS = 8
 SETTINGS = 1 << BITS
 
 
@@ -62,18 +62,18 @@ def target_gm(a, c_r, g_r, v_ref, shares=(0.0, 0.0), offset=0.0, period=PERIOD):
 
 
 def split(setting):
-    """A setting in half steps as the DAC code and the half bit."""
+    """A setting in quarter steps as the DAC code, the half bit and the quarter bit."""
     if not 0 <= setting < SETTINGS:
         raise ValueError(f"setting {setting} is outside 0 to {SETTINGS - 1}")
-    return setting >> 1, setting & 1
+    return setting >> 2, setting >> 1 & 1, setting & 1
 
 
 def search(trial):
-    """The logic's successive approximation: six DAC bits MSB first, then the half step.
+    """The logic's successive approximation: six DAC bits MSB first, then the half and the quarter step.
 
-    trial(code, half) returns V_o of that trial. A bit is kept when V_o stays at or below the
-    comparator's threshold (trial() returns V_o less the offset). Returns the stored setting and
-    the (setting, V_o) of each trial in order.
+    trial(code, half, quarter) returns V_o of that trial, the eighth step off. A bit is kept when
+    V_o stays at or below the comparator's threshold (trial() returns V_o less the offset). Returns
+    the stored setting and the (setting, V_o) of each trial in order.
     """
     result = 0
     trials = []

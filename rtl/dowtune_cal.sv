@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
 // Power-up calibration of the Dowtune filter. After rst_n is released we wait WARM_PERIODS clk
-// periods for the replica to settle, then run a seven-bit successive-approximation search for the
+// periods for the replica to settle, then run an eight-bit successive-approximation search for the
 // 25 kHz range and, after a short gap, for the 100 kHz range, one five-period replica trial per
-// bit. The six DAC bits come first and the half-step unit is the seventh. Both settings are
-// stored; then the replica is powered down, cal_done is asserted, the quarter-step unit is turned
-// on and the setting of the present range pin reaches tune_dac through a mux, so a range change
-// needs no clock.
+// bit: the six DAC bits, then the half-step and the quarter-step units. Once both settings are
+// stored, the replica is powered down, cal_done and the eighth-step unit are turned on, and the
+// setting of the present range pin reaches tune_dac through a mux, so a range change needs no
+// clock.
 module dowtune_cal #(
     parameter int WARM_PERIODS = 20,
     parameter int GAP_PERIODS  = 4
@@ -23,6 +23,7 @@ module dowtune_cal #(
     output logic       pd_rep,
     output logic       half,
     output logic       quarter,
+    output logic       eighth,
     output logic       cal_done,
     output logic [5:0] code
 );
@@ -39,16 +40,16 @@ module dowtune_cal #(
   logic [2:0]  phase;
   logic [2:0]  bit_index;
   logic        range_100;
-  logic [6:0]  result;
-  logic [6:0]  setting25;
-  logic [6:0]  setting100;
+  logic [7:0]  result;
+  logic [7:0]  setting25;
+  logic [7:0]  setting100;
 
-  // Setting bit 0 is the half-step unit, below the DAC's six bits
-  logic [6:0]  trial_setting;
-  logic [6:0]  decided;
-  logic [6:0]  stored;
+  // Setting bits 1 and 0 are the half-step and quarter-step units, below the DAC's six bits
+  logic [7:0]  trial_setting;
+  logic [7:0]  decided;
+  logic [7:0]  stored;
 
-  assign trial_setting = result | (7'b1 << bit_index);
+  assign trial_setting = result | (8'b1 << bit_index);
 
   // Comparator high means the replica integrated past zero, so Gm is above target: drop the bit
   assign decided = cmp ? result : trial_setting;
@@ -59,7 +60,7 @@ module dowtune_cal #(
       state      <= WARM;
       count      <= '0;
       phase      <= '0;
-      bit_index  <= 3'd6;
+      bit_index  <= 3'd7;
       range_100  <= 1'b0;
       result     <= '0;
       setting25  <= '0;
@@ -86,7 +87,7 @@ module dowtune_cal #(
             end else if (!range_100) begin
               setting25 <= decided;
               result    <= '0;
-              bit_index <= 3'd6;
+              bit_index <= 3'd7;
               range_100 <= 1'b1;
               state     <= GAP;
             end else begin
@@ -155,12 +156,13 @@ module dowtune_cal #(
 
   assign rep_rng  = range_100 && (state != DONE);
   assign pd_rep   = (state == DONE);
-  assign quarter  = (state == DONE);
+  assign eighth   = (state == DONE);
   assign cal_done = (state == DONE);
 
   // Stored setting follows the range pin once both are held
   assign stored = (state == DONE) ? (range_high ? setting100 : setting25) : trial_setting;
-  assign code   = stored[6:1];
-  assign half   = stored[0];
+  assign code    = stored[7:2];
+  assign half    = stored[1];
+  assign quarter = stored[0];
 
 endmodule

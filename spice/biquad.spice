@@ -13,16 +13,14 @@ xg12 VDD VSS n1p n1n outp outn vtune rng vbp vbn vb8 vbcp gm_cell
 xcmfb1 VDD VSS n1p n1n vcm ibn_cmfb1 vcmfb1 cmfb_dda
 xcmfb2 VDD VSS outp outn vcm ibn_cmfb2 vcmfb2 cmfb_dda
 
-* Lead resistors in series with the floating units put a zero at 1/(2*Rz*Cf), 180 ns at tt, on both
-* nodes. Its phase lead cancels most of the cells' excess phase, which lifted the 100 kHz cutoff and
-* Q. The lag goes with the calibrated F, so with R1 times C, and Rz is res_high_po on MIM, so the
-* lead follows it over process. The part that follows the loop's gm over temperature is left; the
-* lead stays short of the lag at tt, so what it leaves of the process part opposes the temperature
-* part between ss at 0 C and ff at 70 C.
-xrz1p n1p c1p VSS sky130_fd_pr__res_high_po W=0.69 L=32.51
-xrz1n n1n c1n VSS sky130_fd_pr__res_high_po W=0.69 L=32.51
-xrz2p outp c2p VSS sky130_fd_pr__res_high_po W=0.69 L=15.16
-xrz2n outn c2n VSS sky130_fd_pr__res_high_po W=0.69 L=15.16
+* Lead resistors in series with the floating units put a zero at 1/(2*Rz*Cf), 230 ns at tt, on both
+* nodes. Its phase lead cancels the cells' excess phase, which lifted the 100 kHz cutoff and Q. The
+* lag goes with the calibrated F, so with R1 times C, and Rz is res_high_po on MIM, so the lead
+* follows it over process. The part that follows the loop's gm over temperature is left.
+xrz1p n1p c1p VSS sky130_fd_pr__res_high_po W=0.69 L=41.61
+xrz1n n1n c1n VSS sky130_fd_pr__res_high_po W=0.69 L=41.61
+xrz2p outp c2p VSS sky130_fd_pr__res_high_po W=0.69 L=19.40
+xrz2n outn c2n VSS sky130_fd_pr__res_high_po W=0.69 L=19.40
 
 * C1d: eight floating units, half each way round so both nodes see the same plate, and a grounded
 * half unit a side. The grounded part sets node 1's common-mode pole below the cells' own poles;

@@ -11,7 +11,7 @@ xincmp cmp VSS VSS VDD VDD cmp_logic sky130_fd_sc_hd__buf_2
 
 * Calibration logic
 xlogic VDD VSS clk_logic rst_logic range_logic cmp_logic preset_logic park_logic chop_logic strobe_logic
-+ rep_rng_logic pd_rep_logic half_logic quarter_logic done_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic dowtune_logic
++ rep_rng_logic pd_rep_logic half_logic quarter_logic eighth_logic done_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic dowtune_logic
 
 * Outputs of the logic
 xoutpreset preset_logic VSS VSS VDD VDD preset sky130_fd_sc_hd__buf_2
@@ -22,6 +22,7 @@ xoutreprng rep_rng_logic VSS VSS VDD VDD rep_rng sky130_fd_sc_hd__buf_2
 xoutpdrep pd_rep_logic VSS VSS VDD VDD pd_rep sky130_fd_sc_hd__buf_2
 xouthalf half_logic VSS VSS VDD VDD dac_half sky130_fd_sc_hd__buf_2
 xoutquarter quarter_logic VSS VSS VDD VDD dac_quarter sky130_fd_sc_hd__buf_2
+xouteighth eighth_logic VSS VSS VDD VDD dac_eighth sky130_fd_sc_hd__buf_2
 xoutdone done_logic VSS VSS VDD VDD cal_done sky130_fd_sc_hd__buf_2
 xoutd5 d5_logic VSS VSS VDD VDD dac5 sky130_fd_sc_hd__buf_2
 xoutd4 d4_logic VSS VSS VDD VDD dac4 sky130_fd_sc_hd__buf_2
@@ -35,7 +36,7 @@ xinrng range VSS VSS VDD VDD rng sky130_fd_sc_hd__buf_2
 
 * Bias, tuning and references
 xbias VDD VSS iref pd_rep ibn_cmfb1 ibn_cmfb2 ibn_cmfbr ibn_dac vxref vbp_f vbn_f vb8_f vbcp_f vbp_r vbn_r vb8_r vbcp_r bias_gen
-xdac VDD VSS dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter ibn_dac vxref vtune tune_dac
+xdac VDD VSS dac5 dac4 dac3 dac2 dac1 dac0 dac_half dac_quarter dac_eighth ibn_dac vxref vtune tune_dac
 xhold VDD VSS cal_done vtune vtune_filter tune_hold
 xladder VSS refp refn tap25p tap25n tap100p tap100n ref_ladder
 

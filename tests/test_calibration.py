@@ -6,19 +6,21 @@ import pytest
 from dowtune import bench, calibration
 
 
-def levels(code, half, quarter, vdd=1.8, name="c25"):
+def levels(code, half, quarter, eighth=1, vdd=1.8, name="c25"):
     found = {f"{name}_dac{bit}": vdd * (code >> bit & 1) for bit in range(6)}
     found[f"{name}_dac_half"] = vdd * half
     found[f"{name}_dac_quarter"] = vdd * quarter
+    found[f"{name}_dac_eighth"] = vdd * eighth
     return found
 
 
 # stored settings
 
 def test_setting_read_from_the_dac_inputs():
-    assert calibration.setting_of(levels(38, 1, 1), "c25", 1.8) == (38, 1, 1)
-    assert calibration.setting_of(levels(1, 0, 1), "c25", 1.8) == (1, 0, 1)
-    assert calibration.setting_of(levels(32, 1, 0), "c25", 1.8) == (32, 1, 0)
+    assert calibration.setting_of(levels(38, 1, 1), "c25", 1.8) == (155, 1)
+    assert calibration.setting_of(levels(1, 0, 1), "c25", 1.8) == (5, 1)
+    assert calibration.setting_of(levels(32, 1, 0), "c25", 1.8) == (130, 1)
+    assert calibration.setting_of(levels(32, 0, 1, eighth=0), "c25", 1.8) == (129, 0)
 
 
 def test_setting_between_the_rails_fails():
@@ -35,27 +37,39 @@ def test_setting_with_a_missing_bit_fails():
         calibration.setting_of(found, "c25", 1.8)
 
 
-def test_split_into_code_and_half():
-    assert calibration.split(77) == (38, 1)
-    assert calibration.split(76) == (38, 0)
-    assert calibration.split(127) == (63, 1)
+def test_split_into_code_half_and_quarter():
+    assert calibration.split(155) == (38, 1, 1)
+    assert calibration.split(154) == (38, 1, 0)
+    assert calibration.split(153) == (38, 0, 1)
+    assert calibration.split(255) == (63, 1, 1)
+    for setting in (0, 77, 130, 255):
+        code, half, quarter = calibration.split(setting)
+        assert 4 * code + 2 * half + quarter == setting
     with pytest.raises(ValueError):
-        calibration.split(128)
+        calibration.split(256)
     with pytest.raises(ValueError):
         calibration.split(-1)
 
 
+def test_hold_control_sets_every_dac_input():
+    lines = calibration.hold_control(153, 1.8)
+    levels = {line.split(".vd")[-1].split("[")[0] if ".vd" in line else line.split("xlogic.v")[1].split("[")[0]:
+              float(line.split("=")[1]) for line in lines}
+    assert levels == {"5": 1.8, "4": 0, "3": 0, "2": 1.8, "1": 1.8, "0": 0, "half": 0, "quarter": 1.8, "eighth": 1.8}
+    assert all(line.endswith("=0") for line in calibration.hold_control(0, 1.8, eighth=False))
+
+
 # trial timing
 
-def test_seven_trials_a_range_and_done_at_384_us():
+def test_eight_trials_a_range_and_done_at_424_us():
     for name in calibration.NOMINAL:
         edges = calibration.strobe_edges(name)
-        assert len(edges) == 7
+        assert len(edges) == 8
         assert all(later - earlier == 5 for earlier, later in zip(edges, edges[1:]))
     assert calibration.strobe_edges("25k")[0] == 24
     assert calibration.strobe_edges("100k")[-1] == calibration.DONE_EDGE - 1
-    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(384e-6)
-    assert calibration.CLOCK_STOP == pytest.approx(387e-6)
+    assert calibration.edge(calibration.DONE_EDGE) == pytest.approx(424e-6)
+    assert calibration.CLOCK_STOP == pytest.approx(427e-6)
 
 
 def test_clock_stops_low_and_settings_are_read_after_it():

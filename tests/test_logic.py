@@ -36,7 +36,7 @@ def test_count_twice_fails():
 # timing given to the testbench
 
 def test_plusargs_follow_the_calibration_timing():
-    assert logic.plusargs() == ["+strobe25=24", "+strobe100=63", "+done=94", "+phases=5", "+bits=7"]
+    assert logic.plusargs() == ["+strobe25=24", "+strobe100=68", "+done=104", "+phases=5", "+bits=8"]
 
 
 # the bench's figures and its failures

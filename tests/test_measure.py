@@ -18,6 +18,13 @@ def test_cutoff_of_butterworth():
     assert cutoff_hz(freq, butterworth(freq, 25e3)) == pytest.approx(25e3, rel=2e-3)
 
 
+def test_cutoff_between_coarse_points():
+    freq = np.logspace(3, 6, 61)
+    assert cutoff_hz(freq, butterworth(freq, 104.9e3)) == pytest.approx(104.9e3, rel=2e-4)
+    # Crossing in the last interval: the straight line
+    assert cutoff_hz(freq[:29], butterworth(freq[:29], 25e3)) == pytest.approx(25e3, rel=5e-3)
+
+
 def test_cutoff_tells_ranges_apart():
     freq = np.logspace(2, 6, 401)
     assert cutoff_hz(freq, 3 * butterworth(freq, 100e3)) == pytest.approx(100e3, rel=2e-3)

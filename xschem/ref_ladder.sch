@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 840 -30 0 0 {name=l7 lab=r25t2}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l8 lab=tap25p}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l9 lab=VSS}
 T {upper unit, W=2.85 for 0.06% sigma} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 0 0 0 {name=R25M W=2.85 L=363.67 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 0 0 0 {name=R25M W=2.85 L=358.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l10 lab=tap25p}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l11 lab=tap25n}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l12 lab=VSS}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 420 210 0 0 {name=l28 lab=r100t2}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l29 lab=tap100p}
 C {devices/lab_pin.sym} 400 240 0 0 {name=l30 lab=VSS}
 T {upper unit, W=2.85 for 0.06% sigma} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 240 0 0 {name=R100M W=2.85 L=386.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 240 0 0 {name=R100M W=2.85 L=373.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 210 0 0 {name=l31 lab=tap100p}
 C {devices/lab_pin.sym} 840 270 0 0 {name=l32 lab=tap100n}
 C {devices/lab_pin.sym} 820 240 0 0 {name=l33 lab=VSS}

@@ -14,6 +14,7 @@ module dowtune_replica_model #(
     input  logic       pd_rep,
     input  logic       half,
     input  logic       quarter,
+    input  logic       eighth,
     input  logic [5:0] code,
     output logic       cmp
 );
@@ -31,7 +32,8 @@ module dowtune_replica_model #(
   realtime  last = 0;
 
   // Controls as they were since the last update
-  logic       preset_held, park_held, chop_held, rep_rng_held, pd_rep_held, half_held, quarter_held;
+  logic       preset_held, park_held, chop_held, rep_rng_held, pd_rep_held;
+  logic       half_held, quarter_held, eighth_held;
   logic [5:0] code_held;
 
   initial cmp = 1'bx;
@@ -41,8 +43,9 @@ module dowtune_replica_model #(
     return 1.0 + STEP * setting;
   endfunction
 
-  function automatic real setting_of(input logic [5:0] code_in, input logic half_in, input logic quarter_in);
-    return 2.0 * code_in + half_in + 0.5 * quarter_in;
+  function automatic real setting_of(input logic [5:0] code_in, input logic half_in, input logic quarter_in,
+                                     input logic eighth_in);
+    return 2.0 * code_in + half_in + 0.5 * quarter_in + 0.25 * eighth_in;
   endfunction
 
   task automatic integrate_to_now();
@@ -52,7 +55,7 @@ module dowtune_replica_model #(
     width = $realtime - last;
     // Icarus 13 can call a known concatenation unknown in $isunknown, so the reduction is used
     controls_known = (^{preset_held, park_held, chop_held, rep_rng_held, pd_rep_held, half_held,
-                        quarter_held, code_held}) !== 1'bx;
+                        quarter_held, eighth_held, code_held}) !== 1'bx;
     if (!controls_known) begin
       known = 1'b0;
     end else if (preset_held) begin
@@ -62,7 +65,7 @@ module dowtune_replica_model #(
       crossed_done  = 1'b0;
     end else if (!park_held && !pd_rep_held && width > 0.0) begin
       // The cell's own offset reverses with the choppers, the signal does not
-      rate = gm(setting_of(code_held, half_held, quarter_held)) /
+      rate = gm(setting_of(code_held, half_held, quarter_held, eighth_held)) /
              gm(rep_rng_held ? target100 : target25) + (chop_held ? -OFFSET : OFFSET);
       v_out = v_out + rate * width / (2.0 * PERIOD_NS);
       if (chop_held) crossed_done = 1'b1;
@@ -71,7 +74,7 @@ module dowtune_replica_model #(
     last = $realtime;
   endtask
 
-  always @(preset, park, chop, rep_rng, pd_rep, half, quarter, code) begin
+  always @(preset, park, chop, rep_rng, pd_rep, half, quarter, eighth, code) begin
     integrate_to_now();
     preset_held  = preset;
     park_held    = park;
@@ -80,6 +83,7 @@ module dowtune_replica_model #(
     pd_rep_held  = pd_rep;
     half_held    = half;
     quarter_held = quarter;
+    eighth_held  = eighth;
     code_held    = code;
     if (preset === 1'b1) begin
       v_out = -1.0;

@@ -10,13 +10,13 @@ module dowtune_cal_reset_tb;
   logic       rst_n;
   logic       range_high = 1'b0;
   logic       cmp;
-  logic       preset, park, chop, strobe, rep_rng, pd_rep, half, quarter, cal_done;
+  logic       preset, park, chop, strobe, rep_rng, pd_rep, half, quarter, eighth, cal_done;
   logic [5:0] code;
 
   dowtune_cal dut (.*);
 
   dowtune_replica_model #(.PERIOD_NS(PERIOD)) replica (
-      .preset, .park, .chop, .strobe, .rep_rng, .pd_rep, .half, .quarter, .code, .cmp);
+      .preset, .park, .chop, .strobe, .rep_rng, .pd_rep, .half, .quarter, .eighth, .code, .cmp);
 
   int done_edge;
   int samples = 0;
@@ -25,17 +25,17 @@ module dowtune_cal_reset_tb;
 
   // Each output is one count, whichever of its bits is X or Z
   task automatic sample(input string when);
-    logic [9:0] unknown;
+    logic [10:0] unknown;
     unknown = {(^preset) === 1'bx, (^park) === 1'bx, (^chop) === 1'bx, (^strobe) === 1'bx,
                (^rep_rng) === 1'bx, (^pd_rep) === 1'bx, (^half) === 1'bx, (^quarter) === 1'bx,
-               (^cal_done) === 1'bx, (^code) === 1'bx};
+               (^eighth) === 1'bx, (^cal_done) === 1'bx, (^code) === 1'bx};
     samples++;
-    for (int index = 0; index < 10; index++) begin
+    for (int index = 0; index < 11; index++) begin
       if (unknown[index]) begin
         unknown_outputs++;
         if (reported < 20)
-          $display("UNKNOWN at %t (%s): preset %b park %b chop %b strobe %b rep_rng %b pd_rep %b half %b quarter %b cal_done %b code %b",
-                   $realtime, when, preset, park, chop, strobe, rep_rng, pd_rep, half, quarter, cal_done, code);
+          $display("UNKNOWN at %t (%s): preset %b park %b chop %b strobe %b rep_rng %b pd_rep %b half %b quarter %b eighth %b cal_done %b code %b",
+                   $realtime, when, preset, park, chop, strobe, rep_rng, pd_rep, half, quarter, eighth, cal_done, code);
         reported++;
       end
     end

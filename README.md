@@ -14,9 +14,9 @@ cancels most of the cells' excess phase. Each cell's PMOS loads copy its own DC 
 common mode of a node needs only a small trim, which one CMFB amplifier a node gives with a fast
 share and a slow integrating share of the same size on every node. A replica of the transconductor
 integrates a reference onto a capacitor of the filter's unit for two clock periods, an auto-zeroed
-comparator reads the sign, and a successive-approximation search of seven trials (six DAC bits,
-then a half step) stores one setting for each range. While filtering, a quarter-step unit puts the
-cutoff in the middle of the stored half step. During the search only the replica follows the trial
+comparator reads the sign, and a successive-approximation search of eight trials (six DAC bits,
+then a half step and a quarter step) stores one setting for each range. While filtering, an
+eighth-step unit puts the cutoff in the middle of the stored quarter step. During the search only the replica follows the trial
 codes: the filter's triode gates are held at VSS and join tune_dac's output at cal_done through a
 path of a few microseconds, so no code step reaches the filter's common modes quickly. The
 replica's CMFB amplifier and comparator take vcm through their own low-pass, so their switching
@@ -32,7 +32,7 @@ does not move the filter's common-mode reference.
              [CMFB1]                                [CMFB2]
 
    refp,refn -> [ref_ladder] -> [rep_switch] -> [gm_cell + CMFB + C_R] -> [strongarm] -> cmp
-   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter -> [tune_dac] -> vtune (replica cell)
+   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter, eighth -> [tune_dac] -> vtune (replica cell)
    vtune -> [tune_hold] -> filter's vtune (four cells): VSS until cal_done, then vtune through about 1 Mohm and 3 pF
    iref -> [bias_gen] -> filter biases; replica and comparator biases gated by pd_rep
 ```
@@ -103,8 +103,8 @@ bash .ci/run calibrate   # installs what it uses, builds, calibrates at tt, prin
 bash .ci/run             # installs what it uses, then runs the test command, make ci
 ```
 
-The first takes about two minutes and prints, for each range, the stored code, the half-step bit
-and the calibrated cutoff in Hz (the calib bench at tt, no mismatch). The second is CI: schematics,
+The first takes about two minutes and prints, for each range, the stored code, the half-step and
+quarter-step bits and the calibrated cutoff in Hz (the calib bench at tt, no mismatch). The second is CI: schematics,
 netlists, layout, RTL checks, pytest, then `signoff run` on every configuration.
 
 The project needs the sign-off command `signoff`, which is installed on this machine kind, besides

@@ -31,7 +31,7 @@ the plots are drawn from the same run by `make datasheet-plots`.
              [CMFB1]                                [CMFB2]
 
    refp,refn -> [ref_ladder] -> [rep_switch] -> [gm_cell + CMFB + C_R] -> [strongarm] -> cmp
-   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter -> [tune_dac] -> vtune (replica)
+   clk, rst_n, range, cmp -> [dowtune_cal] -> code, half, quarter, eighth -> [tune_dac] -> vtune (replica)
    vtune -> [tune_hold] -> filter's vtune (four cells), VSS until cal_done
    iref -> [bias_gen] -> filter biases; replica and comparator biases gated by pd_rep
 ```
@@ -40,9 +40,10 @@ Each transconductor (gm_cell) is a PMOS pair held at constant current by a local
 input appears across a poly resistor R1, and a triode NMOS divider at the tuning voltage sets the
 share of that current that reaches the output mirror. Each node has one common-mode feedback
 amplifier (cmfb_dda) with a fast and a slow trim. The floating capacitors of each node sit behind
-a poly lead resistor a side (15.5 kohm on node 1, 7.5 kohm on node 2 at tt), whose zero of about
-180 ns cancels most of the cells' excess phase. That phase would otherwise lift the 100 kHz cutoff
-and Q by an amount that moves over the corners.
+a poly lead resistor a side (19.8 kohm on node 1, 9.6 kohm on node 2 at tt), whose zero of about
+230 ns cancels the cells' excess phase. That phase would otherwise lift the 100 kHz cutoff and Q by
+an amount that moves over the corners. The lead follows the excess phase over process but not the
+part that follows temperature, which the 100 kHz range keeps (see Accuracy after calibration).
 
 ## Pins
 
@@ -57,7 +58,7 @@ and Q by an amount that moves over the corners.
 | clk | in | 250 kHz calibration clock; may stop once cal_done is high; the calibrated cutoff follows the clock period one for one, so the ±5% figures hold for exactly 250 kHz, and every 1% of clock error adds 1% to the cutoff's error |
 | rst_n | in | power-up reset; calibration starts 20 clock periods after its release; pulse again to recalibrate |
 | range | in | low for 25 kHz, high for 100 kHz; may change with clk stopped |
-| cal_done | out | high once both settings are stored, 374 us after rst_n's release |
+| cal_done | out | high once both settings are stored, 414 us after rst_n's release |
 
 rst_n is not synchronised inside the IP: release it away from a rising edge of clk (the benches
 release it half a period before one).
@@ -65,12 +66,12 @@ release it half a period before one).
 ## Operation
 
 After rst_n is released the logic waits 20 clock periods for the biases to settle. It then runs
-seven five-period trials for the 25 kHz range (six DAC bits, then a half step), a gap of four
-periods, and seven for the 100 kHz range. In each trial the replica integrates a tap of the
+eight five-period trials for the 25 kHz range (six DAC bits, then a half step and a quarter step),
+a gap of four periods, and eight for the 100 kHz range. In each trial the replica integrates a tap of the
 reference onto C_R over two chopped windows, and the comparator decides whether its Gm is above
 the target. The filter's triode gates are held at VSS during the search. At cal_done the replica
-and comparator power down, a quarter-step unit turns on, so the cutoff sits in the middle of the
-stored half step, and the filter follows the setting of the range pin.
+and comparator power down, an eighth-step unit turns on, so the cutoff sits in the middle of the
+stored quarter step, and the filter follows the setting of the range pin.
 
 The stored setting holds the cutoff within ±5% only near the temperature and supply at which the
 calibration ran. The cutoff at a held setting follows temperature and supply, and a setting

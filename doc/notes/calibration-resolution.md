@@ -1,5 +1,9 @@
 # Calibration resolution: seven trials, a quarter step and a matched DAC
 
+This note records the move from six trials to seven. The search has since gained an eighth trial
+for the quarter step, with an eighth-step unit on while filtering (note "The 100 kHz range above
++5% with mismatch at the hot crossings").
+
 ## Search
 
 The search now has seven trials a range. The first six set the DAC bits, MSB first, with the

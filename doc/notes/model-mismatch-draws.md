@@ -33,5 +33,5 @@ coefficients; calib's 30 ss samples (note "Calibrated cutoff with mismatch: the 
 the filter") gave a sigma of 1.21% and 1.11%, below the model's 1.67% and 1.28%, so the model's
 cell term is probably pessimistic.
 
-Away from the stored setting the model scales the cutoff by the Gm table, with the quarter step on,
+Away from the stored setting the model scales the cutoff by the Gm table, with the eighth step on,
 rather than solving the loop at every setting.

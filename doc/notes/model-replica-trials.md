@@ -1,8 +1,9 @@
 # Model: the replica's trial voltages low by 2.6 mV
 
-The model (package model/, bench benches/model.py) repeats the logic's seven trials from block
-simulations at the corner and stores its own setting, which must be the transistors' setting,
-because one half step at ff is more than the model row allows.
+The model (package model/, bench benches/model.py) repeats the logic's trials from block
+simulations at the corner and stores its own setting, which should be the transistors' setting.
+At the time of this note the search had seven trials, and one half step at ff was more than the
+model row allows. The search now has eight, and a quarter step is about 1% of the cutoff.
 
 ## First cut
 
