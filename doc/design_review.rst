@@ -320,6 +320,11 @@ between them.
      - high
      - Poly lead resistors on C1d and C2d cancel most of the lag following R1 times C.
      - make crossings: -3.42 to +3.36% at fifteen corners.
+   * - C10
+     - 100 kHz range +5.00% with mismatch at tt, 1.9 V, 70 C.
+     - medium
+     - Quarter step decided by an eighth trial, eighth-step unit while filtering, 230 ns leads.
+     - make crossing-draws: +0.08 to +2.90%; 120 draws at twelve crossings: -4.21 to +3.53%.
 
 .. list-table::
    :header-rows: 1

@@ -7,10 +7,10 @@ holds the cutoff within ±5% only near the temperature and supply at which the c
 cutoff at a held setting follows temperature and supply, and a setting calibrated at one end of 0
 to 70 C fails the ±5% at the other, so rst_n must be pulsed again to recalibrate once the
 temperature or the supply has moved. The filter is a fully differential two-integrator loop,
-Butterworth (Q = 0.707, 0.71 to 0.76 over the corners in the 100 kHz range). It is built from four
+Butterworth (Q = 0.707, 0.69 to 0.72 over the corners in the 100 kHz range). It is built from four
 resistively degenerated PMOS transconductors held at constant current by a local loop, tuned by a
 triode NMOS divider, and each node's floating capacitors sit behind poly lead resistors whose zero
-cancels most of the cells' excess phase. Each cell's PMOS loads copy its own DC current, so the
+cancels the cells' excess phase. Each cell's PMOS loads copy its own DC current, so the
 common mode of a node needs only a small trim, which one CMFB amplifier a node gives with a fast
 share and a slow integrating share of the same size on every node. A replica of the transconductor
 integrates a reference onto a capacitor of the filter's unit for two clock periods, an auto-zeroed
@@ -39,7 +39,7 @@ does not move the filter's common-mode reference.
 
 ## Results
 
-The figures below come from the last CI run, of 2026-12-26 on a clean clone (`bash .ci/run`, whose
+The figures below come from the last CI run, of 2026-12-27 on a clean clone (`bash .ci/run`, whose
 `make signoff` runs `signoff run` on signoff/dowtune.toml, signoff/gm_cell.toml and
 signoff/cmfb_dda.toml), at the five corners of the sign-off: tt, ss (1.7 V, 0 C), ff (1.9 V,
 70 C), ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C). gm_cell and cmfb_dda are simulated as Magic
@@ -51,39 +51,43 @@ failing item in signoff/pending. A row without a figure at a corner is not run t
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt: cutoff error after calibration, worse range | at most 5% | 1.63% | | | | | met |
-| function: the same at every corner | at most 5% | 1.63% | 1.99% | 0.78% | 3.35% | 2.28% | met |
-| cutoff_25k, 10 mismatch samples | within ±5% | -3.47 to +1.81% | -3.55 to +1.74% | -3.05 to +2.65% | | | met |
-| cutoff_100k, 10 mismatch samples | within ±5% | -2.22 to +1.01% | -3.31 to +0.30% | -2.12 to +3.85% | | | met |
-| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.37 | 0.29 | 0.49 | | | met |
-| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.75 | 2.30 | | | met |
-| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -66.3 dB | -62.4 dB | -48.4 dB | -68.2 dB | -64.9 dB | met |
-| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 204 uV | 214 uV | 199 uV | 235 uV | 185 uV | unmet |
-| supply current while filtering, worse range | at most 60 uA | 52.4 uA | | | | | met |
+| function_tt: cutoff error after calibration, worse range | at most 5% | 0.79% | | | | | met |
+| function: the same at every corner | at most 5% | 0.79% | 1.91% | 1.61% | 1.65% | 1.69% | met |
+| cutoff_25k, 10 mismatch samples | within ±5% | -1.15 to +2.33% | -2.72 to +1.56% | -1.87 to +0.88% | | | met |
+| cutoff_100k, 10 mismatch samples | within ±5% | -1.75 to +1.10% | -3.81 to -1.06% | -1.23 to +2.89% | | | met |
+| span_low: code 0 over nominal, worse of 0 and 70 C | at most 0.65 | 0.37 | 0.29 | 0.48 | | | met |
+| span_high: code 63 over nominal, worse of 0 and 70 C | at least 1.5 | 2.02 | 1.71 | 2.26 | | | met |
+| thd at 200 mVpp, 5 kHz, 25 kHz range | at most -45 dB | -66.3 dB | -62.5 dB | -48.4 dB | -68.1 dB | -64.7 dB | met |
+| noise, 100 Hz to 100 kHz, worse range (.noise at the working point) | at most 150 uV | 202 uV | 213 uV | 198 uV | 232 uV | 183 uV | unmet |
+| supply current while filtering, worse range | at most 60 uA | 51.9 uA | | | | | met |
 | pm_local: local loop, worse of its differential and common mode, codes 0 and 63, both ranges (one cell on bias_gen and tune_dac) | at least 45 deg | 54.5 deg | 53.8 deg | 54.3 deg | 53.6 deg | 54.7 deg | met |
-| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | 70.8 deg | 70.6 deg | met |
-| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 48.6 us | 55.5 us | 43.2 us | | | met |
-| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 3.0 uV | 2.9 uV | 4.9 uV | | | met |
+| pm_cmfb: every CMFB loop, codes 0 and 63, both ranges (whole circuit) | at least 45 deg | 71.1 deg | 73.7 deg | 69.2 deg | 70.8 deg | 70.6 deg | met |
+| startup: common modes within 10 mV of vcm and staying, through cal_done | at most 100 us | 48.9 us | 55.8 us | 43.5 us | | | met |
+| startup's check: whole circuit's calibration trials against those without the filter core | at most 100 uV | 2.7 uV | 2.7 uV | 4.3 uV | | | met |
 | comparator_offset (this project's row), sigma of 10 samples | at most 0.5 mV | 0.37 mV | | | | | met |
-| load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.20% | 0.17% | 0.23% | 0.19% | 0.24% | met |
+| load_tolerance (this project's row), 0.2 and 0.3 pF a side | at most 0.3% | 0.20% | 0.18% | 0.23% | 0.18% | 0.23% | met |
 | gm_cell configuration: local_loop.pm_deg, both modes, the drawn cell alone | at least 45 deg | 52.8 deg | 53.8 deg | 52.4 deg | 52.9 deg | 52.7 deg | met, extracted |
 | cmfb_dda configuration: cm_loop.pm_deg, on the drawn cells alone | at least 45 deg | 68.4 deg | 70.3 deg | 67.1 deg | 68.2 deg | 68.1 deg | met, extracted |
-| model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.28% | 0.31% | 0.86% | | | met (model) |
+| model: the model's calibrated cutoff against the transistors', worse range | at most 3% | 0.85% | 0.29% | 0.83% | | | met (model) |
 | logic_bench: failed checks of the logic's testbench (Icarus) | 0 | 0 | | | | | met |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | | | met |
 | flow_violations: routing DRC and antenna violations, stock OpenROAD flow | 0 | 0 | | | | | met |
 | flow_setup: worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns | | | | | met |
-| flow_hold: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns | | | | | met |
+| flow_hold: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.243 ns | | | | | met |
 
 The stretch rows give THD within -55 dB at every corner but ff, and noise within 100 uV at none.
 Besides the rows, calib prints the lift (the cutoff over the one that a single cell's Gm predicts)
-and the shape of each range: the 25 kHz range has Q 0.705 to 0.715, the 100 kHz range 0.714 to
-0.760, with lifts of 0.998 to 1.016 and 1.014 to 1.061. The local loop's differential mode crosses
+and the shape of each range: the 25 kHz range has Q 0.703 to 0.710, the 100 kHz range 0.692 to
+0.724, with lifts of 0.984 to 0.998 and 0.977 to 1.016. The local loop's differential mode crosses
 below 40 times f0 (note "gm_cell: local loop f_L below 40 times f0"), and the biquad's lead
-resistors cancel most of the excess phase that goes with R1 times C. What is left follows the
-loop's gm over temperature, so the 100 kHz range calibrates highest at ss_hot (+3.35%) and lowest
-at ff, 1.7 V, 0 C (-3.42%, `make crossings`; note "The 100 kHz cutoff after calibration followed
-the local loop's lag"). The local loop's margin is the worse of its two modes,
+resistors cancel the excess phase that goes with R1 times C. What is left follows the loop's gm
+over temperature, so the 100 kHz range calibrates highest at the hot crossings and lowest at the
+cold ones (+2.21% at ss, 1.9 V, 70 C and -2.04% at tt, 1.9 V, 0 C without mismatch, `make
+crossings`; note "The 100 kHz cutoff after calibration followed the local loop's lag"). With ten
+mismatch draws at each of the twelve crossings beside tt, ss and ff (outside CI, seeds 1 to 10) the
+100 kHz range ends within -4.21 to +3.53% and the 25 kHz range within -2.81 to +3.10% (`make
+crossing-draws` holds tt, 1.9 V, 70 C to both rows; note "The 100 kHz range above +5% with mismatch
+at the hot crossings"). The local loop's margin is the worse of its two modes,
 with both sides of the cell opened at once; inside the whole circuit the common mode of each
 filter cell has 50.4 deg or more at the five corners (`make cell-modes`; note "gm_cell: the local
 loop's common mode at 36 to 47 degrees"). The block benches of the two drawn cells hold only those
@@ -114,34 +118,32 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 stands in signoff/pending with its reason, which CI prints first.
 
 The last run of `bash .ci/run` on a fresh clone with an empty HOME and a copy of shared/ beside it
-(8 cores, 2026-12-26, the commit "Biquad lead at 180 ns: the 100 kHz mismatch draws at ss and ff
-back within 5%") took 2475 s of wall time, 41 minutes, with 15,014 s of user and 187 s of system
-time, 15,201 core-seconds in all (bash's `time` around the whole run). That is over the 30-minute
-aim and over the 12,000 core-seconds that a 2-core machine can give within CI's 120 minutes. It
-ended with exit status 0: dowtune SIGNOFF OPEN (only the noise row fails, and it is pending),
-gm_cell and cmfb_dda SIGNOFF PASS, and the three planted faults of dowtune and the layout fault of
-cmfb_dda caught. The seconds of one run of each bench in it (folder times, up to eight runs at
-once):
+(8 cores, 2026-12-27, the commit "Supply bench: windows after the eight-trial calibration, and a
+stop where cal_done rises late") took 2330 s of wall time, 39 minutes, with 13,157 s of user and
+283 s of system time, 13,440 core-seconds in all (bash's `time` around the whole run). That is over
+the 30-minute aim and over the 12,000 core-seconds that a 2-core machine can give within CI's 120
+minutes. It ended with exit status 0: dowtune SIGNOFF OPEN (only the noise row fails, and it is
+pending), gm_cell and cmfb_dda SIGNOFF PASS, and the three planted faults of dowtune and the layout
+fault of cmfb_dda caught. The seconds of one run of each bench in it (folder times, up to eight runs
+at once):
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| calib | 35 | 175 | 6140 |
-| dynamic | 5 | 405 | 2023 |
-| startup | 3 | 471 | 1413 |
-| stability | 5 | 254 | 1269 |
-| model | 3 | 330 | 989 |
-| comparator | 10 | 70 | 696 |
-| supply | 1 | 362 | 362 |
-| span | 6 | 36 | 219 |
-| load | 5 | 40 | 199 |
-| flow | 1 | 100 | 100 |
+| calib | 35 | 148 | 5186 |
+| dynamic | 5 | 296 | 1478 |
+| startup | 3 | 439 | 1317 |
+| model | 3 | 355 | 1065 |
+| stability | 5 | 185 | 925 |
+| comparator | 10 | 73 | 733 |
+| supply | 1 | 321 | 321 |
+| load | 5 | 45 | 224 |
+| span | 6 | 30 | 180 |
+| flow | 1 | 102 | 102 |
 
-The planted faults' reruns took 557 s more. The same work ran slower on this machine than in the
-runs of the note "CI over its core-second limit at five corners" (calib 125 to 151 s a run there).
-calib's calibration transient, which holds no part of the filter core, took 127 s at tt here, and
-calib alone at tt took 181 s, against 189 s on the same machine the same day before the lead
-resistors, so the figure follows the machine's speed and not the change. The run before, with the
-lead at 230 ns, took 2237 s and 14,546 core-seconds.
+The planted faults' reruns took 688 s more. The eighth trials add 40 us to every calibration
+transient, about a tenth of it. The run before, on the commit before the supply deck's fix, took
+2367 s and 14,264 core-seconds on the same machine the same night, and failed the supply row
+(65.6 uA, its windows still inside the eighth trials).
 
 ## Blocks
 
@@ -169,7 +171,7 @@ lead at 230 ns, took 2237 s and 14,546 core-seconds.
 | iref | in | 1 uA bias current |
 | refp, refn | in | calibration reference, vcm ± 0.125 V |
 | clk | in | 250 kHz calibration clock, may stop once cal_done is high; the calibrated cutoff follows the clock period one for one, so the ±5% figures hold for exactly 250 kHz, and every 1% of clock error adds 1% to the cutoff's error |
-| rst_n | in | power-up reset; calibration starts 20 periods after its release, and cal_done rises 374 us after it; pulse again to recalibrate |
+| rst_n | in | power-up reset; calibration starts 20 periods after its release, and cal_done rises 414 us after it; pulse again to recalibrate |
 | range | in | low for 25 kHz, high for 100 kHz, may change with clk stopped |
 | cal_done | out | high once both settings are stored |
 
@@ -188,6 +190,7 @@ These make targets run outside CI, and their last results are recorded in the de
 | target | what it runs |
 |---|---|
 | make crossings | span, load, stability, startup and calib at ss_hot and ff_cold (where CI runs no start-up), ss and ff at the other supply and both temperatures, tt at both supplies and temperatures, and tt with poly resistance and MIM capacitance at opposite extremes (benches/crossings.toml) |
+| make crossing-draws | calib with ten mismatch draws at tt, 1.9 V and 70 C, where CI draws none, held by `signoff run` to the cutoff rows of both ranges (benches/crossing_draws.toml); it fails where a row does |
 | make transients | after the transistors' calibration, the 5 kHz tone in the 100 kHz range and a range change in both directions at the stored settings, and a 5 fC common-mode charge step a side on node 1 and on the outputs at code 32 in each range, at the five corners (benches/transients.py) |
 | make cell-modes | the common mode of each filter cell's local loops inside the whole circuit, codes 0 and 63, both ranges, at the five corners (benches/cell_modes.py) |
 | make replica-run | one calibration trial of the replica at tt against Gm*a*V_REF*2T/C_R, codes 16 and 40, both ranges |

@@ -1,12 +1,12 @@
 # Dowtune: calibrated Gm-C low-pass filter, 25 kHz or 100 kHz
 
-Dowtune is a second-order, fully differential Gm-C low-pass filter, Butterworth (Q = 0.707, 0.71
-to 0.76 over the corners in the 100 kHz range). It is meant for the ECG and bioimpedance front end
+Dowtune is a second-order, fully differential Gm-C low-pass filter, Butterworth (Q = 0.707, 0.69
+to 0.72 over the corners in the 100 kHz range). It is meant for the ECG and bioimpedance front end
 of a wearable patch chip, on SKY130 at 1.7 to 1.9 V and 0 to 70 C. The range pin selects a -3 dB
 cutoff of 25 kHz or 100 kHz. After power-up a replica of the transconductor is compared against a
 capacitor and a reference by a successive-approximation search, which stores one setting for each
-range. The cutoff then lands within ±5% of nominal at tt, ss and ff with mismatch and at every
-crossing of 0 to 70 C and 1.7 to 1.9 V without it. The stored setting holds the cutoff within ±5%
+range. The cutoff then lands within ±5% of nominal at tt, ss, ff and the twelve other crossings of
+0 to 70 C, 1.7 to 1.9 V and the passives' extremes, in ten mismatch draws at each. The stored setting holds the cutoff within ±5%
 only near the temperature and supply at which the calibration ran. The cutoff at a held setting
 follows temperature and supply, and a setting calibrated at one end of 0 to 70 C fails the ±5% at
 the other, so rst_n must be pulsed again to recalibrate once the temperature or the supply has
@@ -15,8 +15,8 @@ moved.
 Every figure below names its run and says where it comes from: the extracted layout (gm_cell and
 cmfb_dda are simulated as Magic extracts them in every bench), the schematic (the other cells, with
 the calibration logic in Icarus through ngspice's d_cosim), or the model. The CI run is `bash
-.ci/run` on a clean clone of 2026-12-26 (the commit "Biquad lead at 180 ns: the 100 kHz mismatch
-draws at ss and ff back within 5%"), whose `signoff run signoff/dowtune.toml` gave these figures;
+.ci/run` on a clean clone of 2026-12-27 (the commit "Supply bench: windows after the eight-trial
+calibration, and a stop where cal_done rises late"), whose `signoff run signoff/dowtune.toml` gave these figures;
 the plots are drawn from the same run by `make datasheet-plots`.
 
 ## Block diagram
@@ -87,27 +87,27 @@ sign-off does not run the row; span runs 0 and 70 C at each process corner.
 
 | row | limit | tt | ss | ff | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| cutoff error after calibration, worse range | at most 5% | 1.63% | 1.99% | 0.78% | 3.35% | 2.28% | extracted gm_cell and cmfb_dda, schematic others |
-| cutoff, 25 kHz range, 10 samples | within ±5% | -3.47 to +1.81% | -3.55 to +1.74% | -3.05 to +2.65% | | | as above |
-| cutoff, 100 kHz range, 10 samples | within ±5% | -2.22 to +1.01% | -3.31 to +0.30% | -2.12 to +3.85% | | | as above |
-| code 0 over nominal cutoff, worse of 0 and 70 C | at most 0.65 | 0.37 | 0.29 | 0.49 | | | as above |
-| code 63 over nominal cutoff, worse of 0 and 70 C | at least 1.5 | 2.06 | 1.75 | 2.30 | | | as above |
-| THD, 200 mVpp differential at 5 kHz, 25 kHz range | at most -45 dB | -66.3 dB | -62.4 dB | -48.4 dB | -68.2 dB | -64.9 dB | as above |
-| output noise, 100 Hz to 100 kHz, worse range (.noise estimate) | at most 150 uV | 204 uV | 214 uV | 199 uV | 235 uV | 185 uV | as above; **not met** |
-| supply current while filtering, worse range | at most 60 uA | 52.4 uA | | | | | as above |
+| cutoff error after calibration, worse range | at most 5% | 0.79% | 1.91% | 1.61% | 1.65% | 1.69% | extracted gm_cell and cmfb_dda, schematic others |
+| cutoff, 25 kHz range, 10 samples | within ±5% | -1.15 to +2.33% | -2.72 to +1.56% | -1.87 to +0.88% | | | as above |
+| cutoff, 100 kHz range, 10 samples | within ±5% | -1.75 to +1.10% | -3.81 to -1.06% | -1.23 to +2.89% | | | as above |
+| code 0 over nominal cutoff, worse of 0 and 70 C | at most 0.65 | 0.37 | 0.29 | 0.48 | | | as above |
+| code 63 over nominal cutoff, worse of 0 and 70 C | at least 1.5 | 2.02 | 1.71 | 2.26 | | | as above |
+| THD, 200 mVpp differential at 5 kHz, 25 kHz range | at most -45 dB | -66.3 dB | -62.5 dB | -48.4 dB | -68.1 dB | -64.7 dB | as above |
+| output noise, 100 Hz to 100 kHz, worse range (.noise estimate) | at most 150 uV | 202 uV | 213 uV | 198 uV | 232 uV | 183 uV | as above; **not met** |
+| supply current while filtering, worse range | at most 60 uA | 51.9 uA | | | | | as above |
 | local loop phase margin, worse of both modes, codes 0 and 63, both ranges | at least 45 deg | 54.5 deg | 53.8 deg | 54.3 deg | 53.6 deg | 54.7 deg | as above, one cell on bias_gen and tune_dac |
-| CMFB loop phase margin, every loop | at least 45 deg | 71.1 deg | 73.8 deg | 69.3 deg | 70.8 deg | 70.6 deg | as above |
-| start-up, common modes within 10 mV of vcm | at most 100 us | 48.6 us | 55.5 us | 43.2 us | | | as above |
-| model against transistors, calibrated cutoff, worse range | at most 3% | 0.28% | 0.31% | 0.86% | | | model from block simulations, against the transistors' calibration |
+| CMFB loop phase margin, every loop | at least 45 deg | 71.1 deg | 73.7 deg | 69.2 deg | 70.8 deg | 70.6 deg | as above |
+| start-up, common modes within 10 mV of vcm | at most 100 us | 48.9 us | 55.8 us | 43.5 us | | | as above |
+| model against transistors, calibrated cutoff, worse range | at most 3% | 0.85% | 0.29% | 0.83% | | | model from block simulations, against the transistors' calibration |
 | logic testbench failures | 0 | 0 | | | | | RTL in Icarus |
 | logic outputs unknown after reset | 0 | 0 | | | | | RTL in Icarus |
 | OpenROAD flow: routing DRC and antenna violations | 0 | 0 | | | | | sky130_fd_sc_hd, stock OpenROAD flow, routed |
 | worst setup slack, slow corner, 5% derate | at least 0 ns | 997.7 ns (ss, 100 C, 1.60 V) | | | | | as above, 4 us clock |
-| worst hold slack, fast corner, 5% derate | at least 0 ns | 0.125 ns (ff, -40 C, 1.95 V) | | | | | as above |
+| worst hold slack, fast corner, 5% derate | at least 0 ns | 0.243 ns (ff, -40 C, 1.95 V) | | | | | as above |
 
 The project's own rows: the comparator's input offset is 0.37 mV sigma over 10 samples at tt
 (at most 0.5 mV; 2.5 mV moves the cutoff by 1%), and a load of 0.2 or 0.3 pF a side moves the
-cutoff by at most 0.20%, 0.17%, 0.23%, 0.19% and 0.24% at the five corners against 0.25 pF (at
+cutoff by at most 0.20%, 0.18%, 0.23%, 0.18% and 0.23% at the five corners against 0.25 pF (at
 most 0.3%). The stretch rows give THD within -55 dB at every corner but ff, and noise within
 100 uV at none. Inside the whole circuit the common mode of each filter cell's local loop has
 50.4 deg or more at the five corners (`make cell-modes`).
@@ -119,22 +119,22 @@ run, `python3 doc/plots.py`).
 
 ## Untrimmed spread
 
-Without calibration, at a mid code (32 with the half step on, the load bench's 0.25 pF run of the
-CI run), the cutoff is:
+Without calibration, at a mid code (32 with the half step and the eighth step on, the load bench's
+0.25 pF run of the CI run), the cutoff is:
 
 | range | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| 25 kHz | 24.50 kHz (-2.0%) | 22.69 kHz (-9.2%) | 23.92 kHz (-4.3%) | 18.78 kHz (-24.9%) | 31.04 kHz (+24.2%) |
-| 100 kHz | 100.9 kHz (+0.9%) | 91.6 kHz (-8.4%) | 99.8 kHz (-0.2%) | 75.6 kHz (-24.4%) | 131.2 kHz (+31.1%) |
+| 25 kHz | 23.95 kHz (-4.2%) | 22.16 kHz (-11.4%) | 23.42 kHz (-6.3%) | 18.36 kHz (-26.6%) | 30.32 kHz (+21.3%) |
+| 100 kHz | 95.89 kHz (-4.1%) | 86.79 kHz (-13.2%) | 95.53 kHz (-4.5%) | 71.91 kHz (-28.1%) | 124.68 kHz (+24.7%) |
 
-Code 0 gives at most 0.49 times nominal and code 63 at least 1.75 times, in both ranges at 0 and
+Code 0 gives at most 0.48 times nominal and code 63 at least 1.71 times, in both ranges at 0 and
 70 C at tt, ss and ff (span bench, CI run), so the search always has a code on either side of the
 target.
 
 The model (block simulations at each corner, `make model-mismatch`) puts the cutoff at code 32 with
-the half step off at 0.962, 0.891 and 0.945 of nominal in the 25 kHz range and 0.986, 0.896 and
-0.983 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would be off by up to 10.9% at
-the mid code at those three corners, and by -25% to +31% at ss_hot and ff_cold (load bench above).
+the half and quarter steps off at 0.940, 0.870 and 0.926 of nominal in the 25 kHz range and 0.937,
+0.849 and 0.942 in the 100 kHz range at tt, ss and ff, so an untrimmed filter would be off by up to
+15.1% at the mid code at those three corners, and by -28% to +25% at ss_hot and ff_cold (load bench above).
 Mismatch adds little to that: f0 follows the square root of G12 times G21, so the model's cell
 terms (0.80% and 0.53% sigma of one cell's Gm) spread the untrimmed cutoff by about 0.6% and 0.4%
 sigma (computed from those terms, not drawn).
@@ -149,54 +149,67 @@ ladder taps):
 
 | corner | range | model mean | model sigma | model draws outside ±5% | transistors, 10 samples |
 |---|---|---|---|---|---|
-| tt | 25 kHz | +0.29% | 1.66% | 0.40% | -3.47 to +1.81% |
-| tt | 100 kHz | -0.63% | 1.30% | 0.01% | -2.22 to +1.01% |
-| ss | 25 kHz | -0.02% | 1.67% | 0.34% | -3.55 to +1.74% |
-| ss | 100 kHz | -1.62% | 1.13% | 0.09% | -3.31 to +0.30% |
-| ff | 25 kHz | -0.62% | 1.70% | 0.39% | -3.05 to +2.65% |
-| ff | 100 kHz | +1.04% | 1.22% | 0.05% | -2.12 to +3.85% |
+| tt | 25 kHz | +0.50% | 1.65% | 0.43% | -1.15 to +2.33% |
+| tt | 100 kHz | -0.30% | 1.11% | 0.00% | -1.75 to +1.10% |
+| ss | 25 kHz | -0.06% | 1.63% | 0.25% | -2.72 to +1.56% |
+| ss | 100 kHz | -2.00% | 1.09% | 0.25% | -3.81 to -1.06% |
+| ff | 25 kHz | -0.20% | 1.62% | 0.19% | -1.87 to +0.88% |
+| ff | 100 kHz | +2.09% | 1.12% | 0.37% | -1.23 to +2.89% |
 
-The model draws 10,000 samples a corner (seed 1) of the four cells' Gm, tune_dac's units, the
-ladder's tap ratio, the MIM units and the comparator's offset. Its cell term comes from the kit's
-mismatch coefficients at the operating point before the input pair's L=1.5 halves and I4 of 1 uA
-(loop units at 0.375 uA, now 0.31 uA), not from a mismatch run. The lead resistors are not drawn:
-their mismatch moves the zero, a second-order term of the cutoff.
+The model draws 10,000 samples a corner (seed 1) of the four cells' Gm, tune_dac's units (the
+eighth-step cell among them), the ladder's tap ratio, the MIM units and the comparator's offset. Its
+cell term comes from the kit's mismatch coefficients at the operating point before the input
+pair's L=1.5 halves and I4 of 1 uA (loop units at 0.375 uA, now 0.31 uA), not from a mismatch run.
+The lead resistors are not drawn: their mismatch moves the zero, a second-order term of the
+cutoff. The model's draws outside ±5% lie in the tails of its cell term, which the transistors'
+draws have not reached.
 
-Without mismatch the calibrated cutoff is within -1.90 to +1.93% in the 25 kHz range and within
--3.42 to +3.36% in the 100 kHz range at the five corners of the sign-off and at the eight other
-corners of `make crossings` (ss and ff at the other supply and both temperatures, tt at both
-supplies and temperatures, tt with the passives at opposite extremes). The 100 kHz range is highest
-at ss and 70 C and lowest at ff, 1.7 V and 0 C: the lead resistors cancel most of the part of the
-cells' excess phase that follows R1 times C, while 2.5 to 4.2% of that range's cutoff still follows
-the loop's gm over 0 to 70 C (note "The 100 kHz cutoff after calibration followed the local loop's
-lag"). Ten mismatch draws at ss_hot and at ff_cold, outside CI (signoff sim calib, seeds 1 to 10),
-end within +0.39 to +3.47% and -3.90 to -1.00% in the 100 kHz range and within -1.33 to +3.33% and
--4.24 to +1.25% in the 25 kHz range.
+Ten mismatch draws at each of the twelve other crossings of the box (ss_hot and ff_cold among them,
+outside CI: `signoff sim` calib and `make crossing-draws`, seeds 1 to 10) end within -4.21 to
++3.53% in the 100 kHz range and within -2.81 to +3.10% in the 25 kHz range (note "The 100 kHz range
+above +5% with mismatch at the hot crossings"):
+
+| corner | 25 kHz | 100 kHz |
+|---|---|---|
+| ss, 1.7 V, 70 C (ss_hot) | -0.23 to +3.10% | +0.87 to +2.72% |
+| ff, 1.9 V, 0 C (ff_cold) | -2.79 to +1.32% | -3.23 to -0.55% |
+| tt, 1.9 V, 70 C | -0.50 to +2.95% | +0.08 to +2.90% |
+| tt, 1.9 V, 0 C | -2.38 to +1.20% | -4.21 to -1.13% |
+| ss, 1.9 V, 0 C | -2.18 to +0.89% | -3.93 to -1.63% |
+| ss, 1.9 V, 70 C | -0.08 to +2.80% | +0.20 to +3.53% |
+| every other crossing | -2.81 to +2.95% | -3.57 to +2.68% |
+
+Without mismatch the calibrated cutoff is within -0.55 to +1.69% in the 25 kHz range and within
+-2.04 to +2.21% in the 100 kHz range at the five corners of the sign-off and at the eight other
+crossings. The 100 kHz range is highest at the hot corners and lowest at the cold ones: the lead
+resistors cancel the part of the cells' excess phase that follows R1 times C, while 2.9 to 4.2% of
+that range's cutoff still follows the loop's gm over 0 to 70 C (note "The 100 kHz cutoff after
+calibration followed the local loop's lag"). The search's quarter step (0.86 to 1.23% of the
+cutoff at 100 kHz) keeps the three terms within ±5%.
 
 ## Noise
 
 The noise is an estimate from .noise at the stored setting (ngspice has no periodic noise
 analysis). Each noise run checks its operating point against .op and its gain against .ac within
-1%. The figure is 204, 214, 199, 235 and 185 uV over 100 Hz to 100 kHz in the worse range at tt,
+1%. The figure is 202, 213, 198, 232 and 183 uV over 100 Hz to 100 kHz in the worse range at tt,
 ss, ff, ss_hot and ff_cold, against the specification's 150 uV, and is not met: the channel noise
 and the flicker noise of the mirror output units and of the CMFB trim sinks leave about 160 uV
 however large the other devices are. The largest single terms in the 100 kHz range are G12's
-common gates MN8 and MN9 at all five corners, 29 to 54 uV each (the dynamic bench's five largest
-contributors). The figures are 2 to 6 uV below those of the design before the lead resistors
-(208 to 241 uV in its CI run), with the resistors' own thermal noise in the .noise.
+common gates MN8 and MN9 at all five corners, 30 to 54 uV each (the dynamic bench's five largest
+contributors). The lead resistors' own thermal noise is in the .noise.
 
 ![output noise](noise.png)
 
 The model, built from each cell's and each CMFB amplifier's noise current and the filter's
-transfer from its node, and the thermal noise of the lead resistors, gives 204.2, 215.3 and
-200.3 uV (100 kHz range) and 185.7, 185.3 and 188.9 uV (25 kHz range) at tt, ss and ff (model bench
-of the CI run, at the model's settings, which equal the transistors' there). The dynamic bench's
-.noise gives 203.5, 214.3 and 199.3 uV and 182.2, 180.7 and 188.6 uV, so the model reads 0.3 to
-4.6 uV high.
+transfer from its node, and the thermal noise of the lead resistors, gives 203.1, 214.1 and
+199.0 uV (100 kHz range) and 184.1, 183.8 and 187.3 uV (25 kHz range) at tt, ss and ff (model bench
+of the CI run, at the model's own settings, which equal the transistors' in the 100 kHz range and
+lie a quarter step lower in the 25 kHz range at tt and ff). The dynamic bench's .noise gives 202.4,
+213.2 and 198.1 uV and 180.6, 179.5 and 186.7 uV, so the model reads 0.6 to 4.4 uV high.
 
 ## Current
 
-52.4 uA from VDD at tt while filtering in the 100 kHz range and 44.9 uA in the 25 kHz range,
+51.9 uA from VDD at tt while filtering in the 100 kHz range and 44.5 uA in the 25 kHz range,
 replica and comparator powered down (supply bench of the CI run, a transient after calibration).
 
 ## Extracted cells and schematics

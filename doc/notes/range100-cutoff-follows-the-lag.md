@@ -95,3 +95,7 @@ the quantization of a quarter step (up to about 1.2%) and a mismatch sigma near 
 100 kHz range, the draws come within 1.1 points of the limit at ff_cold (and the 25 kHz range's
 within 0.8 points there, sample 8). A loop at
 40 f0 (local_loop_40f0) would take the term out.
+
+The leads have since been lengthened to 230 ns, which takes the process part out, and the search
+has gained an eighth trial for the quarter step, which leaves room for the temperature term
+(note "The 100 kHz range above +5% with mismatch at the hot crossings").
