@@ -74,7 +74,9 @@ sim and make crossing-draws, schematic with both drawn cells extracted), 120 dra
 | ff, 1.7 V, 0 C | -2.81 to +0.90% | -3.23 to +0.05% |
 | ff, 1.7 V, 70 C | -2.04 to +1.13% | -0.61 to +2.23% |
 
-Output noise at ss_hot is 232 uV (dynamic, 235 uV before), and THD -68.1 dB.
+CI's ten draws at each of tt, ss and ff end within -3.81 to +2.89% (100 kHz) and -2.72 to +2.33%
+(25 kHz), and the supply current at tt is 51.9 uA. Output noise at ss_hot is 232 uV (dynamic,
+235 uV before), and THD -68.1 dB.
 
 The temperature term stays: the range still calibrates highest at the hot crossings and lowest
 at the cold ones. The fix takes the quantization down to where the three terms fit within ±5%,
