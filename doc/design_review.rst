@@ -313,7 +313,7 @@ between them.
      - The local loop's common mode had 36 to 47 deg, hidden by a one-sided break.
      - high
      - MP1 halves L=1.5, I4 of 1 uA.
-     - local_loop and stability open both sides: 52.4 deg at worst; in-circuit cells 50.4 deg
+     - local_loop and stability open both sides: 52.4 deg at worst; in-circuit cells 50.3 deg
        (make cell-modes).
    * - C9
      - 100 kHz range -5.38% at ff, 1.7 V, 0 C, a crossing not run.
@@ -381,5 +381,6 @@ tt, ss and ff. The other crossings that the specification's ranges allow (ss and
 supply and both temperatures, tt at both supplies and temperatures, tt with the passives at
 opposite extremes), and start-up at ss_hot and ff_cold, are run with `make crossings` (note
 "Crossings of the specification's box"). Every row that is met at tt, ss and ff also holds there,
-start-up included. Without mismatch the calibrated cutoff ends within -1.90 to +1.93% (25 kHz) and
--3.42 to +3.36% (100 kHz) over those corners and the five of the sign-off.
+start-up included. Without mismatch the calibrated cutoff ends within -0.55 to +1.69% (25 kHz) and
+-2.04 to +2.21% (100 kHz) over those corners and the five of the sign-off, and ten mismatch draws at
+each of the twelve crossings end within -2.81 to +3.10% and -4.21 to +3.53% (C10).

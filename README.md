@@ -89,7 +89,7 @@ mismatch draws at each of the twelve crossings beside tt, ss and ff (outside CI,
 crossing-draws` holds tt, 1.9 V, 70 C to both rows; note "The 100 kHz range above +5% with mismatch
 at the hot crossings"). The local loop's margin is the worse of its two modes,
 with both sides of the cell opened at once; inside the whole circuit the common mode of each
-filter cell has 50.4 deg or more at the five corners (`make cell-modes`; note "gm_cell: the local
+filter cell has 50.3 deg or more at the five corners (`make cell-modes`; note "gm_cell: the local
 loop's common mode at 36 to 47 degrees"). The block benches of the two drawn cells hold only those
 cells, biased by bench currents into diodes of bias_gen's sizes, with vtune at the X level and at
 the supply, beyond codes 0 and 63 (benches/local_loop.py, benches/cm_loop.py,

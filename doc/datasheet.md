@@ -110,7 +110,7 @@ The project's own rows: the comparator's input offset is 0.37 mV sigma over 10 s
 cutoff by at most 0.20%, 0.18%, 0.23%, 0.18% and 0.23% at the five corners against 0.25 pF (at
 most 0.3%). The stretch rows give THD within -55 dB at every corner but ff, and noise within
 100 uV at none. Inside the whole circuit the common mode of each filter cell's local loop has
-50.4 deg or more at the five corners (`make cell-modes`).
+50.3 deg or more at the five corners (`make cell-modes`).
 
 ![frequency response](response.png)
 
